@@ -1,0 +1,41 @@
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+SIGNOFF_CONFIG := signoff/pecwin.toml
+ENCODER := build/encoder/pecwin_encoder.spice
+RAMP_RUN := build/signoff/pecwin.sim.adc_ramp/spec/adc_ramp/tt
+
+.PHONY: all encoder ramp fixed-ibias unit test clean
+
+all: ramp
+
+# ENCODER NETLIST
+encoder: $(ENCODER)
+
+$(ENCODER): rtl/pecwin_encoder.sv scripts/encoder_synth.ys scripts/netlist_to_spice.py
+	mkdir -p build/encoder
+	ln -sf $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib build/encoder/
+	TMPDIR=/tmp yosys -q -s scripts/encoder_synth.ys
+	python3 scripts/netlist_to_spice.py build/encoder/pecwin_encoder.json $@
+
+# WHOLE CONVERTER AT TT
+ramp: $(ENCODER)
+	signoff sim $(SIGNOFF_CONFIG) adc_ramp --corner tt
+	cat $(RAMP_RUN)/code_table.txt
+
+# WHOLE CONVERTER ON A FIXED 10 UA, EVERY CORNER
+# The product's reference tracks the resistor. This run shows the converter on
+# one that does not. It is recorded in doc/, not judged in CI.
+fixed-ibias: $(ENCODER)
+	signoff sim $(SIGNOFF_CONFIG) adc_ramp --corner tt,ss_cold,ss_hot,ff_cold --at ibias_tracking=0 --out build/fixed_ibias
+
+# CHECKS
+unit:
+	python3 -m unittest discover -s tests -v
+
+test: unit $(ENCODER)
+	@set -o pipefail; signoff run $(SIGNOFF_CONFIG) 2>&1 | tee build/signoff.log; status=$$?; \
+	echo; echo "Pending items (signoff/pending):"; cat signoff/pending; echo; \
+	tail -n 1 build/signoff.log; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work by reviewers who had no part in
+it, working from the specification and the plan alone. Each finding below is a
+case they could show. The second table holds the cases of a later reading of
+the plan. The last column says which bench or run covers each case and whether
+it has been run. Every figure in it comes from the schematic.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Ck follows the MIM corner while C01 does not, so a g of 0.85 at tt
+       becomes about 1.0 at the cap-high corners and the response peaks past
+       1 dB.
+     - high
+     - Ck is set for g near 0.55 at tt, with the mirror output Cgd counted
+       against it. A Ck for g = 0.7 peaked 1.10 dB at ss_cold, because the
+       mirror-input pole is slower than planned (see R3).
+     - frontend_ac peaking on all fourteen nodes at every corner, run in CI
+       (at most 0.74 dB). The Ck sweep of 0.8 to 1.2 times at tt and the run
+       with tt transistors and high passives are not run yet.
+   * - R2
+     - With Ru I = 12.5 mV / Af the LSB grows to 30.9 mV, and at ss_hot the
+       top threshold reaches the end of the ramp.
+     - high
+     - Ru I = 12.5 mV times Af, with Af = 0.927 from buffer_dc at tt. The
+       ramp spans ±130 mV. Ru also takes in the 10.6 uA that the mirror
+       really sinks.
+     - adc_ramp at every corner prints the seven transitions. buffer_dc
+       prints Af. model_thresholds is not built yet.
+   * - R3
+     - Mirror matching and a fast mirror pole cannot both hold.
+     - high
+     - The mirror is sized for matching (w 5 l 0.7, 3.5 um2 a unit, gm/I of
+       18). tm/ts is 3.1 at tt and 3.6 at ss_hot, above the 2.5 budget, and
+       the bandwidth row still holds at every corner.
+     - frontend_ac at every corner, run in CI. The yield bench that prints
+       the two sigmas apart is not built yet.
+   * - R4
+     - A trip point read at the source counts the section mismatch as
+       comparator offset.
+     - high
+     - comparator_offset reads v(inp) - v(inn) at the comparator pins, and
+       prints the source trip point apart.
+     - comparator_offset at ss_cold, 40 samples, run in CI. The run with one
+       section a unit short is not done yet.
+   * - R5
+     - A yield taken from about eight comparators a run depends on the seed.
+     - medium
+     - The yield bench is to use at least 100 comparators on one ramp and
+       200 sections by DC in one draw.
+     - Not built yet (listed in signoff/pending).
+   * - R6
+     - A one-unit short moves a threshold by half an LSB and escapes the
+       yield row.
+     - medium
+     - The planted circuit fault for the model exchanges n+ and n- in
+       comparator 2.
+     - Not built yet, as it needs the model (listed in signoff/pending).
+   * - R7
+     - A same-phase Ck on a narrow section hides in a differential average.
+     - medium
+     - Bandwidth and peaking are the worst over the fourteen comparator
+       input nodes, and the fault is planted on sn0.
+     - The ck_same_phase fault entry, run in CI. By hand its bandwidth fell
+       to 142 MHz at tt and 109 MHz at ss_hot.
+   * - R8
+     - The follower had no line in the bandwidth budget.
+     - medium
+     - frontend_ac prints the follower response at fp and fn. The 1.5 GHz
+       budget is not met (fp reaches 491 MHz at tt and 366 MHz at ss_hot),
+       because the section tops load fp with their full C01 above the mirror
+       pole, about 400 fF in all. The section-node row still holds.
+     - frontend_ac at every corner, run in CI. The run with a 0 Ohm source
+       was done by hand at tt (369 MHz at the section nodes, lower than with
+       1 kOhm).
+   * - R9
+     - Follower headroom at ss_cold.
+     - medium
+     - Follower w 120 l 0.42 in moderate inversion, load source near 0.1 V
+       of overdrive. At ss_cold fp reaches 1.317 V and the load keeps
+       0.184 V above Vdsat.
+     - buffer_dc at every corner. The crossing run at ss_cold outside CI is
+       not done yet.
+   * - R10
+     - A diode-loaded preamplifier has no headroom at ss_cold.
+     - medium
+     - res_high_po loads dropping about 0.36 V. Every preamplifier device is
+       saturated at ss_cold with +110 mV from 1.09 to 1.40 V of common
+       mode. Below about 0.95 V the tail enters shallow triode, which the
+       outer comparators meet at ss_hot, and the decision hardly moves.
+     - Operating point by hand at ss_cold, then comparator_delay and
+       comparator_offset at ss_cold in CI.
+   * - R11
+     - The resistor heads were missing from the budget.
+     - medium
+     - Heads are carried in R, ts and the common drop, and cancel between the
+       halves because both have two strips of one width.
+     - frontend_ac prints bw_nock_mhz at every corner: 192 MHz at tt and
+       158 MHz at ss_hot, below the 275 and 235 MHz of the budget, because
+       the follower now limits it.
+
+Cases from a second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - The corner benches fed a fixed 10 uA while the product's reference
+       tracks the resistor, so at ss_hot the LSB grew to about 29.8 mV with
+       19% more current everywhere, and the yield figure would be taken at a
+       bias the product never has.
+     - high
+     - Every bench takes ibias from benches/ibias_reference.spice, a current
+       that follows a res_high_po strip and gives 10 uA at tt and 27 C (9.1,
+       8.5 and 12.0 uA at ss_cold, ss_hot and ff_cold). With tracking=0 it
+       gives a fixed 10 uA for the extra run.
+     - Every bench in CI uses the tracking reference. The fixed 10 uA run is
+       ``make fixed-ibias``, outside CI. The yield figure that the case
+       names waits for the yield bench (listed in signoff/pending).

@@ -1,0 +1,10 @@
+* Cell ports in the kit's own order, one cell continued on a second line
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+.ends
+.subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR
++ Y
+.ends
+.subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO
+.ends
+.subckt sky130_fd_sc_hd__dfrtn_1 CLK_N D RESET_B VGND VNB VPB VPWR Q
+.ends

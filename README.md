@@ -1,0 +1,90 @@
+# Pecwin
+
+Pecwin is a 3-bit window flash ADC on SKY130 that converts the voltage-error
+signal of a digital multiphase buck controller at 200 MS/s. Seven comparators
+have thresholds at 0, ±25, ±50 and ±75 mV of differential input, so one LSB is
+25 mV and the code saturates at 0 or 7 outside the window, with its flag. It
+runs from 1.62 to 1.98 V over -40 to 105 C.
+
+Every comparator has its own analog section on each half of the input, a
+res_high_po resistor above a 1:2 NMOS current mirror, so no comparator hangs on
+a shared ladder. The pole that each resistor makes with the comparator input
+capacitance C01 is cancelled by a MIM capacitor Ck that couples the opposite
+input phase into the mirror input, after Lecture 3, "High-speed ADCs for
+radiation-hardened SiGe processes", section 3.1.6.
+
+## Block diagram
+
+```
+ vinp -> [follower P] --fp--+--> 7 sections (+ half): R(n+) over a 1:2 mirror --> sp[k] --+
+                            |        (Ck from fn into each + mirror)                     +--> 7 comparators --> therm[6:0] --> encoder --> code[2:0] over under
+ vinn -> [follower N] --fn--+--> 7 sections (- half): R(n-) over a 1:2 mirror --> sn[k] --+
+ ibias -> bias tree -> vbp_sec, vbp_buf, vbn_pre            clk -> clock driver -> comparators, encoder
+```
+
+| Block | File | Content |
+|---|---|---|
+| pecwin_bias | ip/pecwin_bias.spice | NMOS reference diode, PMOS diodes for the section and follower sources, preamplifier tail diode |
+| pecwin_buffer | ip/pecwin_buffer.spice | Two pfet_01v8_lvt source followers, bodies tied to their sources, on pfet_01v8 load sources |
+| pecwin_section | ip/pecwin_section.spice | res_high_po of `units` units over a 1:2 nfet_01v8 mirror, with Ck from the opposite phase |
+| pecwin_frontend | ip/pecwin_frontend.spice | Buffer and fourteen sections, with estimated wire loads |
+| pecwin_comparator | ip/pecwin_comparator.spice | Resistor-loaded NMOS preamplifier, StrongARM latch, NAND SR latch |
+| pecwin_clock | ip/pecwin_clock.spice | Inverter chains for the comparator and encoder clocks |
+| pecwin_encoder | rtl/pecwin_encoder.sv | Thermometer capture on the falling edge, majority bubble suppression, registered code and flags |
+| pecwin_adc | ip/pecwin_adc.spice | The converter, with estimated wire loads between the blocks |
+
+The encoder is mapped to sky130_fd_sc_hd by `scripts/encoder_synth.ys` at build
+time and written as a SPICE subcircuit of the kit's cells by
+`scripts/netlist_to_spice.py`, so the whole-converter bench simulates it at
+transistor level and counts its power. The mapped netlist is built, not
+committed.
+
+## Ports
+
+| Port | Direction | Use |
+|---|---|---|
+| vinp, vinn | in | Differential input at 0.6 V common mode |
+| clk | in | 200 MHz, 50% duty, the rising edge samples the input |
+| rst_n | in | Active-low asynchronous reset of the encoder registers |
+| ibias | in | 10 uA reference current sunk into the IP, tracking the res_high_po body |
+| code[2:0] | out | Offset binary, valid 1.5 clock cycles after the sampling edge |
+| over, under | out | Asserted with code 7 and code 0 |
+| vdda, vssa, vddd, vssd | supply | Analog and digital supplies |
+
+The LSB is Ru times the section current, so it follows the resistor. The benches
+feed ibias from `benches/ibias_reference.spice`, a current that follows a
+res_high_po strip and gives 10 uA at tt and 27 C, as the product's reference
+must. It gives 9.1 uA at ss_cold, 8.5 uA at ss_hot and 12.0 uA at ff_cold.
+`make fixed-ibias` runs the converter on a fixed 10 uA at every corner.
+
+## Results
+
+Every figure below comes from the schematic, with estimated wire loads, in the
+run of `signoff sim signoff/pecwin.toml BENCH --corner CORNER` named beside it.
+Nothing is drawn yet, so no figure comes from an extracted layout.
+
+RESULTS_TABLE
+
+## Building and testing
+
+    make          # builds the encoder netlist and runs the whole converter at tt, printing its code table
+    make test     # unit tests of the scripts, then signoff run, then the pending list
+
+The project needs these tools on the machine:
+
+- signoff, the project's sign-off. It judges every row of the specification
+  on the benches of `signoff/pecwin.toml`. Only a last line of SIGNOFF PASS is
+  signed off. SIGNOFF OPEN means that everything that failed is listed in
+  `signoff/pending`.
+- ngspice, Yosys with read_slang, Python 3 with numpy, GNU make and patch.
+- The SKY130 kit (sky130A, with sky130_fd_pr and sky130_fd_sc_hd) under
+  PDK_ROOT.
+
+`.ci/run` installs what a fresh machine lacks and runs `make test`.
+
+## Open items
+
+`signoff/pending` lists every row that is not met yet and every part of the
+specification that is not built, each with its reason. `doc/design_review.rst`
+keeps the review of the plan and the run that covers each case, and
+`doc/notes/` keeps one note for each design failure met on the way.

@@ -45,16 +45,19 @@ Findings on the plan
      - The mirror is sized for matching (w 5 l 0.7, 3.5 um2 a unit, gm/I of
        18). tm/ts is 3.1 at tt and 3.6 at ss_hot, above the 2.5 budget, and
        the bandwidth row still holds at every corner.
-     - frontend_ac at every corner, run in CI. The yield bench that prints
-       the two sigmas apart is not built yet.
+     - frontend_ac at every corner, run in CI. In the 40-sample
+       comparator_offset run at ss_cold the source trip spread (6.99 mV)
+       against the pin offset (4.79 mV) puts about 5.1 mV of section error on
+       the comparator-3 pair, over the 4 mV budget for the widest pair. The
+       yield bench that prints the two sigmas apart is not built yet.
    * - R4
      - A trip point read at the source counts the section mismatch as
        comparator offset.
      - high
      - comparator_offset reads v(inp) - v(inn) at the comparator pins, and
        prints the source trip point apart.
-     - comparator_offset at ss_cold, 40 samples, run in CI. The run with one
-       section a unit short is not done yet.
+     - comparator_offset at ss_cold, 40 samples, run in CI: 4.79 mV at the
+       pins. The run with one section a unit short is not done yet.
    * - R5
      - A yield taken from about eight comparators a run depends on the seed.
      - medium
@@ -134,5 +137,9 @@ Cases from a second reading
        8.5 and 12.0 uA at ss_cold, ss_hot and ff_cold). With tracking=0 it
        gives a fixed 10 uA for the extra run.
      - Every bench in CI uses the tracking reference. The fixed 10 uA run is
-       ``make fixed-ibias``, outside CI. The yield figure that the case
-       names waits for the yield bench (listed in signoff/pending).
+       ``make fixed-ibias``, outside CI. On it the outer transitions of
+       adc_ramp fall at ±84 mV at ss_hot and ±65 mV at ff_cold, against
+       ±73 and ±79 mV on the tracking reference, and all eight codes still
+       appear in order at every corner at 200 and 250 MS/s. The yield figure
+       that the case names waits for the yield bench (listed in
+       signoff/pending).

@@ -185,13 +185,23 @@ def window(table):
     return time[rising[0]], time[rising[-1]]
 
 
+def check_supply(supply, expected):
+    """The clock swings rail to rail, so its top must be the corner's vdd."""
+    if expected is None:
+        return
+    if abs(supply - expected) > 0.03 * expected:
+        raise MeasureError(f"the clock tops out at {supply:.3f} V, not at the corner's {expected:.3f} V")
+
+
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    expected = os.environ.get("SIGNOFF_VDD")
     try:
         table = read_table(os.path.join(folder, "adc_ramp.txt"))
         start, stop = window(table)
         inputs, codes, over, under = conversions(table, start, stop)
         supply = float(np.max(table["clk"]))
+        check_supply(supply, float(expected) if expected else None)
         power = average_power(table["time"], (table["idda"], table["iddd"]), supply, start, stop)
     except MeasureError as error:
         print(f"adc_ramp_post: {error}", file=sys.stderr)

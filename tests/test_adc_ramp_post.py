@@ -70,9 +70,12 @@ def run_main(folder):
 class RampTest(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()
+        self.saved_vdd = os.environ.pop("SIGNOFF_VDD", None)
 
     def tearDown(self):
         shutil.rmtree(self.folder)
+        if self.saved_vdd is not None:
+            os.environ["SIGNOFF_VDD"] = self.saved_vdd
 
     def test_ideal_converter(self):
         write_table(self.folder, synthetic_run())
@@ -136,6 +139,21 @@ class RampTest(unittest.TestCase):
                 handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
         status, _ = run_main(self.folder)
         self.assertEqual(status, 1)
+
+    def status_at_vdd(self, vdd):
+        write_table(self.folder, synthetic_run())
+        os.environ["SIGNOFF_VDD"] = vdd
+        try:
+            status, _ = run_main(self.folder)
+        finally:
+            del os.environ["SIGNOFF_VDD"]
+        return status
+
+    def test_other_corner_supply_fails(self):
+        self.assertEqual(self.status_at_vdd("1.62"), 1)
+
+    def test_own_corner_supply_passes(self):
+        self.assertEqual(self.status_at_vdd("1.8"), 0)
 
     def test_output_between_rails_fails(self):
         table = synthetic_run()

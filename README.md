@@ -63,7 +63,35 @@ Every figure below comes from the schematic, with estimated wire loads, in the
 run of `signoff sim signoff/pecwin.toml BENCH --corner CORNER` named beside it.
 Nothing is drawn yet, so no figure comes from an extracted layout.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+| Codes in order, 200 MS/s (codes_typical, codes) | at least 8 | 8 | 8 | 8 | 8 | adc_ramp |
+| Power with the encoder (power) | at most 4.5 mW | 1.85 mW | | | | adc_ramp |
+| Comparator offset sigma, 40 samples (comparator_offset_sigma) | at most 6 mV | | 4.79 mV | | | comparator_offset |
+| Decision at 12.5 mV overdrive (decision_time) | at most 1.6 ns | 0.43 ns | 0.60 ns | 0.64 ns | 0.30 ns | comparator_delay |
+| -1 dB bandwidth, worst of fourteen nodes (bandwidth) | at least 250 MHz | 451 MHz | 443 MHz | 370 MHz | 554 MHz | frontend_ac |
+| Peaking, worst of fourteen nodes (peaking) | at most 1 dB | 0.51 dB | 0.74 dB | 0.74 dB | 0.29 dB | frontend_ac |
+| Bandwidth with Ck over without, stretch (bandwidth_ratio_ck) | at least 2 | 2.35 | 2.58 | 2.35 | 2.30 | frontend_ac |
+| Codes in order at 250 MS/s, stretch (codes_250) | at least 8 | 8 | 8 | 8 | 8 | adc_ramp, fs_mhz = 250 |
+| Yield (yield) | at least 90% | not built yet | | | | yield |
+| Model against transistors (model_thresholds) | at most 0.25 LSB | not built yet | | | | model_thresholds |
+| Encoder bench, reset, route and slack | 0 failures, 0 unknown, 0 violations, no negative slack | not built yet | | | | encoder_bench, encoder_flow |
+
+Power is the average of both supplies over the ramp, read from the transient.
+The judged rows sit at the corners that the specification names (power at tt,
+the offset at ss_cold, the decision at ss_cold and ss_hot), and the other
+figures are printed for reference. The same adc_ramp runs read the seven code
+transitions at tt at -75.8, -51.4, -24.4, 0.0, 24.4, 51.5 and 75.9 mV, within one
+conversion step (2.7 mV of ramp) of the thresholds.
+
+Other figures of the same runs:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|
+| Follower gain Af | 0.927 | 0.931 | 0.926 | 0.929 | buffer_dc |
+| Follower -1 dB at fp and fn | 491 MHz | 450 MHz | 366 MHz | 696 MHz | frontend_ac |
+| -1 dB bandwidth without Ck | 192 MHz | 172 MHz | 158 MHz | 241 MHz | frontend_ac |
+| Power with the encoder | 1.85 mW | 1.41 mW | 1.43 mW | 2.39 mW | adc_ramp |
 
 ## Building and testing
 

@@ -189,6 +189,10 @@ def check_supply(supply, expected):
     """The clock swings rail to rail, so its top must be the corner's vdd."""
     if expected is None:
         return
+    try:
+        expected = float(expected)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD is not a number: {expected!r}")
     if abs(supply - expected) > 0.03 * expected:
         raise MeasureError(f"the clock tops out at {supply:.3f} V, not at the corner's {expected:.3f} V")
 
@@ -201,7 +205,7 @@ def main(argv):
         start, stop = window(table)
         inputs, codes, over, under = conversions(table, start, stop)
         supply = float(np.max(table["clk"]))
-        check_supply(supply, float(expected) if expected else None)
+        check_supply(supply, expected)
         power = average_power(table["time"], (table["idda"], table["iddd"]), supply, start, stop)
     except MeasureError as error:
         print(f"adc_ramp_post: {error}", file=sys.stderr)

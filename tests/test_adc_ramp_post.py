@@ -152,6 +152,9 @@ class RampTest(unittest.TestCase):
     def test_other_corner_supply_fails(self):
         self.assertEqual(self.status_at_vdd("1.62"), 1)
 
+    def test_garbled_corner_supply_fails(self):
+        self.assertEqual(self.status_at_vdd("1.8V"), 1)
+
     def test_own_corner_supply_passes(self):
         self.assertEqual(self.status_at_vdd("1.8"), 0)
 

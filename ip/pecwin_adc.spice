@@ -21,6 +21,21 @@ Xencoder clk_dig rst_n therm0 therm1 therm2 therm3 therm4 therm5 therm6 code0 co
 * Estimated from a comparator pitch of about 20 um and a 150 um array; each
 * line goes when the net it loads is drawn.
 Cw_vbn_pre vbn_pre vssa 30f
+* section node to comparator, each
+Cw_sp0 sp0 vssa 8f
+Cw_sp1 sp1 vssa 8f
+Cw_sp2 sp2 vssa 8f
+Cw_sp3 sp3 vssa 8f
+Cw_sp4 sp4 vssa 8f
+Cw_sp5 sp5 vssa 8f
+Cw_sp6 sp6 vssa 8f
+Cw_sn0 sn0 vssa 8f
+Cw_sn1 sn1 vssa 8f
+Cw_sn2 sn2 vssa 8f
+Cw_sn3 sn3 vssa 8f
+Cw_sn4 sn4 vssa 8f
+Cw_sn5 sn5 vssa 8f
+Cw_sn6 sn6 vssa 8f
 Cw_clk_cmp clk_cmp vssd 40f
 Cw_clk_dig clk_dig vssd 20f
 Cw_therm0 therm0 vssd 5f

@@ -23,23 +23,10 @@ Xsn6 fn fp sn6 vbp_sec vdda vssa pecwin_section units=1
 
 * WIRE LOADS
 * Estimates for the unrouted block, removed once the core is drawn and extracted. The
-* follower n-well (about 160 um2 at w 120 um) is estimated here as well.
+* follower n-well (about 160 um2 at w 120 um) is estimated here as well. The wire from
+* each section node to its comparator lies outside this block and is loaded in pecwin_adc.
 Cw_fp fp vssa 30f ; along the fourteen sections
 Cw_fn fn vssa 30f ; along the fourteen sections
-Cw_sp0 sp0 vssa 8f ; section to comparator, each
-Cw_sp1 sp1 vssa 8f
-Cw_sp2 sp2 vssa 8f
-Cw_sp3 sp3 vssa 8f
-Cw_sp4 sp4 vssa 8f
-Cw_sp5 sp5 vssa 8f
-Cw_sp6 sp6 vssa 8f
-Cw_sn0 sn0 vssa 8f
-Cw_sn1 sn1 vssa 8f
-Cw_sn2 sn2 vssa 8f
-Cw_sn3 sn3 vssa 8f
-Cw_sn4 sn4 vssa 8f
-Cw_sn5 sn5 vssa 8f
-Cw_sn6 sn6 vssa 8f
 Cw_well_fp fp vssa 15f
 Cw_well_fn fn vssa 15f
 .ends

@@ -15,6 +15,7 @@ CK_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 POINTS_PER_DECADE = 40
 START_HZ = 1e6
 STOP_HZ = 2e10
+WIRE_LOAD = "8f"  # estimate for the route outside the drawn core
 
 
 class MeasureError(Exception):
@@ -148,6 +149,8 @@ def deck(header, netlist, frontend, reference, table):
     ]
     for k in range(7):
         lines.append(f"Xcmp{k} sp{k} sn{k} clk vbn_pre q{k} qb{k} vdda 0 pecwin_comparator")
+    lines += ["", "* SECTION NODE TO COMPARATOR WIRE"]
+    lines += [f"Cw_{name} {name} 0 {WIRE_LOAD}" for name in SECTION_NODES]
 
     vectors = [f"v({name})" for name in SECTION_NODES] + [f"v(xfe.{name})" for name in FOLLOWER_NODES]
     lines += [

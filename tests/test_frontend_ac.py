@@ -156,6 +156,8 @@ class CommandTest(unittest.TestCase):
         self.assertIn("Vsn sn cm dc 0 ac 0.5 180\n", deck)
         self.assertIn("Rsp sp vinp 1k", deck)
         self.assertEqual(deck.count("pecwin_comparator"), 7)
+        self.assertIn("Cw_sn0 sn0 0 8f\n", deck)
+        self.assertEqual(deck.count(" 0 8f\n"), 14)
         self.assertTrue(np.all([f"let {name} = mag(" in deck for name in frontend_ac.SECTION_NODES]))
 
 

@@ -15,6 +15,8 @@ CK_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 POINTS_PER_DECADE = 40
 START_HZ = 1e6
 STOP_HZ = 2e10
+G_START_HZ = 1e6
+G_STOP_HZ = 1e7
 WIRE_LOAD = "8f"  # estimate for the route outside the drawn core
 
 
@@ -25,8 +27,9 @@ class MeasureError(Exception):
 # READING
 
 
-def read_table(path, names):
-    """Frequency and magnitude columns written by ngspice wrdata."""
+def read_table(path, names, positive=True):
+    """Frequency and value columns written by ngspice wrdata. Magnitudes
+    must be positive; real and imaginary parts may take either sign."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     with open(path) as handle:
@@ -54,9 +57,10 @@ def read_table(path, names):
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise MeasureError(f"{path}: frequency not rising")
     columns = {name: data[:, header.index(name)] for name in names}
-    for name, magnitude in columns.items():
-        if np.any(magnitude <= 0):
-            raise MeasureError(f"{path}: {name} has a zero or negative magnitude")
+    if positive:
+        for name, magnitude in columns.items():
+            if np.any(magnitude <= 0):
+                raise MeasureError(f"{path}: {name} has a zero or negative magnitude")
     return frequency, columns
 
 
@@ -104,31 +108,109 @@ def judge(frequency, columns):
 # NETLIST
 
 
-def without_ck(netlist):
-    """The cell netlist with every MIM capacitor of pecwin_section removed."""
-    kept, removed, inside = [], 0, False
+def logical_lines(netlist):
+    """SPICE lines with their '+' continuations joined."""
+    lines = []
     for line in netlist.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == "pecwin_section"
-        elif words and words[0].lower() == ".ends":
-            inside = False
-        elif inside and words and words[0][0] in "xX" and CK_MODEL in words:
-            removed += 1
-            continue
-        kept.append(line)
-    if removed == 0:
-        raise MeasureError("no Ck found in pecwin_section")
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def is_ck(line):
+    words = line.split()
+    return bool(words) and words[0][0] in "xXcC" and CK_MODEL in words
+
+
+def without_ck(netlist):
+    """The cell netlist with every MIM capacitor removed. The extracted front
+    end is flat and renumbered, and every MIM in it is a Ck."""
+    lines = logical_lines(netlist)
+    kept = [line for line in lines if not is_ck(line)]
+    if len(kept) == len(lines):
+        raise MeasureError("no Ck found in the netlist")
     return "\n".join(kept) + "\n"
 
 
-def deck(header, netlist, frontend, reference, table):
+def scale_value(text, factor):
+    match = re.fullmatch(r"([0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)", text)
+    if not match:
+        raise MeasureError(f"unreadable size {text}")
+    return f"{float(match.group(1)) * factor:.6g}{match.group(2)}"
+
+
+def scaled_ck(netlist, scale):
+    """Every MIM with w and l both multiplied by sqrt(scale), so its area
+    follows scale and its perimeter follows sqrt(scale)."""
+    if scale <= 0:
+        raise MeasureError(f"Ck scale {scale} is not positive")
+    factor = math.sqrt(scale)
+    lines, changed = [], 0
+    for line in logical_lines(netlist):
+        if is_ck(line):
+            words = line.split()
+            sizes = [index for index, word in enumerate(words) if re.match(r"[wlWL]=", word)]
+            if len(sizes) != 2:
+                raise MeasureError(f"Ck without w and l: {line}")
+            for index in sizes:
+                name, value = words[index].split("=", 1)
+                words[index] = f"{name}={scale_value(value, factor)}"
+            line = " ".join(words)
+            changed += 1
+        lines.append(line)
+    if changed == 0:
+        raise MeasureError("no Ck found in the netlist")
+    return "\n".join(lines) + "\n"
+
+
+def holds_frontend(netlist):
+    return any(line.split()[:2] == [".subckt", "pecwin_frontend"]
+               for line in netlist.lower().splitlines() if line.strip())
+
+
+# CANCELLATION RATIO
+
+
+def cancellation(own, opposite, node, drives):
+    """g = Ki Ck / C01 of one section at low frequency.
+
+    drives holds two runs, each a dict of complex values at fp, fn and the
+    node. The node is v = a own + b opposite, where a = 1 / (1 + s ts) and
+    b = -s R Ki Ck / (1 + s ts), so Im(b) / Im(a) is g."""
+    matrix = np.array([[run[own], run[opposite]] for run in drives])
+    values = np.array([run[node] for run in drives])
+    if abs(np.linalg.det(matrix)) < 1e-9:
+        raise MeasureError(f"the two drives do not separate the followers at {node}")
+    a, b = np.linalg.solve(matrix, values)
+    if a.imag >= 0:
+        raise MeasureError(f"{node} shows no lagging pole from its own follower")
+    return b.imag / a.imag
+
+
+def node_halves(name):
+    return ("fp", "fn") if name.startswith("sp") else ("fn", "fp")
+
+
+def cancellation_ratios(drives):
+    return {name: cancellation(*node_halves(name), name, drives) for name in SECTION_NODES}
+
+
+# DECKS
+
+
+def deck(header, netlist, reference, table, drive="differential"):
+    """AC deck of the front end with its comparators. drive is differential,
+    or p or n for one side alone at the lowest frequencies (real and
+    imaginary parts written)."""
     probes = SECTION_NODES + FOLLOWER_NODES
+    source_p = {"differential": "ac 0.5", "p": "ac 1", "n": "ac 0"}[drive]
+    source_n = {"differential": "ac 0.5 180", "p": "ac 0", "n": "ac 1"}[drive]
     lines = [
         "frontend_ac",
         f".include {header}",
         f".include {netlist}",
-        f".include {frontend}",
         f".include {reference}",
         "",
         "* SUPPLY AND BIAS",
@@ -139,8 +221,8 @@ def deck(header, netlist, frontend, reference, table):
         "",
         "* INPUT",
         "Vcm cm 0 0.6",
-        "Vsp sp cm dc 0 ac 0.5",
-        "Vsn sn cm dc 0 ac 0.5 180",
+        f"Vsp sp cm dc 0 {source_p}",
+        f"Vsn sn cm dc 0 {source_n}",
         "Rsp sp vinp 1k",
         "Rsn sn vinn 1k",
         "",
@@ -158,15 +240,24 @@ def deck(header, netlist, frontend, reference, table):
         ".control",
         "set num_threads=1",
         "save " + " ".join(vectors),
-        f"ac dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g}",
     ]
-    for name, vector in zip(probes, vectors):
-        lines.append(f"let {name} = mag({vector})")
+    if drive == "differential":
+        lines.append(f"ac dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g}")
+        columns = probes
+        for name, vector in zip(probes, vectors):
+            lines.append(f"let {name} = mag({vector})")
+    else:
+        lines.append(f"ac dec 2 {G_START_HZ:g} {G_STOP_HZ:g}")
+        columns = []
+        for name, vector in zip(probes, vectors):
+            lines.append(f"let {name}_re = real({vector})")
+            lines.append(f"let {name}_im = imag({vector})")
+            columns += [f"{name}_re", f"{name}_im"]
     lines += [
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
-        f"wrdata {table} " + " ".join(probes),
+        f"wrdata {table} " + " ".join(columns),
         ".endc",
         ".end",
     ]
@@ -176,14 +267,14 @@ def deck(header, netlist, frontend, reference, table):
 # RUNS
 
 
-def simulate(folder, name, header, netlist, frontend, reference):
+def simulate(folder, name, header, netlist, reference, drive="differential"):
     table = os.path.join(folder, f"{name}.txt")
     path = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
     if os.path.exists(table):
         os.remove(table)
     with open(path, "w") as handle:
-        handle.write(deck(header, netlist, frontend, reference, table))
+        handle.write(deck(header, netlist, reference, table, drive))
     with open(log, "w") as output:
         result = subprocess.run(["ngspice", "-b", path], stdout=output, stderr=subprocess.STDOUT)
     if result.returncode != 0:
@@ -192,7 +283,19 @@ def simulate(folder, name, header, netlist, frontend, reference):
         text = handle.read()
     if re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
         raise MeasureError(f"ngspice reported an error on {name}, see {log}")
-    return read_table(table, SECTION_NODES + FOLLOWER_NODES)
+    probes = SECTION_NODES + FOLLOWER_NODES
+    if drive == "differential":
+        return read_table(table, probes)
+    frequency, columns = read_table(table, [f"{name}_{part}" for name in probes for part in ("re", "im")],
+                                    positive=False)
+    return {name: complex(columns[f"{name}_re"][0], columns[f"{name}_im"][0]) for name in probes}
+
+
+def write(folder, name, text):
+    path = os.path.join(folder, name)
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
 
 
 def main():
@@ -204,23 +307,35 @@ def main():
         print(f"frontend_ac: {error.args[0]} is not set", file=sys.stderr)
         return 2
 
-    frontend = os.path.abspath(os.path.join("ip", "pecwin_frontend.spice"))
     reference = os.path.abspath(os.path.join("benches", "ibias_reference.spice"))
     try:
+        scale = float(os.environ.get("SIGNOFF_CK_SCALE", "1"))
+    except ValueError:
+        print("frontend_ac: SIGNOFF_CK_SCALE is not a number", file=sys.stderr)
+        return 2
+    try:
         with open(netlist) as handle:
-            stripped = without_ck(handle.read())
-        netlist_nock = os.path.join(folder, "cells_without_ck.spice")
-        with open(netlist_nock, "w") as handle:
-            handle.write(stripped)
+            text = handle.read()
+        if not holds_frontend(text):
+            raise MeasureError(f"{netlist} does not define pecwin_frontend")
+        if scale != 1:
+            text = scaled_ck(text, scale)
+            netlist = write(folder, "cells_scaled_ck.spice", text)
+        netlist_nock = write(folder, "cells_without_ck.spice", without_ck(text))
 
-        frequency, columns = simulate(folder, "with_ck", header, netlist, frontend, reference)
+        frequency, columns = simulate(folder, "with_ck", header, netlist, reference)
         sections = {name: columns[name] for name in SECTION_NODES}
         (bw_node, bw), (peak_node, peak) = judge(frequency, sections)
         followers = {name: columns[name] for name in FOLLOWER_NODES}
         (_, fp_bw), (_, fp_peak) = judge(frequency, followers)
 
-        frequency, columns = simulate(folder, "without_ck", header, netlist_nock, frontend, reference)
+        frequency, columns = simulate(folder, "without_ck", header, netlist_nock, reference)
         (nock_node, nock_bw), _ = judge(frequency, {name: columns[name] for name in SECTION_NODES})
+
+        drives = [simulate(folder, f"drive_{side}", header, netlist, reference, side) for side in ("p", "n")]
+        ratios = cancellation_ratios(drives)
+        g_low_node, g_low = worst(ratios, min)
+        g_high_node, g_high = worst(ratios, max)
     except (MeasureError, OSError) as error:
         print(f"frontend_ac: {error}", file=sys.stderr)
         return 1
@@ -232,6 +347,9 @@ def main():
     print(f"bw_ratio = {bw / nock_bw:.3f}")
     print(f"fp_bw_1db_mhz = {fp_bw / 1e6:.1f}")
     print(f"fp_peaking_db = {fp_peak:.3f}")
+    print(f"* g lowest at {g_low_node}, highest at {g_high_node}")
+    print(f"g_min = {g_low:.3f}")
+    print(f"g_max = {g_high:.3f}")
     return 0
 
 

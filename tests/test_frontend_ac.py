@@ -110,25 +110,93 @@ class WorstTest(unittest.TestCase):
 
 
 class NetlistTest(unittest.TestCase):
-    NETLIST = "\n".join([
+    SCHEMATIC = "\n".join([
         ".subckt pecwin_section top opp out vbp_sec vdda vssa units=1",
         "XRa top out vssa sky130_fd_pr__res_high_po w=0.69 l=2",
         "XCk mi opp sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2",
         ".ends",
-        ".subckt other a b",
-        "XC1 a b sky130_fd_pr__cap_mim_m3_1 w=5 l=5",
+    ])
+    FLAT = "\n".join([
+        ".subckt pecwin_frontend vinp vinn fp_out",
+        "X0 xsn0_mi fp sky130_fd_pr__cap_mim_m3_1 l=2.5",
+        "+ w=2.5u",
+        "X1 xsn0_out xsn0_mi vssa vssa sky130_fd_pr__nfet_01v8 ad=1 pd=2 as=1 ps=2 w=5 l=0.7",
+        "X2 xsp0_mi fn sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5",
+        "C0 fp vssa 12.5f",
         ".ends",
     ])
 
-    def test_removes_ck_of_the_section_only(self):
-        stripped = frontend_ac.without_ck(self.NETLIST)
-        self.assertNotIn("XCk", stripped)
-        self.assertIn("XRa", stripped)
-        self.assertIn("XC1", stripped)
+    def test_removes_every_ck(self):
+        stripped = frontend_ac.without_ck(self.FLAT)
+        self.assertNotIn("cap_mim", stripped)
+        self.assertNotIn("w=2.5u", stripped)
+        self.assertIn("X1 xsn0_out", stripped)
+        self.assertIn("C0 fp vssa 12.5f", stripped)
+        self.assertIn("XRa", frontend_ac.without_ck(self.SCHEMATIC))
 
-    def test_section_without_ck_fails(self):
+    def test_netlist_without_ck_fails(self):
         with self.assertRaises(frontend_ac.MeasureError):
-            frontend_ac.without_ck(self.NETLIST.replace("XCk", "* XCk"))
+            frontend_ac.without_ck(self.SCHEMATIC.replace("XCk", "* XCk"))
+
+    def test_scaled_ck_area(self):
+        scaled = frontend_ac.scaled_ck(self.FLAT, 0.64)
+        self.assertIn("X0 xsn0_mi fp sky130_fd_pr__cap_mim_m3_1 l=2 w=2u", scaled)
+        self.assertIn("X2 xsp0_mi fn sky130_fd_pr__cap_mim_m3_1 w=2 l=2", scaled)
+        self.assertIn("w=5 l=0.7", scaled)
+
+    def test_scaled_ck_without_size_fails(self):
+        with self.assertRaises(frontend_ac.MeasureError):
+            frontend_ac.scaled_ck(self.SCHEMATIC.replace(" l=2.2", ""), 1.2)
+        with self.assertRaises(frontend_ac.MeasureError):
+            frontend_ac.scaled_ck(self.SCHEMATIC.replace("w=2.2", "w=big"), 1.2)
+        with self.assertRaises(frontend_ac.MeasureError):
+            frontend_ac.scaled_ck(self.SCHEMATIC, 0)
+
+    def test_holds_frontend(self):
+        self.assertTrue(frontend_ac.holds_frontend(self.FLAT))
+        self.assertFalse(frontend_ac.holds_frontend(self.SCHEMATIC))
+
+
+class CancellationTest(unittest.TestCase):
+    OMEGA = 2 * np.pi * 1e6
+    TS = 250e-12
+
+    def section(self, g, own, opposite):
+        s = 1j * self.OMEGA
+        return (own - s * g * self.TS * opposite) / (1 + s * self.TS)
+
+    def drives(self, g_p, g_n):
+        runs = []
+        for fp, fn in ((0.93 + 0.001j, 0.01), (0.02, 0.92 - 0.002j)):
+            run = {"fp": fp, "fn": fn}
+            run["sp0"] = self.section(g_p, fp, fn)
+            run["sn0"] = self.section(g_n, fn, fp)
+            runs.append(run)
+        return runs
+
+    def test_known_ratio_on_each_half(self):
+        runs = self.drives(0.55, 0.85)
+        self.assertAlmostEqual(frontend_ac.cancellation("fp", "fn", "sp0", runs), 0.55, places=4)
+        self.assertAlmostEqual(frontend_ac.cancellation("fn", "fp", "sn0", runs), 0.85, places=4)
+
+    def test_same_phase_ck_reads_negative(self):
+        runs = self.drives(-0.4, 0.7)
+        self.assertAlmostEqual(frontend_ac.cancellation("fp", "fn", "sp0", runs), -0.4, places=4)
+
+    def test_halves_follow_the_node_name(self):
+        self.assertEqual(frontend_ac.node_halves("sp3"), ("fp", "fn"))
+        self.assertEqual(frontend_ac.node_halves("sn3"), ("fn", "fp"))
+
+    def test_drives_that_do_not_separate_fail(self):
+        runs = self.drives(0.6, 0.6)
+        runs[1] = dict(runs[0])
+        with self.assertRaises(frontend_ac.MeasureError):
+            frontend_ac.cancellation("fp", "fn", "sp0", runs)
+
+    def test_node_without_pole_fails(self):
+        runs = [{"fp": 1.0, "fn": 0.0, "sp0": 1.0 + 0.01j}, {"fp": 0.0, "fn": 1.0, "sp0": 0.0}]
+        with self.assertRaises(frontend_ac.MeasureError):
+            frontend_ac.cancellation("fp", "fn", "sp0", runs)
 
 
 class CommandTest(unittest.TestCase):
@@ -150,8 +218,32 @@ class CommandTest(unittest.TestCase):
         with mock.patch.dict(os.environ, {}, clear=True), contextlib.redirect_stderr(io.StringIO()):
             self.assertNotEqual(frontend_ac.main(), 0)
 
+    def test_netlist_without_frontend_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = os.path.join(folder, "cells.spice")
+            with open(netlist, "w") as handle:
+                handle.write(NetlistTest.SCHEMATIC)
+            environment = {
+                "SIGNOFF_HEADER": os.path.join(folder, "header.spice"),
+                "SIGNOFF_NETLIST": netlist,
+                "SIGNOFF_DIR": folder,
+            }
+            output = io.StringIO()
+            with mock.patch.dict(os.environ, environment), contextlib.redirect_stdout(output), \
+                    contextlib.redirect_stderr(io.StringIO()):
+                status = frontend_ac.main()
+        self.assertNotEqual(status, 0)
+        self.assertNotIn("=", output.getvalue())
+
+    def test_one_sided_decks(self):
+        deck = frontend_ac.deck("h.spice", "n.spice", "r.spice", "out.txt", "n")
+        self.assertIn("Vsp sp cm dc 0 ac 0\n", deck)
+        self.assertIn("Vsn sn cm dc 0 ac 1\n", deck)
+        self.assertIn("let sn0_im = imag(v(sn0))", deck)
+        self.assertIn("let fp_re = real(v(xfe.fp))", deck)
+
     def test_deck_drives_both_sides_in_opposite_phase(self):
-        deck = frontend_ac.deck("h.spice", "n.spice", "f.spice", "r.spice", "out.txt")
+        deck = frontend_ac.deck("h.spice", "n.spice", "r.spice", "out.txt")
         self.assertIn("Vsp sp cm dc 0 ac 0.5\n", deck)
         self.assertIn("Vsn sn cm dc 0 ac 0.5 180\n", deck)
         self.assertIn("Rsp sp vinp 1k", deck)

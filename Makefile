@@ -3,10 +3,12 @@ PDK_ROOT ?= /opt/pdk
 SIGNOFF_CONFIG := signoff/pecwin.toml
 ENCODER := build/encoder/pecwin_encoder.spice
 RAMP_RUN := build/signoff/pecwin.sim.adc_ramp/spec/adc_ramp/tt
+FRONTEND_GDS := build/gds/pecwin_frontend.gds
+PYTHON_EXE ?= python3
 
-.PHONY: all encoder ramp fixed-ibias unit test clean
+.PHONY: all encoder layout layout-png ramp fixed-ibias unit test clean
 
-all: ramp
+all: layout ramp
 
 # ENCODER NETLIST
 encoder: $(ENCODER)
@@ -16,6 +18,20 @@ $(ENCODER): rtl/pecwin_encoder.sv scripts/encoder_synth.ys scripts/netlist_to_sp
 	ln -sf $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib build/encoder/
 	TMPDIR=/tmp yosys -q -s scripts/encoder_synth.ys
 	python3 scripts/netlist_to_spice.py build/encoder/pecwin_encoder.json $@
+
+# DRAWN FRONT END
+# Magic stays at its prompt after a script error, so the GDS is removed first
+# and must exist afterwards.
+layout: $(FRONTEND_GDS)
+
+$(FRONTEND_GDS): layout/pecwin_frontend.tcl
+	mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -norcfile layout/pecwin_frontend.tcl < /dev/null > build/gds/pecwin_frontend.log 2>&1 || true
+	@test -s $@ || { tail -n 20 build/gds/pecwin_frontend.log; echo "no $@ written" >&2; exit 1; }
+
+layout-png: $(FRONTEND_GDS) scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $(FRONTEND_GDS) doc/pecwin_frontend_layout.png
 
 # WHOLE CONVERTER AT TT
 ramp: $(ENCODER)

@@ -21,12 +21,4 @@ Xsn4 fn fp sn4 vbp_sec vdda vssa pecwin_section units=3
 Xsn5 fn fp sn5 vbp_sec vdda vssa pecwin_section units=2
 Xsn6 fn fp sn6 vbp_sec vdda vssa pecwin_section units=1
 
-* WIRE LOADS
-* Estimates for the unrouted block, removed once the core is drawn and extracted. The
-* follower n-well (about 160 um2 at w 120 um) is estimated here as well. The wire from
-* each section node to its comparator lies outside this block and is loaded in pecwin_adc.
-Cw_fp fp vssa 30f ; along the fourteen sections
-Cw_fn fn vssa 30f ; along the fourteen sections
-Cw_well_fp fp vssa 15f
-Cw_well_fn fn vssa 15f
 .ends

@@ -27,7 +27,7 @@ radiation-hardened SiGe processes", section 3.1.6.
 | pecwin_bias | ip/pecwin_bias.spice | NMOS reference diode, PMOS diodes for the section and follower sources, preamplifier tail diode |
 | pecwin_buffer | ip/pecwin_buffer.spice | Two pfet_01v8_lvt source followers, bodies tied to their sources, on pfet_01v8 load sources |
 | pecwin_section | ip/pecwin_section.spice | res_high_po of `units` units over a 1:2 nfet_01v8 mirror, with Ck from the opposite phase |
-| pecwin_frontend | ip/pecwin_frontend.spice | Buffer and fourteen sections, with estimated wire loads |
+| pecwin_frontend | ip/pecwin_frontend.spice, layout/pecwin_frontend.tcl | Buffer and fourteen sections, drawn as one cell |
 | pecwin_comparator | ip/pecwin_comparator.spice | Resistor-loaded NMOS preamplifier, StrongARM latch, NAND SR latch |
 | pecwin_clock | ip/pecwin_clock.spice | Inverter chains for the comparator and encoder clocks |
 | pecwin_encoder | rtl/pecwin_encoder.sv | Thermometer capture on the falling edge, majority bubble suppression, registered code and flags |
@@ -61,7 +61,10 @@ must. It gives 9.1 uA at ss_cold, 8.5 uA at ss_hot and 12.0 uA at ff_cold.
 
 Every figure below comes from the schematic, with estimated wire loads, in the
 run of `signoff sim signoff/pecwin.toml BENCH --corner CORNER` named beside it.
-Nothing is drawn yet, so no figure comes from an extracted layout.
+No row simulates an extracted netlist yet. The front end's own wire loads have
+since left its schematic for the drawn core (see below), and without them the
+schematic front end reads 472 MHz at the section nodes and 534 MHz at fp in
+frontend_ac at tt.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -93,10 +96,68 @@ Other figures of the same runs:
 | -1 dB bandwidth without Ck | 192 MHz | 172 MHz | 158 MHz | 241 MHz | frontend_ac |
 | Power with the encoder | 1.85 mW | 1.41 mW | 1.43 mW | 2.39 mW | adc_ramp |
 
+## Drawn core
+
+The front end is drawn as one cell by `layout/pecwin_frontend.tcl`, a Magic
+script that places the kit's device generators and paints the wires between
+them. `make layout` writes `build/gds/pecwin_frontend.gds` and
+`make layout-png` draws `doc/pecwin_frontend_layout.png` from it.
+
+![Drawn front-end core](doc/pecwin_frontend_layout.png)
+
+The seven comparator groups lie in one row, 12.6 um apart, with comparator 3 on
+the axis. From the bottom each group holds its mirror row, the mirror-input
+channel, the two sources with their Ck over them, the vdda and vbp_sec tracks,
+the fp and fn buses, and the strips. The followers and their loads sit above the
+row on the axis, each follower in its own n-well tied to its source.
+
+- Both sections of a comparator share the group centre. Its four strips read
+  A B B A, all centred on one line, and its mirror units read B A B A B A for
+  outputs and inputs, so each section's input unit sits at the centroid of its
+  own outputs. Each section has one source, so the two sources sit side by side.
+- Each mirror input runs on metal 2 between two vssa tracks. Ck sits over its
+  own source, on a vssa plate of metal 2 that screens the source drain, and fp
+  and fn reach its bottom plate on metal 3 from the buses just above, with a
+  metal-4 step over the nearer bus.
+- Each row end holds a dummy strip, a dummy mirror unit and a dummy source,
+  all terminals on their own supply.
+
+The sizes are one block of variables at the top of the script and must follow
+`ip/pecwin_section.spice` and `ip/pecwin_buffer.spice`. The connections of the
+fourteen sections (top, opposite phase, output, units) are one table, and rows
+2k and 2k+1 form the group of comparator k. LVS reads `layout/pecwin_frontend.spice`,
+which includes the front end and its children.
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no violation |
+| LVS | 102 devices and 20 ports match |
+| Size | 108.8 um by 57.2 um (6,220 um2) |
+
+Wiring capacitance of the extracted core (`signoff extract signoff/frontend.toml pecwin_frontend`):
+
+| Net | Total | Largest parts | Schematic estimate |
+|---|---|---|---|
+| fp, fn | 106 fF, 107 fF | 53 and 55 fF to vssa, 20 and 19 fF to vdda, 8.5 fF to the follower gate, 7.1 fF between fp and fn | 45 fF (Cw_fp 30 fF, Cw_well 15 fF) |
+| sp0 to sp6, sn0 to sn6 | 8.5 to 8.8 fF | 4.5 to 4.9 fF to vssa, 1.4 fF to the other node of the same comparator | none inside the core |
+| Mirror inputs | 9.7 to 10.2 fF | 5.6 to 6.1 fF to vssa, 0.76 fF to the opposite follower, 0.77 fF to the other mirror input of the group | none |
+
+A copy drawn with the followers, loads and buses alone carries 70 fF on fp,
+most of it in the finger metal of the two 24-finger devices, so about 36 fF
+comes from the sections. Of the 0.76 fF between each mirror input and the
+opposite follower, 0.59 fF appears between the plates of a lone generated Ck in
+the same extraction, and the same-phase follower couples less than 0.01 fF.
+
+`signoff/frontend.toml` judges the bandwidth and peaking of the drawn core
+alone. Its bench frontend_ac does not read the flat extracted netlist yet, and
+both rows are pending.
+
 ## Building and testing
 
-    make          # builds the encoder netlist and runs the whole converter at tt, printing its code table
+    make          # builds the front-end GDS and the encoder netlist, and runs the whole converter at tt
     make test     # unit tests of the scripts, then signoff run, then the pending list
+    make layout   # front-end GDS only
+    signoff run signoff/frontend.toml --only drc,lvs   # DRC and LVS of the drawn core
 
 The project needs these tools on the machine:
 
@@ -105,6 +166,8 @@ The project needs these tools on the machine:
   signed off. SIGNOFF OPEN means that everything that failed is listed in
   `signoff/pending`.
 - ngspice, Yosys with read_slang, Python 3 with numpy, GNU make and patch.
+- Magic and netgen for the drawn core, and a Python with KLayout's module
+  (PYTHON_EXE) for its picture.
 - The SKY130 kit (sky130A, with sky130_fd_pr and sky130_fd_sc_hd) under
   PDK_ROOT.
 

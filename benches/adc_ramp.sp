@@ -11,7 +11,6 @@ Pecwin whole converter, slow ramp across the window
 .param tail = 20n
 .param tstop = {settle + ramp + tail}
 
-.include $ROOT/ip/pecwin_frontend.spice
 .include $ROOT/ip/pecwin_adc.spice
 .include $ROOT/build/encoder/pecwin_encoder.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

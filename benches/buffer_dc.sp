@@ -1,7 +1,10 @@
 buffer_dc: follower gain and headroom of the front end
 
+* The followers are measured on their schematic, with the fourteen sections as
+* their load, because the drawn front end is extracted flat and renumbered.
 .include $ROOT/benches/ibias_reference.spice
-.include $ROOT/ip/pecwin_frontend.spice
+.include $ROOT/ip/pecwin_buffer.spice
+.include $ROOT/ip/pecwin_section.spice
 
 * SUPPLY AND BIAS
 Vdda vdda 0 {vdd}
@@ -16,24 +19,38 @@ En sn cm diff 0 -0.5
 Rsp sp vinp 1k
 Rsn sn vinn 1k
 
-* FRONT END
-Xfe vinp vinn vbp_buf vbp_sec sp0 sp1 sp2 sp3 sp4 sp5 sp6 sn0 sn1 sn2 sn3 sn4 sn5 sn6 vdda 0 pecwin_frontend
+* FOLLOWERS AND SECTIONS
+Xbuf vinp vinn vbp_buf fp fn vdda 0 pecwin_buffer
+Xsp0 fp fn sp0 vbp_sec vdda 0 pecwin_section units=1
+Xsp1 fp fn sp1 vbp_sec vdda 0 pecwin_section units=2
+Xsp2 fp fn sp2 vbp_sec vdda 0 pecwin_section units=3
+Xsp3 fp fn sp3 vbp_sec vdda 0 pecwin_section units=4
+Xsp4 fp fn sp4 vbp_sec vdda 0 pecwin_section units=5
+Xsp5 fp fn sp5 vbp_sec vdda 0 pecwin_section units=6
+Xsp6 fp fn sp6 vbp_sec vdda 0 pecwin_section units=7
+Xsn0 fn fp sn0 vbp_sec vdda 0 pecwin_section units=7
+Xsn1 fn fp sn1 vbp_sec vdda 0 pecwin_section units=6
+Xsn2 fn fp sn2 vbp_sec vdda 0 pecwin_section units=5
+Xsn3 fn fp sn3 vbp_sec vdda 0 pecwin_section units=4
+Xsn4 fn fp sn4 vbp_sec vdda 0 pecwin_section units=3
+Xsn5 fn fp sn5 vbp_sec vdda 0 pecwin_section units=2
+Xsn6 fn fp sn6 vbp_sec vdda 0 pecwin_section units=1
 
 .control
 set num_threads=1
-save v(xfe.fp) v(xfe.fn) v(vdda) v(sp0) v(sp6) v(sn0) v(sn6) @m.xfe.xbuf.xmlp.msky130_fd_pr__pfet_01v8[vdsat] @m.xfe.xbuf.xmln.msky130_fd_pr__pfet_01v8[vdsat]
+save v(fp) v(fn) v(vdda) v(sp0) v(sp6) v(sn0) v(sn6) @m.xbuf.xmlp.msky130_fd_pr__pfet_01v8[vdsat] @m.xbuf.xmln.msky130_fd_pr__pfet_01v8[vdsat]
 dc Vdiff -0.15 0.15 0.005
 
 * FOLLOWER GAIN
-let dout = v(xfe.fp) - v(xfe.fn)
+let dout = v(fp) - v(fn)
 meas dc out_lo find dout at=-0.01
 meas dc out_hi find dout at=0.01
 let af = (out_hi - out_lo) / 0.02
 
 * HEADROOM OVER THE WINDOW
-let follower = vecmax(v(xfe.fp)) + (vecmax(v(xfe.fn)) - vecmax(v(xfe.fp))) * (vecmax(v(xfe.fn)) gt vecmax(v(xfe.fp)))
-let margin_p = v(vdda) - v(xfe.fp) - @m.xfe.xbuf.xmlp.msky130_fd_pr__pfet_01v8[vdsat]
-let margin_n = v(vdda) - v(xfe.fn) - @m.xfe.xbuf.xmln.msky130_fd_pr__pfet_01v8[vdsat]
+let follower = vecmax(v(fp)) + (vecmax(v(fn)) - vecmax(v(fp))) * (vecmax(v(fn)) gt vecmax(v(fp)))
+let margin_p = v(vdda) - v(fp) - @m.xbuf.xmlp.msky130_fd_pr__pfet_01v8[vdsat]
+let margin_n = v(vdda) - v(fn) - @m.xbuf.xmln.msky130_fd_pr__pfet_01v8[vdsat]
 let follower_high_v = follower
 let load_margin_v = vecmin(margin_p) + (vecmin(margin_n) - vecmin(margin_p)) * (vecmin(margin_n) lt vecmin(margin_p))
 let section_low_v = vecmin(v(sp6)) + (vecmin(v(sn0)) - vecmin(v(sp6))) * (vecmin(v(sn0)) lt vecmin(v(sp6)))

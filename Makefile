@@ -1,6 +1,7 @@
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 SIGNOFF_CONFIG := signoff/pecwin.toml
+SIGNOFF_CONFIGS := signoff/pecwin.toml signoff/frontend.toml
 ENCODER := build/encoder/pecwin_encoder.spice
 RAMP_RUN := build/signoff/pecwin.sim.adc_ramp/spec/adc_ramp/tt
 FRONTEND_GDS := build/gds/pecwin_frontend.gds
@@ -48,10 +49,15 @@ fixed-ibias: $(ENCODER)
 unit:
 	python3 -m unittest discover -s tests -v
 
-test: unit $(ENCODER)
-	@set -o pipefail; signoff run $(SIGNOFF_CONFIG) 2>&1 | tee build/signoff.log; status=$$?; \
+test: unit $(ENCODER) $(FRONTEND_GDS)
+	@set -o pipefail; status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config 2>&1 | tee build/signoff_$$name.log || status=1; \
+	done; \
 	echo; echo "Pending items (signoff/pending):"; cat signoff/pending; echo; \
-	tail -n 1 build/signoff.log; exit $$status
+	for config in $(SIGNOFF_CONFIGS); do tail -n 1 build/signoff_$$(basename $$config .toml).log; done; \
+	exit $$status
 
 clean:
 	rm -rf build

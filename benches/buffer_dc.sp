@@ -21,7 +21,7 @@ Xfe vinp vinn vbp_buf vbp_sec sp0 sp1 sp2 sp3 sp4 sp5 sp6 sn0 sn1 sn2 sn3 sn4 sn
 
 .control
 set num_threads=1
-save v(xfe.fp) v(xfe.fn) v(vdda) v(sp0) v(sp6) v(sn0) v(sn6) @m.xfe.xbuf.xmlp.msky130_fd_pr__pfet_01v8[vdsat] @m.xfe.xbuf.xmln.msky130_fd_pr__pfet_01v8[vdsat]
+save v(xfe.fp) v(xfe.fn) v(vdda) v(sp0) v(sp1) v(sp2) v(sp3) v(sp4) v(sp5) v(sp6) v(sn0) v(sn1) v(sn2) v(sn3) v(sn4) v(sn5) v(sn6) @m.xfe.xbuf.xmlp.msky130_fd_pr__pfet_01v8[vdsat] @m.xfe.xbuf.xmln.msky130_fd_pr__pfet_01v8[vdsat]
 dc Vdiff -0.15 0.15 0.005
 
 * FOLLOWER GAIN
@@ -39,5 +39,28 @@ let load_margin_v = vecmin(margin_p) + (vecmin(margin_n) - vecmin(margin_p)) * (
 let section_low_v = vecmin(v(sp6)) + (vecmin(v(sn0)) - vecmin(v(sp6))) * (vecmin(v(sn0)) lt vecmin(v(sp6)))
 let section_high_v = vecmax(v(sp0)) + (vecmax(v(sn6)) - vecmax(v(sp0))) * (vecmax(v(sn6)) gt vecmax(v(sp0)))
 print af follower_high_v load_margin_v section_low_v section_high_v
+
+* COMMON MODE AT EACH COMPARATOR'S TRIP POINT
+let gap0 = v(sp0) - v(sn0)
+let common0 = (v(sp0) + v(sn0))/2
+meas dc trip_cm0_v find common0 when gap0=0
+let gap1 = v(sp1) - v(sn1)
+let common1 = (v(sp1) + v(sn1))/2
+meas dc trip_cm1_v find common1 when gap1=0
+let gap2 = v(sp2) - v(sn2)
+let common2 = (v(sp2) + v(sn2))/2
+meas dc trip_cm2_v find common2 when gap2=0
+let gap3 = v(sp3) - v(sn3)
+let common3 = (v(sp3) + v(sn3))/2
+meas dc trip_cm3_v find common3 when gap3=0
+let gap4 = v(sp4) - v(sn4)
+let common4 = (v(sp4) + v(sn4))/2
+meas dc trip_cm4_v find common4 when gap4=0
+let gap5 = v(sp5) - v(sn5)
+let common5 = (v(sp5) + v(sn5))/2
+meas dc trip_cm5_v find common5 when gap5=0
+let gap6 = v(sp6) - v(sn6)
+let common6 = (v(sp6) + v(sn6))/2
+meas dc trip_cm6_v find common6 when gap6=0
 .endc
 .end

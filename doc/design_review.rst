@@ -46,9 +46,10 @@ Findings on the plan
        18). tm/ts is 3.1 at tt and 3.6 at ss_hot, above the 2.5 budget, and
        the bandwidth row still holds at every corner.
      - frontend_ac at every corner, run in CI. In the 40-sample
-       comparator_offset run at ss_cold the source trip spread (6.99 mV)
-       against the pin offset (4.79 mV) puts about 5.1 mV of section error on
-       the comparator-3 pair, over the 4 mV budget for the widest pair. The
+       comparator_offset runs on comparator 0 the source trip spread (7.56 mV
+       at ss_cold, 7.04 mV at ss_hot) against the pin offset divided by Af
+       (5.23 and 5.48 mV) puts about 5.5 and 4.4 mV of section error,
+       referred to the input, on the outer pair, over its 3.9 mV budget. The
        yield bench that prints the two sigmas apart is not built yet.
    * - R4
      - A trip point read at the source counts the section mismatch as
@@ -56,8 +57,11 @@ Findings on the plan
      - high
      - comparator_offset reads v(inp) - v(inn) at the comparator pins, and
        prints the source trip point apart.
-     - comparator_offset at ss_cold, 40 samples, run in CI: 4.79 mV at the
-       pins. The run with one section a unit short is not done yet.
+     - comparator_offset at ss_cold, 40 samples, run in CI: 4.87 mV at the
+       pins of comparator 0 through the front end. In a copy with sn0 one
+       unit short (6 in place of 7), run nominally, the pin offset moved by
+       0.06 mV at ss_cold and 0.001 mV at tt while the source trip point
+       moved by 12.0 and 12.5 mV.
    * - R5
      - A yield taken from about eight comparators a run depends on the seed.
      - medium
@@ -104,7 +108,10 @@ Findings on the plan
        mode. Below about 0.95 V the tail enters shallow triode, which the
        outer comparators meet at ss_hot, and the decision hardly moves.
      - Operating point by hand at ss_cold, then comparator_delay and
-       comparator_offset at ss_cold in CI.
+       comparator_offset in CI, both on comparator 0 through the front end at
+       its trip point. Its section common mode there is 1.19 V at ss_cold and
+       0.96 V at ss_hot, where the decision takes 0.63 ns and the offset
+       sigma is 5.07 mV (40 samples, not judged).
    * - R11
      - The resistor heads were missing from the budget.
      - medium

@@ -67,8 +67,8 @@ Nothing is drawn yet, so no figure comes from an extracted layout.
 |---|---|---|---|---|---|---|
 | Codes in order, 200 MS/s (codes_typical, codes) | at least 8 | 8 | 8 | 8 | 8 | adc_ramp |
 | Power with the encoder (power) | at most 4.5 mW | 1.85 mW | | | | adc_ramp |
-| Comparator offset sigma, 40 samples (comparator_offset_sigma) | at most 6 mV | | 4.79 mV | | | comparator_offset |
-| Decision at 12.5 mV overdrive (decision_time) | at most 1.6 ns | 0.43 ns | 0.60 ns | 0.64 ns | 0.30 ns | comparator_delay |
+| Comparator offset sigma, 40 samples (comparator_offset_sigma) | at most 6 mV | | 4.87 mV | 5.07 mV | | comparator_offset |
+| Decision at 12.5 mV overdrive (decision_time) | at most 1.6 ns | 0.43 ns | 0.61 ns | 0.63 ns | 0.30 ns | comparator_delay |
 | -1 dB bandwidth, worst of fourteen nodes (bandwidth) | at least 250 MHz | 451 MHz | 443 MHz | 370 MHz | 554 MHz | frontend_ac |
 | Peaking, worst of fourteen nodes (peaking) | at most 1 dB | 0.51 dB | 0.74 dB | 0.74 dB | 0.29 dB | frontend_ac |
 | Bandwidth with Ck over without, stretch (bandwidth_ratio_ck) | at least 2 | 2.35 | 2.58 | 2.35 | 2.30 | frontend_ac |
@@ -84,11 +84,23 @@ figures are printed for reference. The same adc_ramp runs read the seven code
 transitions at tt at -75.8, -51.4, -24.4, 0.0, 24.4, 51.5 and 75.9 mV, within one
 conversion step (2.7 mV of ramp) of the thresholds.
 
+The comparator benches drive comparator 0 through the whole front end from
+the input source (0.6 V common mode, 1 kOhm a side), at the input that puts it
+at its own trip point. The other six comparators load their sections, held in
+reset. The offset is read at the comparator pins by bisection and the trip
+point at the source is printed beside it. Its 40-sample spread is 7.56 mV at
+ss_cold and 7.04 mV at ss_hot, because it also carries the section mismatch.
+Every comparator trips at the same section common mode within 15 uV, so the
+comparator on the widest section was taken. The ss_hot offset run is printed
+for reference and is not judged.
+
 Other figures of the same runs:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
 | Follower gain Af | 0.927 | 0.931 | 0.926 | 0.929 | buffer_dc |
+| Section common mode at a comparator's trip point | 1.007 V | 1.194 V | 0.961 V | 1.038 V | buffer_dc |
+| Comparator 0 pin offset, nominal | -0.72 mV | -0.75 mV | -0.81 mV | -0.52 mV | comparator_offset |
 | Follower -1 dB at fp and fn | 491 MHz | 450 MHz | 366 MHz | 696 MHz | frontend_ac |
 | -1 dB bandwidth without Ck | 192 MHz | 172 MHz | 158 MHz | 241 MHz | frontend_ac |
 | Power with the encoder | 1.85 mW | 1.41 mW | 1.43 mW | 2.39 mW | adc_ramp |

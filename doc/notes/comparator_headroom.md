@@ -22,4 +22,17 @@ The high end of the section common mode is the hard case for the pair. At ss_col
 
 At 0.85 V common mode the tail leaves saturation at every corner by 28 to 40 mV and its current falls from 30 to about 21 uA. The tail Vdsat is fixed by the bias diode that it mirrors, and the pair needs about 0.78 V of Vgs, so there is no room left below about 0.95 V.
 
-The comparator still works there. comparator_delay at ss_hot with the section tops at 0.9 V (pins near 0.85 V) decides in 0.62 ns, against 0.64 ns at 1.2 V. buffer_dc puts the lowest section node at 0.86 V at ss_hot, so the outer comparators do run with a tail in shallow triode there. We left it as it is, because the pair itself stays saturated and the decision time hardly moves. Its nominal trip point there is 0.1 mV, and its spread has not been run.
+The comparator still works there. comparator_delay at ss_hot with the section tops at 0.9 V (pins near 0.85 V) decides in 0.62 ns, against 0.64 ns at 1.2 V. buffer_dc puts the lowest section node at 0.86 V at ss_hot, so the outer comparators do run with a tail in shallow triode there. We left it as it is, because the pair itself stays saturated and the decision time hardly moves.
+
+## At the trip point
+
+The comparator benches now drive comparator 0 through the follower and its own sections. At a comparator's trip point the two section nodes are equal, and with n+ + n- = 8 for every comparator they all sit at the same common mode, within 15 uV at every locked corner (buffer_dc):
+
+| Corner | Common mode at the trip point | Lowest section node over ±150 mV |
+|---|---|---|
+| tt | 1.007 V | 0.903 V |
+| ss_cold | 1.194 V | 1.092 V |
+| ss_hot | 0.961 V | 0.859 V |
+| ff_cold | 1.038 V | 0.933 V |
+
+The tail therefore stays just above the 0.95 V edge at the trip point, even at ss_hot. The node reaches 0.86 V only on the widest section far from its own threshold (sn0 with +150 mV in), where the decision is not in doubt. Through the front end comparator 0 decides in 0.63 ns at ss_hot, and its offset sigma there is 5.07 mV over 40 samples (4.87 mV at ss_cold).

@@ -22,7 +22,11 @@ Offset sigma at ss_cold:
 |---|---|---|
 | Parallel bisection of 40 comparators, seed 5 | 40 | 4.58 mV |
 | Parallel bisection of 40 comparators, seed 6 | 40 | 4.17 mV |
-| comparator_offset bench | 40 | 4.79 mV |
+| comparator_offset bench, section tops driven at 1.2 V | 40 | 4.79 mV |
+| comparator_offset bench, comparator 0 through the front end | 40 | 4.87 mV |
+| Same bench at ss_hot | 40 | 5.07 mV |
+
+Through the front end the outer comparators show a nominal offset of -0.72 mV at tt, -0.75 mV at ss_cold, -0.81 mV at ss_hot and -0.52 mV at ff_cold at their pins (comparator 6 the same with the opposite sign), against 0.09 mV for comparator 3. The pin difference is read before the clock edge, so this part comes from the kickback during the decision, which returns through a one-unit section on one pin and a seven-unit section on the other. It is about 0.03 LSB and is part of the converter's real threshold.
 
 Differential input capacitance of one input, from an AC run with the latch attached:
 

@@ -4,7 +4,7 @@ SIGNOFF_CONFIG := signoff/pecwin.toml
 ENCODER := build/encoder/pecwin_encoder.spice
 RAMP_RUN := build/signoff/pecwin.sim.adc_ramp/spec/adc_ramp/tt
 
-.PHONY: all encoder ramp fixed-ibias unit test clean
+.PHONY: all encoder ramp fixed-ibias crossings unit test clean
 
 all: ramp
 
@@ -27,6 +27,77 @@ ramp: $(ENCODER)
 # one that does not. It is recorded in doc/, not judged in CI.
 fixed-ibias: $(ENCODER)
 	signoff sim $(SIGNOFF_CONFIG) adc_ramp --corner tt,ss_cold,ss_hot,ff_cold --at ibias_tracking=0 --out build/fixed_ibias
+
+# CROSSINGS OUTSIDE CI
+# Each block's shortest bench at the crossings of the specification's ranges that no
+# locked corner holds. The configuration is written under build/, because every
+# signoff/*.toml is run whole in CI and would judge each row at these corners too.
+# The reasons for each supply and temperature are in doc/crossings.rst.
+CROSSINGS := build/crossings/crossings.toml
+CROSSING_CORNERS := ff_hot_low,ff_hot_high,tt_hot_high,tt_high,ss_cold_low,ss_hot_low
+CORES ?= 2
+
+define CROSSINGS_TOML
+include = "signoff/pecwin.toml"
+
+[[corner]]
+name = "ff_hot_low"
+process = "ff"
+vdd = 1.62
+temp = 105
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "ff_hot_high"
+process = "ff"
+vdd = 1.62
+temp = 105
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "tt_hot_high"
+process = "tt"
+vdd = 1.62
+temp = 105
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "tt_high"
+process = "tt"
+vdd = 1.8
+temp = 27
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "ss_cold_low"
+process = "ss"
+vdd = 1.62
+temp = -40
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "ss_hot_low"
+process = "ss"
+vdd = 1.62
+temp = 105
+res = "low"
+cap = "low"
+endef
+export CROSSINGS_TOML
+
+crossings: $(ENCODER)
+	mkdir -p build/crossings
+	printf '%s\n' "$$CROSSINGS_TOML" > $(CROSSINGS)
+	signoff validate $(CROSSINGS)
+	status=0; \
+	signoff sim $(CROSSINGS) buffer_dc frontend_ac comparator_delay --corner $(CROSSING_CORNERS) -j $(CORES) --out build/crossings/blocks || status=1; \
+	signoff sim $(CROSSINGS) adc_ramp --corner $(CROSSING_CORNERS) --at fs_mhz=200 -j $(CORES) --out build/crossings/converter || status=1; \
+	exit $$status
 
 # CHECKS
 unit:

@@ -28,8 +28,9 @@ Findings on the plan
        against it. A Ck for g = 0.7 peaked 1.10 dB at ss_cold, because the
        mirror-input pole is slower than planned (see R3).
      - frontend_ac peaking on all fourteen nodes at every corner, run in CI
-       (at most 0.74 dB). The Ck sweep of 0.8 to 1.2 times at tt and the run
-       with tt transistors and high passives are not run yet.
+       (at most 0.74 dB). With tt transistors and high passives it peaks
+       0.76 dB at 1.8 V and 27 C (``make crossings``, doc/crossings.rst). The
+       Ck sweep of 0.8 to 1.2 times at tt is not run yet.
    * - R2
      - With Ru I = 12.5 mV / Af the LSB grows to 30.9 mV, and at ss_hot the
        top threshold reaches the end of the ramp.
@@ -98,8 +99,8 @@ Findings on the plan
      - Follower w 120 l 0.42 in moderate inversion, load source near 0.1 V
        of overdrive. At ss_cold fp reaches 1.317 V and the load keeps
        0.184 V above Vdsat.
-     - buffer_dc at every corner. The crossing run at ss_cold outside CI is
-       not done yet.
+     - buffer_dc at every corner. At ss, 1.62 V and -40 C with low passives
+       (``make crossings``) fp reaches 1.341 V and the load keeps 0.145 V.
    * - R10
      - A diode-loaded preamplifier has no headroom at ss_cold.
      - medium

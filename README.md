@@ -109,6 +109,7 @@ Other figures of the same runs:
 
     make          # builds the encoder netlist and runs the whole converter at tt, printing its code table
     make test     # unit tests of the scripts, then signoff run, then the pending list
+    make crossings # each block's shortest bench at the range crossings, outside CI
 
 The project needs these tools on the machine:
 
@@ -126,5 +127,7 @@ The project needs these tools on the machine:
 
 `signoff/pending` lists every row that is not met yet and every part of the
 specification that is not built, each with its reason. `doc/design_review.rst`
-keeps the review of the plan and the run that covers each case, and
-`doc/notes/` keeps one note for each design failure met on the way.
+keeps the review of the plan and the run that covers each case,
+`doc/crossings.rst` records the runs at the crossings of the specification's
+ranges, and `doc/notes/` keeps one note for each design failure met on the
+way.

@@ -1,0 +1,324 @@
+#!/usr/bin/env python3
+"""Threshold error that the section pairs add to each comparator, from one mismatch draw."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+UNIT_COUNTS = tuple(range(1, 8))
+COPIES = 214
+MIN_COPIES = 100
+WIRE_LOAD = "8f"  # section node to comparator, as in pecwin_adc
+AF_STEP = 0.01
+NO_MISMATCH_V = 1e-6
+
+
+class MeasureError(Exception):
+    pass
+
+
+def pair_units(k):
+    """Units of the positive and negative section of comparator k."""
+    return k + 1, 7 - k
+
+
+def node_name(units, copy):
+    return f"s{units}_{copy:03d}"
+
+
+# READING
+
+
+def read_table(path, names):
+    """Columns of a table written by ngspice wrdata with vector names."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        rows = [line.split() for line in handle if line.strip()]
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: too few rows")
+
+    header = rows[0]
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no data for {', '.join(missing)}")
+    try:
+        data = np.array([[float(value) for value in row] for row in rows[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: ragged rows")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not finite")
+    return {name: data[:, header.index(name)] for name in names}
+
+
+def read_operating_point(path):
+    """Node voltages of an ASCII raw file that holds one operating point."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+
+    count = None
+    for line in lines:
+        if line.lower().startswith("no. variables:"):
+            try:
+                count = int(line.split(":", 1)[1])
+            except ValueError:
+                raise MeasureError(f"{path}: garbled variable count") from None
+            break
+    if not count:
+        raise MeasureError(f"{path}: no variables")
+    if not any(re.fullmatch(r"no\. points:\s*1", line.strip().lower()) for line in lines):
+        raise MeasureError(f"{path}: not a single operating point")
+
+    try:
+        start = [line.strip().lower() for line in lines].index("variables:") + 1
+        stop = [line.strip().lower() for line in lines].index("values:")
+    except ValueError:
+        raise MeasureError(f"{path}: not an ASCII raw file") from None
+    names = []
+    for line in lines[start:stop]:
+        fields = line.split()
+        if len(fields) < 2:
+            raise MeasureError(f"{path}: garbled variable line '{line.strip()}'")
+        match = re.fullmatch(r"v\((.+)\)", fields[1].lower())
+        names.append(match.group(1) if match else fields[1].lower())
+    if len(names) != count:
+        raise MeasureError(f"{path}: {len(names)} variables listed, {count} announced")
+
+    numbers = " ".join(lines[stop + 1:]).split()
+    if len(numbers) != count + 1:
+        raise MeasureError(f"{path}: {len(numbers) - 1} values for {count} variables")
+    try:
+        values = [float(number) for number in numbers[1:]]
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{path}: values that are not finite")
+    return dict(zip(names, values))
+
+
+# MEASURES
+
+
+def follower(columns):
+    """Follower gain and common output level from a sweep over -10, 0 and +10 mV."""
+    diff = np.asarray(columns["vdiff"])
+    out = np.asarray(columns["fp"]) - np.asarray(columns["fn"])
+    if len(diff) != 3 or not np.allclose(diff, [-AF_STEP, 0, AF_STEP], atol=1e-6):
+        raise MeasureError("the follower sweep is not -10, 0, +10 mV")
+    af = (out[2] - out[0]) / (diff[2] - diff[0])
+    if not 0.5 < af < 1.05:
+        raise MeasureError(f"follower gain {af:.4f} is outside any working range")
+    level = (columns["fp"][1] + columns["fn"][1]) / 2
+    return af, level
+
+
+def pool_drops(voltages, top, copies):
+    """Drop of every section from its top, grouped by unit count."""
+    pools = {}
+    for units in UNIT_COUNTS:
+        names = [node_name(units, copy) for copy in range(copies[units])]
+        missing = [name for name in names if name not in voltages]
+        if missing:
+            raise MeasureError(f"{len(missing)} section nodes missing, first {missing[0]}")
+        pools[units] = top - np.array([voltages[name] for name in names])
+    return pools
+
+
+def unit_sigmas(pools):
+    """Sample sigma of the drop for each unit count, in volts."""
+    sigmas = {}
+    for units in UNIT_COUNTS:
+        drops = pools.get(units)
+        if drops is None or len(drops) < 2:
+            raise MeasureError(f"too few {units}-unit sections")
+        sigma = float(np.std(drops, ddof=1))
+        if sigma < NO_MISMATCH_V:
+            raise MeasureError(f"the {units}-unit sections show no mismatch, so the draw is nominal")
+        sigmas[units] = sigma
+    if len(pools[UNIT_COUNTS[-1]]) < MIN_COPIES:
+        raise MeasureError(f"fewer than {MIN_COPIES} copies of the widest section")
+    return sigmas
+
+
+def pair_sigmas(sigmas, af):
+    """Sigma of each comparator's section-pair threshold error, referred to the input."""
+    return [math.hypot(*(sigmas[units] for units in pair_units(k))) / af for k in range(7)]
+
+
+def worst(pairs):
+    k = max(range(len(pairs)), key=lambda index: pairs[index])
+    return k, pairs[k]
+
+
+def measure(voltages, af, copies):
+    """Pools, unit sigmas and pair sigmas of one operating point."""
+    if "top" not in voltages:
+        raise MeasureError("no top node in the operating point")
+    pools = pool_drops(voltages, voltages["top"], copies)
+    sigmas = unit_sigmas(pools)
+    return pools, sigmas, pair_sigmas(sigmas, af)
+
+
+# DECKS
+
+
+def follower_deck(header, netlist, frontend, reference, table):
+    return "\n".join([
+        "section_mismatch follower",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {frontend}",
+        f".include {reference}",
+        "",
+        "* SUPPLY AND BIAS",
+        "Vdda vdda 0 {vdd}",
+        "Xref ibias vdda 0 pecwin_ibias_reference",
+        "Xbias ibias vbp_sec vbp_buf vbn_pre vdda 0 pecwin_bias",
+        "",
+        "* INPUT",
+        "Vcm cm 0 0.6",
+        "Vdiff diff 0 0",
+        "Ep sp cm diff 0 0.5",
+        "En sn cm diff 0 -0.5",
+        "Rsp sp vinp 1k",
+        "Rsn sn vinn 1k",
+        "",
+        "* FRONT END",
+        "Xfe vinp vinn vbp_buf vbp_sec sp0 sp1 sp2 sp3 sp4 sp5 sp6 sn0 sn1 sn2 sn3 sn4 sn5 sn6 vdda 0 pecwin_frontend",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save v(diff) v(xfe.fp) v(xfe.fn)",
+        f"dc Vdiff {-AF_STEP} {AF_STEP} {AF_STEP}",
+        "let vdiff = v(diff)",
+        "let fp = v(xfe.fp)",
+        "let fn = v(xfe.fn)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        f"wrdata {table} vdiff fp fn",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def sections_deck(header, netlist, reference, level, copies, raw):
+    lines = [
+        "section_mismatch sections",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {reference}",
+        "",
+        "* SUPPLY AND BIAS",
+        "Vdda vdda 0 {vdd}",
+        "Xref ibias vdda 0 pecwin_ibias_reference",
+        "Xbias ibias vbp_sec vbp_buf vbn_pre vdda 0 pecwin_bias",
+        "",
+        "* FOLLOWER OUTPUT LEVEL",
+        f"Vtop top 0 {level:.6f}",
+        "",
+        "* SECTIONS",
+        "* Each node carries the wire to its comparator. The comparator input is a gate and",
+        "* draws no current at DC.",
+    ]
+    names = []
+    for units in UNIT_COUNTS:
+        for copy in range(copies[units]):
+            name = node_name(units, copy)
+            names.append(name)
+            lines.append(f"X{name} top top {name} vbp_sec vdda 0 pecwin_section units={units}")
+            lines.append(f"C{name} {name} 0 {WIRE_LOAD}")
+
+    lines += ["", "* SAVED NODES", ".save v(top)"]
+    for start in range(0, len(names), 16):
+        lines.append(".save " + " ".join(f"v({name})" for name in names[start:start + 16]))
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "set filetype=ascii",
+        f"write {raw}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# RUNS
+
+
+def run_deck(folder, name, text):
+    path = os.path.join(folder, f"{name}.sp")
+    log = os.path.join(folder, f"{name}.log")
+    with open(path, "w") as handle:
+        handle.write(text)
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", path], stdout=output, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice failed on {name}, see {log}")
+    with open(log) as handle:
+        text = handle.read()
+    if re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+        raise MeasureError(f"ngspice reported an error on {name}, see {log}")
+
+
+def fresh(path):
+    if os.path.exists(path):
+        os.remove(path)
+    return path
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ["SIGNOFF_DIR"]
+    except KeyError as error:
+        print(f"section_mismatch: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+
+    frontend = os.path.abspath(os.path.join("ip", "pecwin_frontend.spice"))
+    reference = os.path.abspath(os.path.join("benches", "ibias_reference.spice"))
+    copies = {units: COPIES for units in UNIT_COUNTS}
+    try:
+        table = fresh(os.path.join(folder, "follower.txt"))
+        run_deck(folder, "follower", follower_deck(header, netlist, frontend, reference, table))
+        af, level = follower(read_table(table, ["vdiff", "fp", "fn"]))
+
+        raw = fresh(os.path.join(folder, "sections.raw"))
+        run_deck(folder, "sections", sections_deck(header, netlist, reference, level, copies, raw))
+        pools, sigmas, pairs = measure(read_operating_point(raw), af, copies)
+        worst_k, worst_pair = worst(pairs)
+    except (MeasureError, OSError) as error:
+        print(f"section_mismatch: {error}", file=sys.stderr)
+        return 1
+
+    print(f"* tops at {level:.4f} V, section sigmas at the section node, pairs referred to the input")
+    print(f"af = {af:.4f}")
+    for units in UNIT_COUNTS:
+        drops = pools[units]
+        print(f"* {units} units: {len(drops)} copies, mean drop {np.mean(drops) * 1e3:.2f} mV")
+        print(f"copies_units{units} = {len(drops)}")
+        print(f"sigma_units{units}_mv = {sigmas[units] * 1e3:.4f}")
+        print(f"error_units{units}_pct = {sigmas[units] / np.mean(drops) * 100:.3f}")
+    for k, pair in enumerate(pairs):
+        plus, minus = pair_units(k)
+        print(f"* comparator {k}: {plus} units over {len(pools[plus])} copies, "
+              f"{minus} units over {len(pools[minus])} copies")
+        print(f"sigma_pair{k}_mv = {pair * 1e3:.4f}")
+    print(f"* worst pair at comparator {worst_k}")
+    print(f"worst_pair_mv = {worst_pair * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -24,39 +24,41 @@ Findings on the plan
        becomes about 1.0 at the cap-high corners and the response peaks past
        1 dB.
      - high
-     - Ck is set for g near 0.55 at tt, with the mirror output Cgd counted
+     - Ck is set for g near 0.6 at tt, with the mirror output Cgd counted
        against it. A Ck for g = 0.7 peaked 1.10 dB at ss_cold, because the
        mirror-input pole is slower than planned (see R3).
      - frontend_ac peaking on all fourteen nodes at every corner, run in CI
-       (at most 0.74 dB). The Ck sweep of 0.8 to 1.2 times at tt and the run
+       (at most 0.76 dB). The Ck sweep of 0.8 to 1.2 times at tt and the run
        with tt transistors and high passives are not run yet.
    * - R2
      - With Ru I = 12.5 mV / Af the LSB grows to 30.9 mV, and at ss_hot the
        top threshold reaches the end of the ramp.
      - high
-     - Ru I = 12.5 mV times Af, with Af = 0.927 from buffer_dc at tt. The
-       ramp spans ±130 mV. Ru also takes in the 10.6 uA that the mirror
+     - Ru I = 12.5 mV times Af, with Af = 0.921 from buffer_dc at tt. The
+       ramp spans ±130 mV. Ru also takes in the 19.7 uA that the mirror
        really sinks.
      - adc_ramp at every corner prints the seven transitions. buffer_dc
        prints Af. model_thresholds is not built yet.
    * - R3
      - Mirror matching and a fast mirror pole cannot both hold.
      - high
-     - The mirror is sized for matching (w 5 l 0.7, 3.5 um2 a unit, gm/I of
-       18). tm/ts is 3.1 at tt and 3.6 at ss_hot, above the 2.5 budget, and
-       the bandwidth row still holds at every corner.
-     - frontend_ac at every corner, run in CI. In the 40-sample
-       comparator_offset run at ss_cold the source trip spread (6.99 mV)
-       against the pin offset (4.79 mV) puts about 5.1 mV of section error on
-       the comparator-3 pair, over the 4 mV budget for the widest pair. The
-       yield bench that prints the two sigmas apart is not built yet.
+     - The mirror at gm/I of 18 (w 5 l 0.7) left a widest-pair error of
+       4.9 mV at ss_cold. The section current is now doubled with Ru halved,
+       and the mirror (w 2.5 l 1.5) runs at gm/I near 9 with about the same
+       gm, which halves its ratio error. tm/ts is 7.6 at tt and 8.3 at
+       ss_hot, far above the 2.5 budget, because ts halved with Ru, and the
+       bandwidth row still holds at every corner.
+     - frontend_ac at every corner, run in CI. section_mismatch at ss_cold
+       and ss_hot, two draws of about 1,500 sections, run in CI: worst pair
+       2.55 mV at ss_cold against 3.94 mV (doc/notes/section_matching.md).
+       The yield bench is not built yet.
    * - R4
      - A trip point read at the source counts the section mismatch as
        comparator offset.
      - high
      - comparator_offset reads v(inp) - v(inn) at the comparator pins, and
        prints the source trip point apart.
-     - comparator_offset at ss_cold, 40 samples, run in CI: 4.79 mV at the
+     - comparator_offset at ss_cold, 40 samples, run in CI: 4.81 mV at the
        pins. The run with one section a unit short is not done yet.
    * - R5
      - A yield taken from about eight comparators a run depends on the seed.
@@ -77,12 +79,14 @@ Findings on the plan
      - Bandwidth and peaking are the worst over the fourteen comparator
        input nodes, and the fault is planted on sn0.
      - The ck_same_phase fault entry, run in CI. By hand its bandwidth fell
-       to 142 MHz at tt and 109 MHz at ss_hot.
+       to 208 MHz at ss_hot and 221 MHz at ss_cold. It stays above 250 MHz
+       at tt (281 MHz) and ff_cold, since the sections have been faster
+       since Ru was halved.
    * - R8
      - The follower had no line in the bandwidth budget.
      - medium
      - frontend_ac prints the follower response at fp and fn. The 1.5 GHz
-       budget is not met (fp reaches 491 MHz at tt and 366 MHz at ss_hot),
+       budget is not met (fp reaches 578 MHz at tt and 433 MHz at ss_hot),
        because the section tops load fp with their full C01 above the mirror
        pole, about 400 fF in all. The section-node row still holds.
      - frontend_ac at every corner, run in CI. The run with a 0 Ohm source
@@ -92,8 +96,8 @@ Findings on the plan
      - Follower headroom at ss_cold.
      - medium
      - Follower w 120 l 0.42 in moderate inversion, load source near 0.1 V
-       of overdrive. At ss_cold fp reaches 1.317 V and the load keeps
-       0.184 V above Vdsat.
+       of overdrive. At ss_cold fp reaches 1.322 V and the load keeps
+       0.180 V above Vdsat.
      - buffer_dc at every corner. The crossing run at ss_cold outside CI is
        not done yet.
    * - R10
@@ -110,9 +114,9 @@ Findings on the plan
      - medium
      - Heads are carried in R, ts and the common drop, and cancel between the
        halves because both have two strips of one width.
-     - frontend_ac prints bw_nock_mhz at every corner: 192 MHz at tt and
-       158 MHz at ss_hot, below the 275 and 235 MHz of the budget, because
-       the follower now limits it.
+     - frontend_ac prints bw_nock_mhz at every corner: 379 MHz at tt and
+       292 MHz at ss_hot, above the 275 and 235 MHz of the budget since Ru
+       was halved.
 
 Cases from a second reading
 ---------------------------
@@ -137,9 +141,43 @@ Cases from a second reading
        8.5 and 12.0 uA at ss_cold, ss_hot and ff_cold). With tracking=0 it
        gives a fixed 10 uA for the extra run.
      - Every bench in CI uses the tracking reference. The fixed 10 uA run is
-       ``make fixed-ibias``, outside CI. On it the outer transitions of
-       adc_ramp fall at ±84 mV at ss_hot and ±65 mV at ff_cold, against
-       ±73 and ±79 mV on the tracking reference, and all eight codes still
-       appear in order at every corner at 200 and 250 MS/s. The yield figure
-       that the case names waits for the yield bench (listed in
+       ``make fixed-ibias``, outside CI. On the first cut's sections the
+       outer transitions of adc_ramp fell at ±84 mV at ss_hot and ±65 mV at
+       ff_cold, against ±73 and ±79 mV on the tracking reference, and all
+       eight codes still appeared in order at every corner at 200 and
+       250 MS/s. It has not been run on the revised sections. The yield
+       figure that the case names waits for the yield bench (listed in
        signoff/pending).
+
+Cases from the review of the revision
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R13
+     - The unit assignment cannot rescue the outer comparators. At a section
+       current error near 5.7% the outer pair adds about 5 mV and the total
+       reaches 7.3 mV against 6.2 mV.
+     - high
+     - Section current doubled with Ru halved, mirror at gm/I near 9, strips
+       1.41 um wide, follower loads raised by the added section current. The
+       unit assignment is unchanged.
+     - section_mismatch at ss_cold and ss_hot, run in CI. Worst pair
+       2.55 mV at ss_cold and 2.06 mV at ss_hot (4.89 and 3.77 mV on the
+       first cut), so the worst total with the 4.81 mV offset is 5.45 mV.
+   * - R16
+     - 14 copies of a pair give a sigma known only to 20%, and sigmas read at
+       the section nodes sit on a scale 1/Af larger than the input's.
+     - medium
+     - 214 sections of each unit count in one DC draw, and every pair sigma
+       divided by Af of the same corner.
+     - section_mismatch prints each unit sigma, its copy count, Af and
+       every pair. On the revised sections two seeds differ by at most
+       0.4 mV on any pair.

@@ -5,7 +5,7 @@ XMnref ibias ibias vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=
 
 * SECTION SOURCE DIODE
 XMnsec vbp_sec ibias vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; 10 uA, same as the reference
-XMpsec vbp_sec vbp_sec vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; twice a 5 uA section source
+XMpsec vbp_sec vbp_sec vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; copied 1:1 by every section source
 
 * FOLLOWER LOAD DIODE
 XMnbuf vbp_buf ibias vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; 10 uA, same as the reference

@@ -66,12 +66,13 @@ Nothing is drawn yet, so no figure comes from an extracted layout.
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
 | Codes in order, 200 MS/s (codes_typical, codes) | at least 8 | 8 | 8 | 8 | 8 | adc_ramp |
-| Power with the encoder (power) | at most 4.5 mW | 1.85 mW | | | | adc_ramp |
-| Comparator offset sigma, 40 samples (comparator_offset_sigma) | at most 6 mV | | 4.79 mV | | | comparator_offset |
-| Decision at 12.5 mV overdrive (decision_time) | at most 1.6 ns | 0.43 ns | 0.60 ns | 0.64 ns | 0.30 ns | comparator_delay |
-| -1 dB bandwidth, worst of fourteen nodes (bandwidth) | at least 250 MHz | 451 MHz | 443 MHz | 370 MHz | 554 MHz | frontend_ac |
-| Peaking, worst of fourteen nodes (peaking) | at most 1 dB | 0.51 dB | 0.74 dB | 0.74 dB | 0.29 dB | frontend_ac |
-| Bandwidth with Ck over without, stretch (bandwidth_ratio_ck) | at least 2 | 2.35 | 2.58 | 2.35 | 2.30 | frontend_ac |
+| Power with the encoder (power) | at most 4.5 mW | 2.25 mW | | | | adc_ramp |
+| Comparator offset sigma, 40 samples (comparator_offset_sigma) | at most 6 mV | | 4.81 mV | | | comparator_offset |
+| Decision at 12.5 mV overdrive (decision_time) | at most 1.6 ns | 0.43 ns | 0.61 ns | 0.64 ns | 0.30 ns | comparator_delay |
+| -1 dB bandwidth, worst of fourteen nodes (bandwidth) | at least 250 MHz | 580 MHz | 545 MHz | 449 MHz | 763 MHz | frontend_ac |
+| Peaking, worst of fourteen nodes (peaking) | at most 1 dB | 0.63 dB | 0.76 dB | 0.73 dB | 0.55 dB | frontend_ac |
+| Section-pair threshold sigma, worst pair, seeds 1 and 2 (section_pair_sigma, project row) | at most 3.94 mV | | 2.55 mV | 2.06 mV | | section_mismatch |
+| Bandwidth with Ck over without, stretch (bandwidth_ratio_ck) | at least 2 | 1.53 (missed) | 1.73 (missed) | 1.54 (missed) | 1.47 (missed) | frontend_ac |
 | Codes in order at 250 MS/s, stretch (codes_250) | at least 8 | 8 | 8 | 8 | 8 | adc_ramp, fs_mhz = 250 |
 | Yield (yield) | at least 90% | not built yet | | | | yield |
 | Model against transistors (model_thresholds) | at most 0.25 LSB | not built yet | | | | model_thresholds |
@@ -84,14 +85,22 @@ figures are printed for reference. The same adc_ramp runs read the seven code
 transitions at tt at -75.8, -51.4, -24.4, 0.0, 24.4, 51.5 and 75.9 mV, within one
 conversion step (2.7 mV of ramp) of the thresholds.
 
+section_pair_sigma is a row of the project's own. Its bench builds 214 sections
+of each unit count in one mismatch draw and holds the worst comparator's section
+pair, referred to the input, at 3.94 mV, the share that the 6.2 mV total of the
+yield budget leaves beside the comparator offset. Each of its two samples (seeds
+1 and 2) is a whole draw that must hold. With the 4.81 mV offset the worst total
+is 5.45 mV at ss_cold. The bandwidth ratio fell below 2 when the section
+resistors were halved for matching, as `doc/notes/section_matching.md` explains.
+
 Other figures of the same runs:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| Follower gain Af | 0.927 | 0.931 | 0.926 | 0.929 | buffer_dc |
-| Follower -1 dB at fp and fn | 491 MHz | 450 MHz | 366 MHz | 696 MHz | frontend_ac |
-| -1 dB bandwidth without Ck | 192 MHz | 172 MHz | 158 MHz | 241 MHz | frontend_ac |
-| Power with the encoder | 1.85 mW | 1.41 mW | 1.43 mW | 2.39 mW | adc_ramp |
+| Follower gain Af | 0.921 | 0.924 | 0.919 | 0.924 | buffer_dc |
+| Follower -1 dB at fp and fn | 578 MHz | 523 MHz | 433 MHz | 809 MHz | frontend_ac |
+| -1 dB bandwidth without Ck | 379 MHz | 315 MHz | 292 MHz | 518 MHz | frontend_ac |
+| Power with the encoder | 2.25 mW | 1.70 mW | 1.73 mW | 2.91 mW | adc_ramp |
 
 ## Building and testing
 

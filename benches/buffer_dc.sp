@@ -38,7 +38,7 @@ Xsn6 fn fp sn6 vbp_sec vdda 0 pecwin_section units=1
 
 .control
 set num_threads=1
-save v(fp) v(fn) v(vdda) v(sp0) v(sp1) v(sp2) v(sp3) v(sp4) v(sp5) v(sp6) v(sn0) v(sn1) v(sn2) v(sn3) v(sn4) v(sn5) v(sn6) @m.xbuf.xmlp.msky130_fd_pr__pfet_01v8[vdsat] @m.xbuf.xmln.msky130_fd_pr__pfet_01v8[vdsat]
+save v(fp) v(fn) v(vdda) v(sp0) v(sp1) v(sp2) v(sp3) v(sp4) v(sp5) v(sp6) v(sn0) v(sn1) v(sn2) v(sn3) v(sn4) v(sn5) v(sn6) @m.xbuf.xmlp.msky130_fd_pr__pfet_01v8[vdsat] @m.xbuf.xmln.msky130_fd_pr__pfet_01v8[vdsat] v(vbp_sec) @m.xbias.xmnsec.msky130_fd_pr__nfet_01v8[vdsat]
 dc Vdiff -0.15 0.15 0.005
 
 * FOLLOWER GAIN
@@ -56,6 +56,14 @@ let load_margin_v = vecmin(margin_p) + (vecmin(margin_n) - vecmin(margin_p)) * (
 let section_low_v = vecmin(v(sp6)) + (vecmin(v(sn0)) - vecmin(v(sp6))) * (vecmin(v(sn0)) lt vecmin(v(sp6)))
 let section_high_v = vecmax(v(sp0)) + (vecmax(v(sn6)) - vecmax(v(sp0))) * (vecmax(v(sn6)) gt vecmax(v(sp0)))
 print af follower_high_v load_margin_v section_low_v section_high_v
+
+* SECTION SOURCE BIAS
+* The nfet that feeds the section source diode sits at vbp_sec, which the diode
+* pulls low at ss and -40 C. It must stay saturated or every section current falls.
+let bias_margin = v(vbp_sec) - @m.xbias.xmnsec.msky130_fd_pr__nfet_01v8[vdsat]
+let sec_bias_v = vecmin(v(vbp_sec))
+let sec_bias_margin_v = vecmin(bias_margin)
+print sec_bias_v sec_bias_margin_v
 
 * COMMON MODE AT EACH COMPARATOR'S TRIP POINT
 let gap0 = v(sp0) - v(sn0)

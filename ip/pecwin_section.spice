@@ -20,5 +20,5 @@ XMout1 out mi vssa vssa sky130_fd_pr__nfet_01v8 w=2.5 l=1.5 ad=0.725 as=0.725 pd
 XMout2 out mi vssa vssa sky130_fd_pr__nfet_01v8 w=2.5 l=1.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 ; unit copy of the input
 
 * CANCELLATION CAPACITOR
-XCk mi opp sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 ; g of 0.59 at tt, cap-high peaking at most 0.76 dB
+XCk mi opp sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 ; g of 0.6 to 0.73 at the cap-high corners on the extracted core
 .ends

@@ -5,23 +5,23 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 
 # SIZES
 # These follow ip/pecwin_section.spice and ip/pecwin_buffer.spice.
-set strip_width   0.69    ;# res_high_po body
-set unit_ohms     1084    ;# Ru
-set ohms_per_um   471.0   ;# body at strip_width, tt
+set strip_width   1.41    ;# res_high_po body
+set unit_ohms     585     ;# Ru
+set ohms_per_um   230.3   ;# body at strip_width, tt
 set strip_end     0.247   ;# length that the kit adds to every strip
-set mirror_w      5.0
-set mirror_l      0.7
+set mirror_w      2.5
+set mirror_l      1.5
 set mirror_units  1       ;# input units; the output has twice as many
-set source_w      4.0
+set source_w      8.0
 set source_l      4.0
-set ck_w          2.17
-set ck_l          2.17
+set ck_w          2.3 
+set ck_l          2.3 
 set follower_w    120
 set follower_l    0.42
 set follower_nf   24
-set load_w        120
+set load_w        160
 set load_l        0.35
-set load_nf       24
+set load_nf       32
 
 # SECTIONS
 # Rows 2k and 2k+1 form the common-centroid group of comparator k.
@@ -481,8 +481,9 @@ proc fingers {cell xc y} {
     list $source_y $drain_y $first $last [expr {$y + ($pad0 + $pad1) / 2}]
 }
 
+set half [expr {max([dict get $follower_cells pecwin_follower well_x], \
+    [dict get $follower_cells pecwin_load well_x])}]
 foreach {s net gate} {-1 fp vinp 1 fn vinn} {
-    set half [dict get $follower_cells pecwin_follower well_x]
     set xc [expr {$s * ($half + 1.0)}]
     set feed [expr {$s * $group_width / 2}]
     lassign [fingers pecwin_follower $xc $follower_y] fs fd first last gate_y

@@ -15,8 +15,11 @@ CK_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 POINTS_PER_DECADE = 40
 START_HZ = 1e6
 STOP_HZ = 2e10
-G_START_HZ = 1e6
-G_STOP_HZ = 1e7
+# g is read at 20 MHz. Below a few MHz the coupling of fp and fn onto vbp_sec is
+# mirrored into all fourteen sources and swamps the Ck current, and above about
+# 100 MHz the mirror-input pole bends the transfers.
+G_START_HZ = 2e7
+G_STOP_HZ = 2e8
 WIRE_LOAD = "8f"  # estimate for the route outside the drawn core
 
 

@@ -170,12 +170,11 @@ def measure(voltages, af, copies):
 # DECKS
 
 
-def follower_deck(header, netlist, frontend, reference, table):
+def follower_deck(header, netlist, reference, table):
     return "\n".join([
         "section_mismatch follower",
         f".include {header}",
         f".include {netlist}",
-        f".include {frontend}",
         f".include {reference}",
         "",
         "* SUPPLY AND BIAS",
@@ -210,11 +209,12 @@ def follower_deck(header, netlist, frontend, reference, table):
     ]) + "\n"
 
 
-def sections_deck(header, netlist, reference, level, copies, raw):
+def sections_deck(header, netlist, section, reference, level, copies, raw):
     lines = [
         "section_mismatch sections",
         f".include {header}",
         f".include {netlist}",
+        f".include {section}",
         f".include {reference}",
         "",
         "* SUPPLY AND BIAS",
@@ -286,16 +286,18 @@ def main():
         print(f"section_mismatch: {error.args[0]} is not set", file=sys.stderr)
         return 2
 
-    frontend = os.path.abspath(os.path.join("ip", "pecwin_frontend.spice"))
+    # Af comes from the front end as simulated in the converter, and the
+    # section spread from the section schematic, as the yield budget asks.
+    section = os.path.abspath(os.path.join("ip", "pecwin_section.spice"))
     reference = os.path.abspath(os.path.join("benches", "ibias_reference.spice"))
     copies = {units: COPIES for units in UNIT_COUNTS}
     try:
         table = fresh(os.path.join(folder, "follower.txt"))
-        run_deck(folder, "follower", follower_deck(header, netlist, frontend, reference, table))
+        run_deck(folder, "follower", follower_deck(header, netlist, reference, table))
         af, level = follower(read_table(table, ["vdiff", "fp", "fn"]))
 
         raw = fresh(os.path.join(folder, "sections.raw"))
-        run_deck(folder, "sections", sections_deck(header, netlist, reference, level, copies, raw))
+        run_deck(folder, "sections", sections_deck(header, netlist, section, reference, level, copies, raw))
         pools, sigmas, pairs = measure(read_operating_point(raw), af, copies)
         worst_k, worst_pair = worst(pairs)
     except (MeasureError, OSError) as error:

@@ -155,7 +155,8 @@ class WorstTest(unittest.TestCase):
 class DeckTest(unittest.TestCase):
     def test_sections_are_separate_instances_at_the_follower_level(self):
         copies = {units: section_mismatch.COPIES for units in section_mismatch.UNIT_COUNTS}
-        deck = section_mismatch.sections_deck("h.spice", "n.spice", "r.spice", 1.2345, copies, "out.raw")
+        deck = section_mismatch.sections_deck("h.spice", "n.spice", "s.spice", "r.spice", 1.2345, copies, "out.raw")
+        self.assertIn(".include s.spice\n", deck)
         self.assertGreaterEqual(section_mismatch.COPIES, section_mismatch.MIN_COPIES)
         self.assertIn("Vtop top 0 1.234500\n", deck)
         self.assertIn("Xs7_000 top top s7_000 vbp_sec vdda 0 pecwin_section units=7\n", deck)

@@ -159,6 +159,12 @@ Cases from a second reading
 Cases from the review of the revision
 -------------------------------------
 
+The revision after the first cut was read by a reviewer who had no part in it,
+working from the specification, the first cut's netlists, benches and results
+and the locked limits. Figures marked extracted come from the drawn core
+(build/gds/pecwin_frontend.gds, extracted by signoff), the rest from the
+schematic.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 30 8 27 30
@@ -168,6 +174,21 @@ Cases from the review of the revision
      - Severity
      - Fix, or reason for none
      - Covered by
+   * - R12
+     - Drawing the core drops the 8 fF estimate of each section-to-comparator
+       wire, which lies outside the drawn cell. C01 then falls by a quarter
+       and g rises to 0.83 to 0.96 at the cap-high corners, where the first
+       cut already peaked past 1 dB near g of 0.85.
+     - high
+     - The fourteen 8 fF loads moved up into pecwin_adc and into the deck
+       that frontend_ac writes. Ck was sized on the extracted core with those
+       loads (2.3 um a side), which puts g at 0.60 to 0.73 at the cap-high
+       corners. The extracted core carries 8.2 to 9.0 fF more on each section
+       node than the schematic, so g came out lower, not higher
+       (doc/notes/frontend_extracted_bandwidth.md).
+     - frontend_ac on the extracted core at every corner, in both
+       configurations, run in CI. Peaking is at most 0.70 dB (ss_cold) in
+       signoff/pecwin.toml and 0.69 dB (ss_hot) in signoff/frontend.toml.
    * - R13
      - The unit assignment cannot rescue the outer comparators. At a section
        current error near 5.7% the outer pair adds about 5 mV and the total
@@ -175,10 +196,40 @@ Cases from the review of the revision
      - high
      - Section current doubled with Ru halved, mirror at gm/I near 9, strips
        1.41 um wide, follower loads raised by the added section current. The
-       unit assignment is unchanged.
-     - section_mismatch at ss_cold and ss_hot, run in CI. Worst pair
-       2.55 mV at ss_cold and 2.06 mV at ss_hot (4.89 and 3.77 mV on the
-       first cut), so the worst total with the 4.81 mV offset is 5.45 mV.
+       unit assignment is unchanged, so every comparator trips at the same
+       section common mode.
+     - section_mismatch at ss_cold and ss_hot, seeds 1 and 2, run in CI:
+       worst pair 2.57 mV at ss_cold and 2.07 mV at ss_hot, referred to the
+       input (4.89 and 3.77 mV on the first cut). With the comparator offset
+       of the same corner (4.12 mV at ss_cold, 4.22 mV at ss_hot, 40 samples)
+       the worst totals are 4.86 and 4.70 mV.
+   * - R14
+     - The flat extracted netlist breaks the benches and LVS as written:
+       frontend_ac removed Ck only inside pecwin_section, buffer_dc probed
+       devices inside the front end, and LVS found no definition of the
+       children once they were no longer listed.
+     - medium
+     - frontend_ac removes every cap_mim_m3_1 of the netlist it is given and
+       probes only the ports and the labelled nets fp and fn. buffer_dc
+       includes the follower and section schematics itself. LVS reads
+       layout/pecwin_frontend.spice, which includes the front end and both
+       children.
+     - signoff run of both configurations with the drawn core, in CI. The
+       ck_same_phase fault patches the schematic and the layout script and
+       still fails the bandwidth row: 171.8 MHz at ss_hot, and below 250 MHz at
+       three of the four corners (323.6 MHz at ff_cold).
+   * - R15
+     - A separate Ck array would put a few fF of coupling from the opposite
+       follower on the mirror inputs and move g by about 0.15.
+     - medium
+     - Each Ck sits over its own section source, beside its mirror. Each
+       mirror input runs on metal 2 between two vssa tracks, and fp and fn
+       reach the Ck bottom plates on metal 3.
+     - signoff extract of the drawn core: 0.82 fF from the opposite follower
+       onto each mirror input, of which about 0.6 fF lies between the plates
+       of the kit's Ck cell itself, and under 0.01 fF from the same-phase
+       follower. Extracted g beside the schematic's at every corner is in
+       the README.
    * - R16
      - 14 copies of a pair give a sigma known only to 20%, and sigmas read at
        the section nodes sit on a scale 1/Af larger than the input's.
@@ -186,5 +237,5 @@ Cases from the review of the revision
      - 214 sections of each unit count in one DC draw, and every pair sigma
        divided by Af of the same corner.
      - section_mismatch prints each unit sigma, its copy count, Af and
-       every pair. On the revised sections two seeds differ by at most
-       0.4 mV on any pair.
+       every pair. Its two seeds differ by at most 0.36 mV on any pair at
+       ss_cold and 0.27 mV at ss_hot.

@@ -527,7 +527,7 @@ net_label vdda m2 [expr {$vdda_left + 1.0}] $vdda_y
 net_label vbp_sec m2 $strap_left $vbp_y
 
 select top cell
-puts "pecwin_frontend: [expr {[box width] / 200.0}] um by [expr {[box height] / 200.0}] um"
+puts "pecwin_frontend: group pitch $group_width um, [expr {[box width] / 200.0}] um by [expr {[box height] / 200.0}] um"
 file mkdir [file join $root build gds]
 gds write [file join $root build gds pecwin_frontend.gds]
 quit -noprompt

@@ -27,11 +27,11 @@ radiation-hardened SiGe processes", section 3.1.6.
 | pecwin_bias | ip/pecwin_bias.spice | NMOS reference diode, PMOS diodes for the section and follower sources, preamplifier tail diode |
 | pecwin_buffer | ip/pecwin_buffer.spice | Two pfet_01v8_lvt source followers, bodies tied to their sources, on pfet_01v8 load sources |
 | pecwin_section | ip/pecwin_section.spice | res_high_po of `units` units over a 1:2 nfet_01v8 mirror, with Ck from the opposite phase |
-| pecwin_frontend | ip/pecwin_frontend.spice, layout/pecwin_frontend.tcl | Buffer and fourteen sections, drawn as one cell |
+| pecwin_frontend | ip/pecwin_frontend.spice, layout/pecwin_frontend.tcl | Buffer and fourteen sections, drawn as one cell; layout/pecwin_frontend.spice is its LVS schematic |
 | pecwin_comparator | ip/pecwin_comparator.spice | Resistor-loaded NMOS preamplifier, StrongARM latch, NAND SR latch |
 | pecwin_clock | ip/pecwin_clock.spice | Inverter chains for the comparator and encoder clocks |
 | pecwin_encoder | rtl/pecwin_encoder.sv | Thermometer capture on the falling edge, majority bubble suppression, registered code and flags |
-| pecwin_adc | ip/pecwin_adc.spice | The converter, with estimated wire loads between the blocks |
+| pecwin_adc | ip/pecwin_adc.spice | The converter, with estimated wire loads between the blocks, including the section-to-comparator wires outside the drawn core |
 
 The encoder is mapped to sky130_fd_sc_hd by `scripts/encoder_synth.ys` at build
 time and written as a SPICE subcircuit of the kit's cells by
@@ -59,60 +59,97 @@ must. It gives 9.1 uA at ss_cold, 8.5 uA at ss_hot and 12.0 uA at ff_cold.
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads, in the
-run of `signoff sim signoff/pecwin.toml BENCH --corner CORNER` named beside it.
-No row simulates an extracted netlist yet. The front end's own wire loads have
-since left its schematic for the drawn core (see below), and without them the
-schematic front end reads 472 MHz at the section nodes and 534 MHz at fp in
-frontend_ac at tt.
+The converter configuration (`signoff/pecwin.toml`) simulates the drawn front
+end from its extracted netlist (capacitance only) and every other block from
+its schematic. Each figure below names its bench. They come from
+`signoff sim signoff/pecwin.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold`,
+with `--samples 40` for comparator_offset and `--samples 2` for
+section_mismatch, at the commit that last changed a circuit, and a row marked
+extracted ran on the drawn core.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| Codes in order, 200 MS/s (codes_typical, codes) | at least 8 | 8 | 8 | 8 | 8 | adc_ramp |
-| Power with the encoder (power) | at most 4.5 mW | 2.25 mW | | | | adc_ramp |
-| Comparator offset sigma, 40 samples (comparator_offset_sigma) | at most 6 mV | | 4.81 mV | | | comparator_offset |
-| Decision at 12.5 mV overdrive (decision_time) | at most 1.6 ns | 0.43 ns | 0.61 ns | 0.64 ns | 0.30 ns | comparator_delay |
-| -1 dB bandwidth, worst of fourteen nodes (bandwidth) | at least 250 MHz | 580 MHz | 545 MHz | 449 MHz | 763 MHz | frontend_ac |
-| Peaking, worst of fourteen nodes (peaking) | at most 1 dB | 0.63 dB | 0.76 dB | 0.73 dB | 0.55 dB | frontend_ac |
-| Section-pair threshold sigma, worst pair, seeds 1 and 2 (section_pair_sigma, project row) | at most 3.94 mV | | 2.55 mV | 2.06 mV | | section_mismatch |
-| Bandwidth with Ck over without, stretch (bandwidth_ratio_ck) | at least 2 | 1.53 (missed) | 1.73 (missed) | 1.54 (missed) | 1.47 (missed) | frontend_ac |
-| Codes in order at 250 MS/s, stretch (codes_250) | at least 8 | 8 | 8 | 8 | 8 | adc_ramp, fs_mhz = 250 |
+| Codes in order, 200 MS/s (codes_typical, codes), extracted front end | at least 8 | 8 | 8 | 8 | 8 | adc_ramp |
+| Power with the encoder (power), extracted front end | at most 4.5 mW | 2.55 mW | | | | adc_ramp |
+| Comparator offset sigma, 40 samples (comparator_offset_sigma) | at most 6 mV | | 4.12 mV | 4.22 mV | | comparator_offset |
+| Decision at 12.5 mV overdrive (decision_time) | at most 1.6 ns | 0.43 ns | 0.61 ns | 0.63 ns | 0.30 ns | comparator_delay |
+| -1 dB bandwidth, worst of fourteen nodes (bandwidth, bandwidth_drawn), extracted | at least 250 MHz | 491 MHz | 456 MHz | 395 MHz | 628 MHz | frontend_ac |
+| Peaking, worst of fourteen nodes (peaking, peaking_drawn), extracted | at most 1 dB | 0.61 dB | 0.70 dB | 0.69 dB | 0.56 dB | frontend_ac |
+| Worst section-pair threshold sigma, seeds 1 and 2 (section_pair_sigma, project row) | at most 3.94 mV | | 2.57 mV | 2.07 mV | | section_mismatch |
+| Bandwidth with Ck over without, stretch (bandwidth_ratio_ck), extracted | at least 2 | 1.45 (missed) | 1.65 (missed) | 1.50 (missed) | 1.38 (missed) | frontend_ac |
+| Codes in order at 250 MS/s, stretch (codes_250), extracted front end | at least 8 | 8 | 8 | 8 | 8 | adc_ramp, fs_mhz = 250 |
 | Yield (yield) | at least 90% | not built yet | | | | yield |
 | Model against transistors (model_thresholds) | at most 0.25 LSB | not built yet | | | | model_thresholds |
 | Encoder bench, reset, route and slack | 0 failures, 0 unknown, 0 violations, no negative slack | not built yet | | | | encoder_bench, encoder_flow |
 
-Power is the average of both supplies over the ramp, read from the transient.
 The judged rows sit at the corners that the specification names (power at tt,
 the offset at ss_cold, the decision at ss_cold and ss_hot), and the other
-figures are printed for reference. The same adc_ramp runs read the seven code
-transitions at tt at -75.8, -51.4, -24.4, 0.0, 24.4, 51.5 and 75.9 mV, within one
-conversion step (2.7 mV of ramp) of the thresholds.
+figures are printed for reference. The ss_hot offset is not judged. The drawn
+configuration (`signoff/frontend.toml`) judges bandwidth_drawn and
+peaking_drawn on the drawn core alone at tt, ss_hot and ff_cold, with the same
+frontend_ac bench and the same figures. Power is the average of both supplies
+over the ramp. The adc_ramp runs read the seven code transitions at tt at
+-75.8, -51.4, -24.4, 0.0, 24.4, 51.5 and 75.9 mV, within one conversion step
+(2.7 mV of ramp) of the thresholds.
 
-The comparator benches drive comparator 0 through the whole front end from
-the input source (0.6 V common mode, 1 kOhm a side), at the input that puts it
-at its own trip point. The other six comparators load their sections, held in
-reset. The offset is read at the comparator pins by bisection and the trip
-point at the source is printed beside it. Its 40-sample spread is 7.56 mV at
-ss_cold and 7.04 mV at ss_hot, because it also carries the section mismatch.
-Every comparator trips at the same section common mode within 15 uV, so the
-comparator on the widest section was taken. The ss_hot offset run is printed
-for reference and is not judged.
-section_pair_sigma is a row of the project's own. Its bench builds 214 sections
-of each unit count in one mismatch draw and holds the worst comparator's section
-pair, referred to the input, at 3.94 mV, the share that the 6.2 mV total of the
-yield budget leaves beside the comparator offset. Each of its two samples (seeds
-1 and 2) is a whole draw that must hold. With the 4.81 mV offset the worst total
-is 5.45 mV at ss_cold. The bandwidth ratio fell below 2 when the section
-resistors were halved for matching, as `doc/notes/section_matching.md` explains.
+The comparator benches drive comparator 0 through the whole front end from the
+input source (0.6 V common mode, 1 kOhm a side), at the input that puts it at
+its own trip point, and the other six comparators load their sections held in
+reset. Every comparator trips at the same section common mode within 15 uV,
+because n+ + n- is 8 for each, so the comparator on the widest section was
+taken. The offset is read at the comparator pins by bisection.
+
+### Threshold mismatch
+
+section_mismatch builds 214 sections of each unit count in one mismatch draw
+and refers each comparator's section-pair sigma to the input. The table gives
+the larger of its two seeds, and the total adds the comparator offset of the
+same corner (40 samples). section_pair_sigma, a row of the project's own,
+holds the worst pair at 3.94 mV, the share that the 6.2 mV total of the yield
+budget leaves beside a 4.79 mV comparator offset.
+
+| Comparator | Units n+, n- | Pair, ss_cold | Total, ss_cold | Pair, ss_hot | Total, ss_hot |
+|---|---|---|---|---|---|
+| 0 | 1, 7 | 2.53 mV | 4.84 mV | 2.05 mV | 4.69 mV |
+| 1 | 2, 6 | 2.57 mV | 4.86 mV | 2.07 mV | 4.70 mV |
+| 2 | 3, 5 | 2.37 mV | 4.75 mV | 1.90 mV | 4.63 mV |
+| 3 | 4, 4 | 2.28 mV | 4.71 mV | 1.82 mV | 4.60 mV |
+| 4 | 5, 3 | 2.37 mV | 4.75 mV | 1.90 mV | 4.63 mV |
+| 5 | 6, 2 | 2.57 mV | 4.86 mV | 2.07 mV | 4.70 mV |
+| 6 | 7, 1 | 2.53 mV | 4.84 mV | 2.05 mV | 4.69 mV |
+
+Every total is under the 6.2 mV budget. Af is 0.925 at ss_cold and 0.920 at
+ss_hot in the same runs, and the comparator offsets are 4.12 and 4.22 mV.
+
+### Front end, schematic and extracted
+
+frontend_ac on the drawn core (extracted) and on its schematic
+(`--schematic`). The schematic no longer holds wire estimates inside the core,
+since the layout now carries them, so it reads faster and peaks more. Ck was
+sized on the extracted core. g is Ki Ck / C01 over the fourteen section nodes,
+read at 20 MHz.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| -1 dB bandwidth, extracted | 491 MHz | 456 MHz | 395 MHz | 628 MHz |
+| -1 dB bandwidth, schematic | 781 MHz | 740 MHz | 634 MHz | 978 MHz |
+| Peaking, extracted | 0.61 dB | 0.70 dB | 0.69 dB | 0.56 dB |
+| Peaking, schematic | 0.94 dB | 1.08 dB | 1.04 dB | 0.86 dB |
+| g, extracted | 0.49 to 0.59 | 0.60 to 0.73 | 0.62 to 0.73 | 0.36 to 0.46 |
+| g, schematic | 0.73 to 0.88 | 0.88 to 1.09 | 0.92 to 1.09 | 0.54 to 0.69 |
+| Without Ck, extracted | 339 MHz | 276 MHz | 264 MHz | 454 MHz |
+| Follower -1 dB at fp and fn, extracted | 510 MHz | 450 MHz | 389 MHz | 685 MHz |
 
 Other figures of the same runs:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| Follower gain Af | 0.921 | 0.924 | 0.919 | 0.924 | buffer_dc |
-| Follower -1 dB at fp and fn | 578 MHz | 523 MHz | 433 MHz | 809 MHz | frontend_ac |
-| -1 dB bandwidth without Ck | 379 MHz | 315 MHz | 292 MHz | 518 MHz | frontend_ac |
-| Power with the encoder | 2.25 mW | 1.70 mW | 1.73 mW | 2.91 mW | adc_ramp |
+| Follower gain Af (schematic) | 0.923 | 0.925 | 0.920 | 0.925 | buffer_dc |
+| fp at +150 mV, load margin above Vdsat (schematic) | 1.176 V, 0.465 V | 1.346 V, 0.145 V | 1.134 V, 0.314 V | 1.202 V, 0.633 V | buffer_dc |
+| Section nodes over ±150 mV (schematic) | 0.949 to 1.156 V | 1.122 to 1.326 V | 0.908 to 1.115 V | 0.973 to 1.181 V | buffer_dc |
+| Section source bias headroom (schematic) | 0.287 V | 0.081 V | 0.194 V | 0.399 V | buffer_dc |
+| Power with the encoder, extracted front end | 2.55 mW | 1.87 mW | 1.99 mW | 3.27 mW | adc_ramp |
+| Power at 250 MS/s, extracted front end | 2.66 mW | 1.95 mW | 2.07 mW | 3.40 mW | adc_ramp |
 
 ## Drawn core
 
@@ -123,7 +160,7 @@ them. `make layout` writes `build/gds/pecwin_frontend.gds` and
 
 ![Drawn front-end core](doc/pecwin_frontend_layout.png)
 
-The seven comparator groups lie in one row, 12.6 um apart, with comparator 3 on
+The seven comparator groups lie in one row, 15.5 um apart, with comparator 3 on
 the axis. From the bottom each group holds its mirror row, the mirror-input
 channel, the two sources with their Ck over them, the vdda and vbp_sec tracks,
 the fp and fn buses, and the strips. The followers and their loads sit above the
@@ -150,30 +187,26 @@ which includes the front end and its children.
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
 | LVS | 102 devices and 20 ports match |
-| Size | 108.8 um by 57.2 um (6,220 um2) |
+| Size | 132.0 um by 59.5 um (7,854 um2) |
 
 Wiring capacitance of the extracted core (`signoff extract signoff/frontend.toml pecwin_frontend`):
 
-| Net | Total | Largest parts | Schematic estimate |
-|---|---|---|---|
-| fp, fn | 106 fF, 107 fF | 53 and 55 fF to vssa, 20 and 19 fF to vdda, 8.5 fF to the follower gate, 7.1 fF between fp and fn | 45 fF (Cw_fp 30 fF, Cw_well 15 fF) |
-| sp0 to sp6, sn0 to sn6 | 8.5 to 8.8 fF | 4.5 to 4.9 fF to vssa, 1.4 fF to the other node of the same comparator | none inside the core |
-| Mirror inputs | 9.7 to 10.2 fF | 5.6 to 6.1 fF to vssa, 0.76 fF to the opposite follower, 0.77 fF to the other mirror input of the group | none |
+| Net | Total | Schematic estimate before the layout |
+|---|---|---|
+| fp, fn | 119 fF each | 45 fF (Cw_fp 30 fF, Cw_well 15 fF) |
+| sp0 to sp6, sn0 to sn6 | 8.2 to 9.0 fF | none inside the core |
+| Mirror inputs | 11.4 to 11.8 fF | none |
+| Opposite follower onto a mirror input | 0.82 fF | |
+| Same-phase follower onto a mirror input | under 0.01 fF | |
 
-A copy drawn with the followers, loads and buses alone carries 70 fF on fp,
-most of it in the finger metal of the two 24-finger devices, so about 36 fF
-comes from the sections. Of the 0.76 fF between each mirror input and the
-opposite follower, 0.59 fF appears between the plates of a lone generated Ck in
-the same extraction, and the same-phase follower couples less than 0.01 fF.
-
-`signoff/frontend.toml` judges the bandwidth and peaking of the drawn core
-alone. Its bench frontend_ac does not read the flat extracted netlist yet, and
-both rows are pending.
+About 0.6 fF of the coupling from the opposite follower lies between the plates
+of the kit's Ck cell itself. The section-node and mirror-input loads are what
+moved the bandwidth most on extraction (doc/notes/frontend_extracted_bandwidth.md).
 
 ## Building and testing
 
     make          # builds the front-end GDS and the encoder netlist, and runs the whole converter at tt
-    make test     # unit tests of the scripts, then signoff run, then the pending list
+    make test     # unit tests of the scripts, then signoff run on both configurations, then the pending list
     make layout   # front-end GDS only
     make crossings # each block's shortest bench at the range crossings, outside CI
     signoff run signoff/frontend.toml --only drc,lvs   # DRC and LVS of the drawn core
@@ -181,8 +214,9 @@ both rows are pending.
 The project needs these tools on the machine:
 
 - signoff, the project's sign-off. It judges every row of the specification
-  on the benches of `signoff/pecwin.toml`. Only a last line of SIGNOFF PASS is
-  signed off. SIGNOFF OPEN means that everything that failed is listed in
+  on the benches of `signoff/pecwin.toml`, and DRC, LVS and the two rows of
+  the drawn core in `signoff/frontend.toml`. Only a last line of SIGNOFF PASS
+  is signed off. SIGNOFF OPEN means that everything that failed is listed in
   `signoff/pending`.
 - ngspice, Yosys with read_slang, Python 3 with numpy, GNU make and patch.
 - Magic and netgen for the drawn core, and a Python with KLayout's module

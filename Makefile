@@ -6,6 +6,7 @@ ENCODER := build/encoder/pecwin_encoder.spice
 RAMP_RUN := build/signoff/pecwin.sim.adc_ramp/spec/adc_ramp/tt
 FRONTEND_GDS := build/gds/pecwin_frontend.gds
 PYTHON_EXE ?= python3
+CORES ?= 2
 
 .PHONY: all encoder layout layout-png ramp fixed-ibias crossings unit test clean
 
@@ -43,7 +44,7 @@ ramp: $(ENCODER)
 # The product's reference tracks the resistor. This run shows the converter on
 # one that does not. It is recorded in doc/, not judged in CI.
 fixed-ibias: $(ENCODER)
-	signoff sim $(SIGNOFF_CONFIG) adc_ramp --corner tt,ss_cold,ss_hot,ff_cold --at ibias_tracking=0 --out build/fixed_ibias
+	signoff sim $(SIGNOFF_CONFIG) adc_ramp --corner tt,ss_cold,ss_hot,ff_cold --at ibias_tracking=0 -j $(CORES) --out build/fixed_ibias
 
 # CROSSINGS OUTSIDE CI
 # Each block's shortest bench at the crossings of the specification's ranges that no
@@ -52,7 +53,6 @@ fixed-ibias: $(ENCODER)
 # The reasons for each supply and temperature are in doc/crossings.rst.
 CROSSINGS := build/crossings/crossings.toml
 CROSSING_CORNERS := ff_hot_low,ff_hot_high,tt_hot_high,tt_high,ss_cold_low,ss_hot_low
-CORES ?= 2
 
 define CROSSINGS_TOML
 include = "signoff/pecwin.toml"

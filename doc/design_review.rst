@@ -5,7 +5,8 @@ The plan was reviewed before any circuit work by reviewers who had no part in
 it, working from the specification and the plan alone. Each finding below is a
 case they could show. The second table holds the cases of a later reading of
 the plan. The last column says which bench or run covers each case and whether
-it has been run. Every figure in it comes from the schematic.
+it has been run. Figures marked extracted come from the drawn front-end core,
+the rest from the schematic.
 
 Findings on the plan
 --------------------
@@ -24,13 +25,14 @@ Findings on the plan
        becomes about 1.0 at the cap-high corners and the response peaks past
        1 dB.
      - high
-     - Ck is set for g near 0.6 at tt, with the mirror output Cgd counted
-       against it. A Ck for g = 0.7 peaked 1.10 dB at ss_cold, because the
-       mirror-input pole is slower than planned (see R3).
+     - Ck is sized on the extracted core so that g stays at or under 0.73
+       at the cap-high corners, with the mirror output Cgd counted against
+       it. g is then 0.49 to 0.59 at tt (extracted).
      - frontend_ac peaking on all fourteen nodes at every corner, run in CI
-       (at most 0.74 dB). With tt transistors and high passives it peaks
-       0.76 dB at 1.8 V and 27 C (``make crossings``, doc/crossings.rst). The
-       Ck sweep of 0.8 to 1.2 times at tt is not run yet.
+       (at most 0.70 dB, extracted). With tt transistors and high passives
+       it peaks 0.74 dB (``make crossings``, doc/crossings.rst). The Ck sweep
+       of 0.8 to 1.2 times (doc/crossings.rst, review runs) peaks at most
+       0.77 dB at tt and 0.90 dB at ss_cold, both at 1.2 times.
    * - R2
      - With Ru I = 12.5 mV / Af the LSB grows to 30.9 mV, and at ss_hot the
        top threshold reaches the end of the ramp.
@@ -47,11 +49,11 @@ Findings on the plan
        4.9 mV at ss_cold. The section current is now doubled with Ru halved,
        and the mirror (w 2.5 l 1.5) runs at gm/I near 9 with about the same
        gm, which halves its ratio error. tm/ts is 7.6 at tt and 8.3 at
-       ss_hot, far above the 2.5 budget, because ts halved with Ru, and the
-       bandwidth row still holds at every corner.
+       ss_hot on the schematic, far above the 2.5 budget, because ts halved
+       with Ru, and the bandwidth row still holds at every corner.
      - frontend_ac at every corner, run in CI. section_mismatch at ss_cold
        and ss_hot, two draws of about 1,500 sections, run in CI: worst pair
-       2.55 mV at ss_cold against 3.94 mV (doc/notes/section_matching.md).
+       2.57 mV at ss_cold against 3.94 mV (doc/notes/section_matching.md).
        The yield bench is not built yet.
    * - R4
      - A trip point read at the source counts the section mismatch as
@@ -59,11 +61,12 @@ Findings on the plan
      - high
      - comparator_offset reads v(inp) - v(inn) at the comparator pins, and
        prints the source trip point apart.
-     - comparator_offset at ss_cold, 40 samples, run in CI: 4.87 mV at the
-       pins of comparator 0 through the front end. In a copy with sn0 one
-       unit short (6 in place of 7), run nominally, the pin offset moved by
-       0.06 mV at ss_cold and 0.001 mV at tt while the source trip point
-       moved by 12.0 and 12.5 mV.
+     - comparator_offset at ss_cold, 40 samples, run in CI: 4.12 mV at the
+       pins of comparator 0 through the extracted front end. In a copy with
+       sn0 one unit short (6 in place of 7) in the schematic and the layout,
+       run nominally, the pin offset moved by 0.057 mV at tt and 0.002 mV at
+       ss_cold while the source trip point moved by 12.56 and 11.91 mV, one
+       unit divided by Af (doc/crossings.rst, review runs).
    * - R5
      - A yield taken from about eight comparators a run depends on the seed.
      - medium
@@ -82,17 +85,19 @@ Findings on the plan
      - medium
      - Bandwidth and peaking are the worst over the fourteen comparator
        input nodes, and the fault is planted on sn0.
-     - The ck_same_phase fault entry, run in CI. By hand its bandwidth fell
-       to 208 MHz at ss_hot and 221 MHz at ss_cold. It stays above 250 MHz
-       at tt (281 MHz) and ff_cold, since the sections have been faster
-       since Ru was halved.
+     - The ck_same_phase fault entry, run in CI. On the extracted core its
+       bandwidth falls to 171.8 MHz at ss_hot and below 250 MHz at three of
+       the four corners. It stays above at ff_cold (323.6 MHz), since the
+       sections have been faster since Ru was halved.
    * - R8
      - The follower had no line in the bandwidth budget.
      - medium
      - frontend_ac prints the follower response at fp and fn. The 1.5 GHz
-       budget is not met (fp reaches 578 MHz at tt and 433 MHz at ss_hot),
-       because the section tops load fp with their full C01 above the mirror
-       pole, about 400 fF in all. The section-node row still holds.
+       budget is not met (fp reaches 510 MHz at tt and 389 MHz at ss_hot,
+       extracted), because the section tops load fp with their full C01
+       above the mirror pole, and the drawn core adds 119 fF of wiring on
+       each of fp and fn. The follower current was raised to about 255 uA at
+       tt for the extracted load. The section-node row still holds.
      - frontend_ac at every corner, run in CI. The run with a 0 Ohm source
        was done by hand at tt (369 MHz at the section nodes, lower than with
        1 kOhm).
@@ -100,10 +105,11 @@ Findings on the plan
      - Follower headroom at ss_cold.
      - medium
      - Follower w 120 l 0.42 in moderate inversion, load source near 0.1 V
-       of overdrive. At ss_cold fp reaches 1.317 V and the load keeps
-       0.184 V above Vdsat.
+       of overdrive. At ss_cold fp reaches 1.346 V and the load keeps
+       0.145 V above Vdsat.
      - buffer_dc at every corner. At ss, 1.62 V and -40 C with low passives
-       (``make crossings``) fp reaches 1.341 V and the load keeps 0.145 V.
+       (``make crossings``) fp reaches 1.371 V and the load keeps 0.102 V,
+       just above the 0.1 V of the budget.
    * - R10
      - A diode-loaded preamplifier has no headroom at ss_cold.
      - medium
@@ -113,17 +119,19 @@ Findings on the plan
        outer comparators meet at ss_hot, and the decision hardly moves.
      - Operating point by hand at ss_cold, then comparator_delay and
        comparator_offset in CI, both on comparator 0 through the front end at
-       its trip point. Its section common mode there is 1.19 V at ss_cold and
-       0.96 V at ss_hot, where the decision takes 0.63 ns and the offset
-       sigma is 5.07 mV (40 samples, not judged).
+       its trip point. Its section common mode there is 1.22 V at ss_cold and
+       1.01 V at ss_hot, where the decision takes 0.63 ns and the offset
+       sigma is 4.22 mV (40 samples, not judged). At the hot crossings it
+       falls to 0.83 V with ff transistors and high passives, where the
+       offset sigma is 4.25 mV (40 samples, doc/crossings.rst).
    * - R11
      - The resistor heads were missing from the budget.
      - medium
      - Heads are carried in R, ts and the common drop, and cancel between the
        halves because both have two strips of one width.
-     - frontend_ac prints bw_nock_mhz at every corner: 379 MHz at tt and
-       292 MHz at ss_hot, above the 275 and 235 MHz of the budget since Ru
-       was halved.
+     - frontend_ac prints bw_nock_mhz at every corner: 339 MHz at tt and
+       264 MHz at ss_hot (extracted), above the 275 and 235 MHz of the budget
+       since Ru was halved.
 
 Cases from a second reading
 ---------------------------
@@ -148,13 +156,12 @@ Cases from a second reading
        8.5 and 12.0 uA at ss_cold, ss_hot and ff_cold). With tracking=0 it
        gives a fixed 10 uA for the extra run.
      - Every bench in CI uses the tracking reference. The fixed 10 uA run is
-       ``make fixed-ibias``, outside CI. On the first cut's sections the
-       outer transitions of adc_ramp fell at ±84 mV at ss_hot and ±65 mV at
-       ff_cold, against ±73 and ±79 mV on the tracking reference, and all
-       eight codes still appeared in order at every corner at 200 and
-       250 MS/s. It has not been run on the revised sections. The yield
-       figure that the case names waits for the yield bench (listed in
-       signoff/pending).
+       ``make fixed-ibias``, outside CI. On the final design the outer
+       transitions of adc_ramp fall at ±89.4 mV at ss_hot and ±65.0 mV at
+       ff_cold at 200 MS/s, against ±75.8 mV on the tracking reference, and
+       all eight codes still appear in order at every corner at 200 and
+       250 MS/s (doc/crossings.rst, review runs). The yield figure that the
+       case names waits for the yield bench (listed in signoff/pending).
 
 Cases from the review of the revision
 -------------------------------------

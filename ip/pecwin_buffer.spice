@@ -8,9 +8,9 @@ XMfp vssa vinp fp fp sky130_fd_pr__pfet_01v8_lvt w=120 l=0.42 nf=24 ad=17.4 as=1
 XMfn vssa vinn fn fn sky130_fd_pr__pfet_01v8_lvt w=120 l=0.42 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
 
 * LOAD SOURCES
-* 32 times the bias diode, about 310 uA at tt at 0.1 V of overdrive. The seven sections
-* draw about 140 uA of it, which leaves the follower about 170 uA. Short L keeps the drain
-* capacitance on fp small and Vdsat low.
+* 44 times the bias diode, about 390 uA at tt. The seven sections draw about 140 uA of
+* it, which leaves the follower about 255 uA, the gm that the extracted fp load needs.
+* Short L keeps the drain capacitance on fp small and Vdsat low.
 XMlp fp vbp_buf vdda vdda sky130_fd_pr__pfet_01v8 w=160 l=0.35 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
 XMln fn vbp_buf vdda vdda sky130_fd_pr__pfet_01v8 w=160 l=0.35 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
 .ends

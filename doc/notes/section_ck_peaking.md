@@ -25,3 +25,5 @@ Two design budgets stay open:
 
 - tm/ts is above 2.5 at every corner. A mirror of w 7 um and l 0.5 um brings it to 2.48 at tt, but its larger drains add to C01 and lower the bandwidth by 10%, and its gm/I of 20 costs matching.
 - g is 0.40 at ff_cold, below 0.55. The cap spread of about 1.75 between ff_cold and ss_hot does not fit the window of 0.55 to 0.85, and we keep the upper end because it sets peaking.
+
+These are first-cut figures. The sections were resized for matching since, and Ck is now sized on the extracted core, where frontend_ac reads g at 20 MHz (doc/notes/frontend_extracted_bandwidth.md).

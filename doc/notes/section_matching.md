@@ -76,3 +76,7 @@ Ck went from 2.17 to 2.1 um a side. Peaking rises quickly with Ck here (0.71, 0.
 Halving Ru halved ts, so the front end without Ck now reaches 292 MHz at ss_hot, and the bandwidth ratio, a stretch row, falls below 2 at every corner. A ratio of 2 would need the follower to reach about 760 MHz at tt. The ck_same_phase fault still fails the bandwidth row (208 MHz at ss_hot, 221 MHz at ss_cold), but it passes at tt (281 MHz) and ff_cold.
 
 g and tm/ts come from AC runs of the front end with its comparators, one follower driven at a time. g and ts are taken at 2 MHz on sn0, and tm from the phase of the mirror input of sn0 against fp at 100 MHz. The same runs on the first cut gave its recorded figures.
+
+## After extraction
+
+The figures above come from the schematic with the first wire estimates. On the drawn core the follower set the bandwidth and g came out lower, so the follower current was raised and Ck went to 2.3 um (doc/notes/frontend_extracted_bandwidth.md). g is now read at 20 MHz. The section sizes did not change, and the final section_mismatch runs read a worst pair of 2.57 mV at ss_cold and 2.07 mV at ss_hot.

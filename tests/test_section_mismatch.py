@@ -38,7 +38,7 @@ def operating_point(sigmas, copies, top=1.2, drop_per_unit=0.0116):
 
 class OperatingPointTest(unittest.TestCase):
     def test_reads_every_node(self):
-        voltages = section_mismatch.read_operating_point(os.path.join(CASES, "section_mismatch_op.raw"))
+        voltages = section_mismatch.read_operating_point(os.path.join(CASES, "section_mismatch_op_raw.txt"))
         self.assertEqual(sorted(voltages), ["s1_000", "s1_001", "s7_000", "s7_001", "top"])
         self.assertAlmostEqual(voltages["top"], 1.2)
         self.assertAlmostEqual(voltages["s7_001"], 1.1092)
@@ -49,14 +49,14 @@ class OperatingPointTest(unittest.TestCase):
 
     def test_truncated_values_fail(self):
         with self.assertRaises(MeasureError):
-            section_mismatch.read_operating_point(os.path.join(CASES, "section_mismatch_truncated.raw"))
+            section_mismatch.read_operating_point(os.path.join(CASES, "section_mismatch_truncated_raw.txt"))
 
     def test_garbled_value_fails(self):
         with self.assertRaises(MeasureError):
-            section_mismatch.read_operating_point(os.path.join(CASES, "section_mismatch_garbled.raw"))
+            section_mismatch.read_operating_point(os.path.join(CASES, "section_mismatch_garbled_raw.txt"))
 
     def test_sweep_is_not_an_operating_point(self):
-        with open(os.path.join(CASES, "section_mismatch_op.raw")) as handle:
+        with open(os.path.join(CASES, "section_mismatch_op_raw.txt")) as handle:
             text = handle.read().replace("No. Points: 1", "No. Points: 3")
         with tempfile.NamedTemporaryFile("w", suffix=".raw", delete=False) as handle:
             handle.write(text)

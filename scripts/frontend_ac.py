@@ -4,10 +4,11 @@
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
+
+from ngspice_batch import MeasureError, fresh, read_wrdata, run_deck
 
 SECTION_NODES = [f"sp{k}" for k in range(7)] + [f"sn{k}" for k in range(7)]
 FOLLOWER_NODES = ["fp", "fn"]
@@ -23,43 +24,18 @@ G_STOP_HZ = 2e8
 WIRE_LOAD = "8f"  # estimate for the route outside the drawn core
 
 
-class MeasureError(Exception):
-    pass
-
-
 # READING
 
 
 def read_table(path, names, positive=True):
     """Frequency and value columns written by ngspice wrdata. Magnitudes
     must be positive; real and imaginary parts may take either sign."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    with open(path) as handle:
-        rows = [line.split() for line in handle if line.strip()]
-    if len(rows) < 3:
-        raise MeasureError(f"{path}: too few rows")
-
-    header = rows[0]
+    header, columns = read_wrdata(path, ["frequency"] + names, min_rows=2)
     if header[0] != "frequency":
         raise MeasureError(f"{path}: no frequency column")
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise MeasureError(f"{path}: no data for {', '.join(missing)}")
-
-    try:
-        data = np.array([[float(value) for value in row] for row in rows[1:]])
-    except ValueError as error:
-        raise MeasureError(f"{path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise MeasureError(f"{path}: ragged rows")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: values that are not finite")
-
-    frequency = data[:, 0]
+    frequency = columns.pop("frequency")
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise MeasureError(f"{path}: frequency not rising")
-    columns = {name: data[:, header.index(name)] for name in names}
     if positive:
         for name, magnitude in columns.items():
             if np.any(magnitude <= 0):
@@ -271,21 +247,8 @@ def deck(header, netlist, reference, table, drive="differential"):
 
 
 def simulate(folder, name, header, netlist, reference, drive="differential"):
-    table = os.path.join(folder, f"{name}.txt")
-    path = os.path.join(folder, f"{name}.sp")
-    log = os.path.join(folder, f"{name}.log")
-    if os.path.exists(table):
-        os.remove(table)
-    with open(path, "w") as handle:
-        handle.write(deck(header, netlist, reference, table, drive))
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", path], stdout=output, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice failed on {name}, see {log}")
-    with open(log) as handle:
-        text = handle.read()
-    if re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
-        raise MeasureError(f"ngspice reported an error on {name}, see {log}")
+    table = fresh(os.path.join(folder, f"{name}.txt"))
+    run_deck(folder, name, deck(header, netlist, reference, table, drive))
     probes = SECTION_NODES + FOLLOWER_NODES
     if drive == "differential":
         return read_table(table, probes)

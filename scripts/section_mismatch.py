@@ -4,10 +4,11 @@
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
+
+from ngspice_batch import MeasureError, fresh, read_wrdata, run_deck
 
 UNIT_COUNTS = tuple(range(1, 8))
 COPIES = 214
@@ -15,10 +16,6 @@ MIN_COPIES = 100
 WIRE_LOAD = "8f"  # section node to comparator, as in pecwin_adc
 AF_STEP = 0.01
 NO_MISMATCH_V = 1e-6
-
-
-class MeasureError(Exception):
-    pass
 
 
 def pair_units(k):
@@ -35,26 +32,7 @@ def node_name(units, copy):
 
 def read_table(path, names):
     """Columns of a table written by ngspice wrdata with vector names."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    with open(path) as handle:
-        rows = [line.split() for line in handle if line.strip()]
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: too few rows")
-
-    header = rows[0]
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise MeasureError(f"{path}: no data for {', '.join(missing)}")
-    try:
-        data = np.array([[float(value) for value in row] for row in rows[1:]])
-    except ValueError as error:
-        raise MeasureError(f"{path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise MeasureError(f"{path}: ragged rows")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: values that are not finite")
-    return {name: data[:, header.index(name)] for name in names}
+    return read_wrdata(path, names)[1]
 
 
 def read_operating_point(path):
@@ -253,28 +231,7 @@ def sections_deck(header, netlist, section, reference, level, copies, raw):
     return "\n".join(lines) + "\n"
 
 
-# RUNS
-
-
-def run_deck(folder, name, text):
-    path = os.path.join(folder, f"{name}.sp")
-    log = os.path.join(folder, f"{name}.log")
-    with open(path, "w") as handle:
-        handle.write(text)
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", path], stdout=output, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice failed on {name}, see {log}")
-    with open(log) as handle:
-        text = handle.read()
-    if re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
-        raise MeasureError(f"ngspice reported an error on {name}, see {log}")
-
-
-def fresh(path):
-    if os.path.exists(path):
-        os.remove(path)
-    return path
+# COMMAND
 
 
 def main():

@@ -2,6 +2,7 @@ import contextlib
 import importlib.util
 import io
 import os
+import sys
 import tempfile
 import unittest
 from unittest import mock
@@ -11,6 +12,7 @@ import numpy as np
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 CASES = os.path.join(ROOT, "tests", "cases")
 
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
 spec = importlib.util.spec_from_file_location("frontend_ac", os.path.join(ROOT, "scripts", "frontend_ac.py"))
 frontend_ac = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(frontend_ac)
@@ -200,29 +202,13 @@ class CancellationTest(unittest.TestCase):
 
 
 class CommandTest(unittest.TestCase):
-    def test_missing_netlist_prints_no_figures(self):
-        with tempfile.TemporaryDirectory() as folder:
-            environment = {
-                "SIGNOFF_HEADER": os.path.join(folder, "header.spice"),
-                "SIGNOFF_NETLIST": os.path.join(folder, "missing.spice"),
-                "SIGNOFF_DIR": folder,
-            }
-            output = io.StringIO()
-            with mock.patch.dict(os.environ, environment), contextlib.redirect_stdout(output), \
-                    contextlib.redirect_stderr(io.StringIO()):
-                status = frontend_ac.main()
-        self.assertNotEqual(status, 0)
-        self.assertNotIn("=", output.getvalue())
-
-    def test_unset_environment_fails(self):
-        with mock.patch.dict(os.environ, {}, clear=True), contextlib.redirect_stderr(io.StringIO()):
-            self.assertNotEqual(frontend_ac.main(), 0)
-
-    def test_netlist_without_frontend_fails(self):
+    def assert_no_figures(self, netlist_text=None):
+        """Run the command on a netlist (or none at all) and expect a failure."""
         with tempfile.TemporaryDirectory() as folder:
             netlist = os.path.join(folder, "cells.spice")
-            with open(netlist, "w") as handle:
-                handle.write(NetlistTest.SCHEMATIC)
+            if netlist_text is not None:
+                with open(netlist, "w") as handle:
+                    handle.write(netlist_text)
             environment = {
                 "SIGNOFF_HEADER": os.path.join(folder, "header.spice"),
                 "SIGNOFF_NETLIST": netlist,
@@ -234,6 +220,16 @@ class CommandTest(unittest.TestCase):
                 status = frontend_ac.main()
         self.assertNotEqual(status, 0)
         self.assertNotIn("=", output.getvalue())
+
+    def test_missing_netlist_prints_no_figures(self):
+        self.assert_no_figures()
+
+    def test_netlist_without_frontend_fails(self):
+        self.assert_no_figures(NetlistTest.SCHEMATIC)
+
+    def test_unset_environment_fails(self):
+        with mock.patch.dict(os.environ, {}, clear=True), contextlib.redirect_stderr(io.StringIO()):
+            self.assertNotEqual(frontend_ac.main(), 0)
 
     def test_one_sided_decks(self):
         deck = frontend_ac.deck("h.spice", "n.spice", "r.spice", "out.txt", "n")

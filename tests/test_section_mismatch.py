@@ -3,6 +3,7 @@ import importlib.util
 import io
 import math
 import os
+import sys
 import tempfile
 import unittest
 from unittest import mock
@@ -11,6 +12,9 @@ import numpy as np
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 CASES = os.path.join(ROOT, "tests", "cases")
+
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import ngspice_batch  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("section_mismatch", os.path.join(ROOT, "scripts", "section_mismatch.py"))
 section_mismatch = importlib.util.module_from_spec(spec)
@@ -181,7 +185,7 @@ class CommandTest(unittest.TestCase):
             output = io.StringIO()
             with mock.patch.dict(os.environ, environment), contextlib.redirect_stdout(output), \
                     contextlib.redirect_stderr(io.StringIO()), \
-                    mock.patch.object(section_mismatch.subprocess, "run",
+                    mock.patch.object(ngspice_batch.subprocess, "run",
                                       return_value=mock.Mock(returncode=1)):
                 status = section_mismatch.main()
         self.assertNotEqual(status, 0)

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from ngspice_batch import MeasureError, fresh, read_wrdata, run_deck
+from ngspice_batch import MeasureError, fresh, read_wrdata, run_deck, signoff_paths
 
 SECTION_NODES = [f"sp{k}" for k in range(7)] + [f"sn{k}" for k in range(7)]
 FOLLOWER_NODES = ["fp", "fn"]
@@ -266,11 +266,9 @@ def write(folder, name, text):
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ["SIGNOFF_DIR"]
-    except KeyError as error:
-        print(f"frontend_ac: {error.args[0]} is not set", file=sys.stderr)
+        header, netlist, folder = signoff_paths()
+    except MeasureError as error:
+        print(f"frontend_ac: {error}", file=sys.stderr)
         return 2
 
     reference = os.path.abspath(os.path.join("benches", "ibias_reference.spice"))

@@ -7,8 +7,19 @@ import subprocess
 import numpy as np
 
 
+ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+
+
 class MeasureError(Exception):
     pass
+
+
+def signoff_paths():
+    """Header, cell netlist and run folder that signoff gives a command bench."""
+    for name in ENVIRONMENT:
+        if name not in os.environ:
+            raise MeasureError(f"{name} is not set")
+    return tuple(os.environ[name] for name in ENVIRONMENT)
 
 
 def run_deck(folder, name, text):

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from ngspice_batch import MeasureError, fresh, read_wrdata, run_deck
+from ngspice_batch import MeasureError, fresh, read_wrdata, run_deck, signoff_paths
 
 UNIT_COUNTS = tuple(range(1, 8))
 COPIES = 214
@@ -148,18 +148,20 @@ def measure(voltages, af, copies):
 # DECKS
 
 
-def follower_deck(header, netlist, reference, table):
-    return "\n".join([
-        "section_mismatch follower",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {reference}",
+def deck_head(title, includes):
+    """Title, includes, supply and bias tree, common to both decks."""
+    return [title] + [f".include {path}" for path in includes] + [
         "",
         "* SUPPLY AND BIAS",
         "Vdda vdda 0 {vdd}",
         "Xref ibias vdda 0 pecwin_ibias_reference",
         "Xbias ibias vbp_sec vbp_buf vbn_pre vdda 0 pecwin_bias",
         "",
+    ]
+
+
+def follower_deck(header, netlist, reference, table):
+    return "\n".join(deck_head("section_mismatch follower", [header, netlist, reference]) + [
         "* INPUT",
         "Vcm cm 0 0.6",
         "Vdiff diff 0 0",
@@ -188,18 +190,7 @@ def follower_deck(header, netlist, reference, table):
 
 
 def sections_deck(header, netlist, section, reference, level, copies, raw):
-    lines = [
-        "section_mismatch sections",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {section}",
-        f".include {reference}",
-        "",
-        "* SUPPLY AND BIAS",
-        "Vdda vdda 0 {vdd}",
-        "Xref ibias vdda 0 pecwin_ibias_reference",
-        "Xbias ibias vbp_sec vbp_buf vbn_pre vdda 0 pecwin_bias",
-        "",
+    lines = deck_head("section_mismatch sections", [header, netlist, section, reference]) + [
         "* FOLLOWER OUTPUT LEVEL",
         f"Vtop top 0 {level:.6f}",
         "",
@@ -236,11 +227,9 @@ def sections_deck(header, netlist, section, reference, level, copies, raw):
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ["SIGNOFF_DIR"]
-    except KeyError as error:
-        print(f"section_mismatch: {error.args[0]} is not set", file=sys.stderr)
+        header, netlist, folder = signoff_paths()
+    except MeasureError as error:
+        print(f"section_mismatch: {error}", file=sys.stderr)
         return 2
 
     # Af comes from the front end as simulated in the converter, and the

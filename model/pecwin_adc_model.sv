@@ -48,6 +48,23 @@ module pecwin_adc_model (
     return sp - sn;
   endfunction
 
+  // INPUT AT WHICH COMPARATOR K TRIPS
+  // The pin difference rises with the input, so the trip is bracketed by +-300 mV and
+  // halved down to 1 uV.
+  function automatic real dc_threshold(input integer k);
+    real low, high, middle;
+    low = -0.3;
+    high = 0.3;
+    if (pin_difference(k, low) > offset[k] || pin_difference(k, high) <= offset[k])
+      $fatal(1, "model: comparator %0d does not trip within +-300 mV", k);
+    while (high - low > 1e-6) begin
+      middle = 0.5 * (low + high);
+      if (pin_difference(k, middle) > offset[k]) high = middle;
+      else low = middle;
+    end
+    return 0.5 * (low + high);
+  endfunction
+
   // PARAMETER FILE
   string found [$];
 

@@ -19,23 +19,6 @@ module pecwin_model_thresholds;
 
   always #(PERIOD * 0.5e12) clk = ~clk;
 
-  // DC THRESHOLDS
-  // The decision of comparator k rises with the input, so the trip is bracketed by the
-  // window and halved down to 1 uV.
-  function automatic real dc_threshold(input integer k);
-    real low, high, middle;
-    low = -0.3;
-    high = 0.3;
-    if (model.pin_difference(k, low) > model.offset[k] || model.pin_difference(k, high) <= model.offset[k])
-      $fatal(1, "model: comparator %0d does not trip within +-300 mV", k);
-    while (high - low > 1e-6) begin
-      middle = 0.5 * (low + high);
-      if (model.pin_difference(k, middle) > model.offset[k]) high = middle;
-      else low = middle;
-    end
-    return 0.5 * (low + high);
-  endfunction
-
   task automatic apply(input real vd);
     vinp = model.vcm_in + vd / 2.0;
     vinn = model.vcm_in - vd / 2.0;
@@ -51,7 +34,7 @@ module pecwin_model_thresholds;
   initial begin
     wait (model.ready);
     for (int k = 0; k < 7; k++) begin
-      threshold[k] = dc_threshold(k);
+      threshold[k] = model.dc_threshold(k);
       seen[k] = 0;
     end
 

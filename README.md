@@ -151,6 +151,46 @@ Other figures of the same runs:
 | Power with the encoder, extracted front end | 2.55 mW | 1.87 mW | 1.99 mW | 3.27 mW | adc_ramp |
 | Power at 250 MS/s, extracted front end | 2.66 mW | 1.95 mW | 2.07 mW | 3.40 mW | adc_ramp |
 
+### Encoder
+
+encoder_bench compiles the real-number model, the encoder RTL and
+`benches/encoder_bench.sv` with Icarus and runs them on
+`model/pecwin_typical.params`. The testbench drives the model's inputs with a
+slow ramp, a sine and steps to ±300 mV, and checks the code and flags of every
+conversion 1.5 periods after its sampling edge against the model's own
+thresholds, found by bisection on its DC decision. It then forces every
+thermometer word, bubbles included, onto the encoder and checks the code
+against a majority count of its own. A reset is held at the start and pulsed
+between edges later, and every output sampled after it must be known.
+
+encoder_flow takes the encoder through the stock OpenROAD flow on
+sky130_fd_sc_hd at 200 MHz (`flow/config.mk`, `flow/pecwin_encoder.sdc`) and
+prints the worst figures of its two Liberty corners, read after routing on
+the flow's own extracted parasitics. The flow runs in the bench's own folder,
+and the figures below come from `signoff sim signoff/pecwin.toml encoder_flow
+--corner tt`.
+
+| Setting | Value |
+|---|---|
+| Slow Liberty | ss, -40 C, 1.60 V (slower than ss at 100 C in this library) |
+| Fast Liberty | ff, -40 C, 1.95 V |
+| Derate | 0.95 early, 1.05 late, cells and nets |
+| Clock | 5.0 ns, 0.1 ns uncertainty, 0.15 ns transition |
+| therm[6:0] | 1.7 ns after the rising edge at most, 0.2 ns at least, captured on the falling edge |
+| rst_n | 1.0 ns after the rising edge at most, 0 ns at least |
+| code, over, under | 1.0 ns output delay, 10 fF load |
+| Hold repair margin | 0.1 ns |
+
+| Figure | slow | fast | Judged |
+|---|---|---|---|
+| Setup slack | -2.85 ns | 0.59 ns | -2.85 ns (missed) |
+| Hold slack | 1.00 ns | 0.28 ns | 0.28 ns |
+| Route violations | | | 0 |
+
+The setup miss is the half period that the majority filter and the ones count
+get between the falling-edge capture and the rising-edge output registers
+(doc/notes/encoder_half_cycle_setup.md).
+
 ## Drawn core
 
 The front end is drawn as one cell by `layout/pecwin_frontend.tcl`, a Magic

@@ -77,16 +77,22 @@ module encoder_bench;
 
   // BUBBLE REFERENCE
   // A bit survives when at least two of itself and its neighbours are set. The
-  // word is extended with a 1 below bit 0 and a 0 above bit 6.
+  // word is extended with a 1 below bit 0 and a 0 above bit 6. Every place where a
+  // surviving 1 is followed by a 0 names a code, and those codes are OR-ed, so a
+  // thermometer gives its count of ones.
   function automatic int majority_code(input logic [6:0] word);
     logic [8:0] extended;
-    int votes, total = 0;
+    logic [8:0] kept;
+    int votes, result = 0;
     extended = {1'b0, word, 1'b1};
+    kept = extended;
     for (int k = 1; k <= 7; k++) begin
       votes = extended[k - 1] + extended[k] + extended[k + 1];
-      if (votes >= 2) total++;
+      kept[k] = (votes >= 2);
     end
-    return total;
+    for (int c = 0; c <= 7; c++)
+      if (kept[c] && !kept[c + 1]) result = result | c;
+    return result;
   endfunction
 
   // Words with bubbles and their codes worked by hand (bit 6 on the left)
@@ -96,10 +102,11 @@ module encoder_bench;
     7'b0000101, 7'b0011011, 7'b0111101, 7'b1000000, 7'b1111110, 7'b0111111,
     7'b0000001, 7'b1011111, 7'b0101010, 7'b0000010
   };
-  int hand_code [HAND_WORDS] = '{0, 7, 4, 3, 4, 3, 2, 5, 6, 0, 7, 6, 1, 6, 3, 1};
+  int hand_code [HAND_WORDS] = '{0, 7, 4, 3, 4, 3, 2, 5, 6, 0, 7, 6, 1, 6, 7, 1};
 
   // EXPECTATIONS
-  // Conversion n is sampled on rising edge n and read 1.5 periods later.
+  // Conversion n is sampled on rising edge n, registered on the falling edge 1.5
+  // periods later and read just after rising edge n + 2.
   int edge_index = -1;
   conversion_kind kind [0:MAX_EDGES - 1];
   real sampled [0:MAX_EDGES - 1];
@@ -141,8 +148,9 @@ module encoder_bench;
     end
   endtask
 
-  always @(negedge clk) begin
+  always @(posedge clk) begin
     int n, low, high;
+    #(STEP / 4);
     if (rst_n !== 1'b0 && rst_n !== 1'b1) begin
       // before the reset is first asserted
     end else if (^{code, over, under} === 1'bx) begin
@@ -154,7 +162,7 @@ module encoder_bench;
       if (code !== 3'd0 || over !== 1'b0 || under !== 1'b0)
         fail($sformatf("in reset, got code %0d (%s)", code, flags_text()));
     end else begin
-      n = edge_index - 1;
+      n = edge_index - 2;
       if (n >= 0) begin
         case (kind[n])
           ANALOG: begin

@@ -22,6 +22,9 @@ set_input_delay -clock clk -min 0.0 [get_ports rst_n]
 set_input_transition 0.3 [get_ports rst_n]
 
 # OUTPUTS
-set_output_delay -clock clk -max 1.0 [get_ports {code[*] over under}]
+# The code and flags change on the falling edge and are taken by the controller on
+# the next rising edge, half a period later. Of that half period 0.5 ns is left to
+# the controller's own setup and wire.
+set_output_delay -clock clk -max 0.5 [get_ports {code[*] over under}]
 set_output_delay -clock clk -min 0.0 [get_ports {code[*] over under}]
 set_load 0.01 [get_ports {code[*] over under}]

@@ -11,7 +11,9 @@ module pecwin_encoder (
   logic [6:0] captured;  // comparator decisions, sampled on the falling edge
   logic [8:0] padded;    // captured with the ends tied, 1 below and 0 above
   logic [6:0] corrected;
-  logic [2:0] count;
+  logic [8:0] topped;      // corrected with the ends tied again
+  logic [7:0] transition;  // one-hot position of the 1 to 0 step
+  logic [2:0] binary;
 
   // CAPTURE
   // The comparator SR latches hold their decision across the falling edge, so the
@@ -30,23 +32,33 @@ module pecwin_encoder (
                    | (padded[k] & padded[k + 2]);
   end
 
-  // ONES COUNT
+  // THERMOMETER TO BINARY
+  // Code c is flagged where corrected bit c-1 is set and bit c is clear. The flags are OR-ed into
+  // the binary bits, which is two gates deep, where a ones count took six and missed the
+  // slow corner. Both agree on every word that the majority leaves as a thermometer.
+  assign topped = {1'b0, corrected, 1'b1};
+
   always_comb begin
-    count = '0;
-    for (int k = 0; k < 7; k++)
-      count = count + 3'(corrected[k]);
+    for (int c = 0; c < 8; c++)
+      transition[c] = topped[c] & ~topped[c + 1];
   end
 
+  assign binary[0] = transition[1] | transition[3] | transition[5] | transition[7];
+  assign binary[1] = transition[2] | transition[3] | transition[6] | transition[7];
+  assign binary[2] = transition[4] | transition[5] | transition[6] | transition[7];
+
   // OUTPUT REGISTERS
-  always_ff @(posedge clk or negedge rst_n) begin
+  // Registered on the falling edge one period after the capture, so the encoding has a
+  // whole period at the slow corner. The code is valid 1.5 periods after its sampling edge.
+  always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       code  <= '0;
       over  <= 1'b0;
       under <= 1'b0;
     end else begin
-      code  <= count;
-      over  <= (count == 3'd7);
-      under <= (count == 3'd0);
+      code  <= binary;
+      over  <= (binary == 3'd7);
+      under <= (binary == 3'd0);
     end
   end
 

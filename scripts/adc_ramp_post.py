@@ -84,8 +84,9 @@ def logic(level, supply):
 
 
 def conversions(table, start, stop):
-    """Codes read half a period after each rising edge, with the input at the
-    sampling edge one period earlier (the code is valid 1.5 periods after it).
+    """Codes read two periods after their sampling edge. The encoder registers each
+    code on the falling edge 1.5 periods after the sampling edge, so the reading
+    falls half a period into the code's own period.
 
     Returns (input_v, code, over, under), one entry a conversion whose sampling
     edge lies in [start, stop].
@@ -94,8 +95,8 @@ def conversions(table, start, stop):
     edges = rising_edges(time, table["clk"])
     period = float(np.median(np.diff(edges)))
     supply = float(np.max(table["clk"]))
-    sampling = edges[:-1]
-    reading = edges[1:] + 0.5 * period
+    sampling = edges[:-2]
+    reading = edges[2:]
     keep = (sampling >= start) & (sampling <= stop) & (reading <= time[-1])
     sampling, reading = sampling[keep], reading[keep]
     if len(sampling) < CODES:

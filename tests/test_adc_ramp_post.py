@@ -23,8 +23,9 @@ def ideal_code(level, thresholds):
 def synthetic_run(period=5e-9, settle=30e-9, ramp=2000e-9, tail=20e-9, span=0.13,
                   thresholds=THRESHOLDS, latency=1, idda=-1e-3, iddd=-0.5e-3, step=50e-12,
                   inverted=False):
-    """Waveforms of an ideal converter: the code read in period n belongs to
-    the input at rising edge n - latency, as in the circuit."""
+    """Waveforms of an ideal converter: the code registered on the falling edge
+    after rising edge n belongs to the input at rising edge n - latency, as in
+    the circuit."""
     time = np.arange(0.0, settle + ramp + tail, step)
     vid = np.clip(-span + 2 * span * (time - settle) / ramp, -span, span)
     phase = np.mod(time - period / 2, period)
@@ -37,7 +38,7 @@ def synthetic_run(period=5e-9, settle=30e-9, ramp=2000e-9, tail=20e-9, span=0.13
             continue
         level = np.interp(edges[source], time, vid)
         code = ideal_code(level, thresholds)
-        codes[time >= edge + 0.1 * period] = 7 - code if inverted else code
+        codes[time >= edge + 0.6 * period] = 7 - code if inverted else code
     table = {
         "time": time, "vid": vid, "clk": clock,
         "code0": SUPPLY * (codes & 1), "code1": SUPPLY * ((codes >> 1) & 1),

@@ -157,10 +157,12 @@ encoder_bench compiles the real-number model, the encoder RTL and
 `benches/encoder_bench.sv` with Icarus and runs them on
 `model/pecwin_typical.params`. The testbench drives the model's inputs with a
 slow ramp, a sine and steps to ±300 mV, and checks the code and flags of every
-conversion 1.5 periods after its sampling edge against the model's own
-thresholds, found by bisection on its DC decision. It then forces every
-thermometer word, bubbles included, onto the encoder and checks the code
-against a majority count of its own. A reset is held at the start and pulsed
+conversion two periods after its sampling edge (the code is registered on the
+falling edge 1.5 periods after it) against the model's own thresholds, found
+by bisection on its DC decision. It then forces every thermometer word,
+bubbles included, onto the encoder and checks the code against a reference of
+its own (three-input majority, then the OR of the codes named by every step
+from 1 to 0). A reset is held at the start and pulsed
 between edges later, and every output sampled after it must be known. The
 bench checks 4,297 conversions with no failure and no unknown output
 (`signoff sim signoff/pecwin.toml encoder_bench --corner tt`).
@@ -180,18 +182,19 @@ and the figures below come from `signoff sim signoff/pecwin.toml encoder_flow
 | Clock | 5.0 ns, 0.1 ns uncertainty, 0.15 ns transition |
 | therm[6:0] | 1.7 ns after the rising edge at most, 0.2 ns at least, captured on the falling edge |
 | rst_n | 1.0 ns after the rising edge at most, 0 ns at least |
-| code, over, under | 1.0 ns output delay, 10 fF load |
+| code, over, under | registered on the falling edge, 0.5 ns output delay against the next rising edge, 10 fF load |
 | Hold repair margin | 0.1 ns |
 
 | Figure | slow | fast | Judged |
 |---|---|---|---|
-| Setup slack | -2.85 ns | 0.59 ns | -2.85 ns (missed) |
-| Hold slack | 1.00 ns | 0.28 ns | 0.28 ns |
+| Setup slack | 0.21 ns | 0.58 ns | 0.21 ns |
+| Hold slack | 1.08 ns | 0.25 ns | 0.25 ns |
 | Route violations | | | 0 |
 
-The setup miss is the half period that the majority filter and the ones count
-get between the falling-edge capture and the rising-edge output registers
-(doc/notes/encoder_half_cycle_setup.md).
+The first encoder registered its code on the rising edge after a ones count
+and missed setup by 2.85 ns at the slow corner. The transition encoder and the
+falling-edge output registers that close it are described in
+doc/notes/encoder_half_cycle_setup.md.
 
 ## Drawn core
 

@@ -19,9 +19,16 @@ Synthesis cannot close this alone. A Yosys run outside the flow, mapped for spee
 
 ## Fix
 
-Not made. The register scheme and the 1.5-cycle latency are part of the architecture, and the whole-converter bench reads the code half a period after each rising edge. Candidates:
+Two changes together close it, each of which alone does not:
 
-- Register the code and flags on the falling edge, a full period after the capture. The same flow on a copy with only that change gave -0.34 ns of setup slack at the slow corner and 0.32 ns of hold slack, so the logic still needs a faster mapping. The outputs then change at the instant that `adc_ramp` reads them, and a consumer on the rising edge keeps half a period.
-- Add a pipeline stage, which adds one clock cycle of latency.
+- The ones count was replaced by a transition encoder. Each place where a corrected bit is set and the bit above it clear names a code, and those codes are OR-ed into the three binary bits, two gates behind the majority. On every word that the majority leaves as a thermometer (all words with single bubbles) it gives the ones count. A word that keeps two steps after the majority, which needs two comparators out of order by more than an LSB, gives the OR of both codes (0101010 reads 7, where the count read 3). The encoder bench checks this against its own reference and hand-worked words.
+- The code and flags are registered on the falling edge one period after the capture, so the encoding has a whole period. The code is still registered 1.5 periods after its sampling edge. The outputs now change on the falling edge, so the controller takes them on the next rising edge, and the flow constrains them with 0.5 ns of output delay against that edge. adc_ramp reads each code two periods after its sampling edge.
 
-`encoder_setup_slack` stays in `signoff/pending` with its figure until one of them is chosen.
+encoder_flow (`signoff sim signoff/pecwin.toml encoder_flow --corner tt`) then reads:
+
+| Corner | Liberty | Setup slack | Hold slack |
+|---|---|---|---|
+| slow | ss, -40 C, 1.60 V | 0.21 ns | 1.08 ns |
+| fast | ff, -40 C, 1.95 V | 0.58 ns | 0.25 ns |
+
+The worst setup path is now the output path from the falling-edge `over` register to its port. Route violations are 0. encoder_bench reads 0 failures and 0 unknown outputs in 4297 conversions, and adc_ramp keeps 8 codes in order at tt and ff_cold (2.55 and 3.27 mW).

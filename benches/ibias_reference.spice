@@ -1,4 +1,4 @@
-.subckt pecwin_ibias_reference ibias vdd vss tracking=1
+.subckt pecwin_ibias_reference ibias vdd vss tracking=1 fixed=10u
 
 * TRACKING REFERENCE
 * The product's reference current follows the res_high_po body, so that the LSB
@@ -10,7 +10,7 @@ XRref sense vss vss sky130_fd_pr__res_high_po w=1.41 l=200
 Fout vdd ibias Vsense {tracking*10u*rtyp}
 .param rtyp = {325*200.247/1.409*(1 + 0.514e-3*(27-30) + 0.122e-5*(27-30)**2) + 345.8312/(1.409+0.1558)}
 
-* FIXED 10 UA
+* FIXED CURRENT
 * Used with tracking=0 to show the converter on a reference that does not track.
-Ifixed vdd ibias {(1-tracking)*10u}
+Ifixed vdd ibias {(1-tracking)*fixed}
 .ends

@@ -1,5 +1,6 @@
 """Batch ngspice runs and wrdata tables for the project's command benches."""
 
+import math
 import os
 import re
 import subprocess
@@ -67,3 +68,51 @@ def read_wrdata(path, names, min_rows=1):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: values that are not finite")
     return header, {name: data[:, header.index(name)] for name in names}
+
+
+def read_operating_point(path):
+    """Vectors of an ASCII raw file that holds one point, such as an operating
+    point or the totals of a noise run."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+
+    count = None
+    for line in lines:
+        if line.lower().startswith("no. variables:"):
+            try:
+                count = int(line.split(":", 1)[1])
+            except ValueError:
+                raise MeasureError(f"{path}: garbled variable count") from None
+            break
+    if not count:
+        raise MeasureError(f"{path}: no variables")
+    if not any(re.fullmatch(r"no\. points:\s*1", line.strip().lower()) for line in lines):
+        raise MeasureError(f"{path}: not a single operating point")
+
+    try:
+        start = [line.strip().lower() for line in lines].index("variables:") + 1
+        stop = [line.strip().lower() for line in lines].index("values:")
+    except ValueError:
+        raise MeasureError(f"{path}: not an ASCII raw file") from None
+    names = []
+    for line in lines[start:stop]:
+        fields = line.split()
+        if len(fields) < 2:
+            raise MeasureError(f"{path}: garbled variable line '{line.strip()}'")
+        match = re.fullmatch(r"v\((.+)\)", fields[1].lower())
+        names.append(match.group(1) if match else fields[1].lower())
+    if len(names) != count:
+        raise MeasureError(f"{path}: {len(names)} variables listed, {count} announced")
+
+    numbers = " ".join(lines[stop + 1:]).split()
+    if len(numbers) != count + 1:
+        raise MeasureError(f"{path}: {len(numbers) - 1} values for {count} variables")
+    try:
+        values = [float(number) for number in numbers[1:]]
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{path}: values that are not finite")
+    return dict(zip(names, values))

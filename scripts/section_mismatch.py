@@ -3,12 +3,11 @@
 
 import math
 import os
-import re
 import sys
 
 import numpy as np
 
-from ngspice_batch import MeasureError, fresh, read_wrdata, run_deck, signoff_paths
+from ngspice_batch import MeasureError, fresh, read_operating_point, read_wrdata, run_deck, signoff_paths
 
 UNIT_COUNTS = tuple(range(1, 8))
 COPIES = 214
@@ -33,53 +32,6 @@ def node_name(units, copy):
 def read_table(path, names):
     """Columns of a table written by ngspice wrdata with vector names."""
     return read_wrdata(path, names)[1]
-
-
-def read_operating_point(path):
-    """Node voltages of an ASCII raw file that holds one operating point."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    with open(path) as handle:
-        lines = handle.read().splitlines()
-
-    count = None
-    for line in lines:
-        if line.lower().startswith("no. variables:"):
-            try:
-                count = int(line.split(":", 1)[1])
-            except ValueError:
-                raise MeasureError(f"{path}: garbled variable count") from None
-            break
-    if not count:
-        raise MeasureError(f"{path}: no variables")
-    if not any(re.fullmatch(r"no\. points:\s*1", line.strip().lower()) for line in lines):
-        raise MeasureError(f"{path}: not a single operating point")
-
-    try:
-        start = [line.strip().lower() for line in lines].index("variables:") + 1
-        stop = [line.strip().lower() for line in lines].index("values:")
-    except ValueError:
-        raise MeasureError(f"{path}: not an ASCII raw file") from None
-    names = []
-    for line in lines[start:stop]:
-        fields = line.split()
-        if len(fields) < 2:
-            raise MeasureError(f"{path}: garbled variable line '{line.strip()}'")
-        match = re.fullmatch(r"v\((.+)\)", fields[1].lower())
-        names.append(match.group(1) if match else fields[1].lower())
-    if len(names) != count:
-        raise MeasureError(f"{path}: {len(names)} variables listed, {count} announced")
-
-    numbers = " ".join(lines[stop + 1:]).split()
-    if len(numbers) != count + 1:
-        raise MeasureError(f"{path}: {len(numbers) - 1} values for {count} variables")
-    try:
-        values = [float(number) for number in numbers[1:]]
-    except ValueError as error:
-        raise MeasureError(f"{path}: {error}") from None
-    if not all(math.isfinite(value) for value in values):
-        raise MeasureError(f"{path}: values that are not finite")
-    return dict(zip(names, values))
 
 
 # MEASURES
@@ -129,6 +81,15 @@ def unit_sigmas(pools):
 def pair_sigmas(sigmas, af):
     """Sigma of each comparator's section-pair threshold error, referred to the input."""
     return [math.hypot(*(sigmas[units] for units in pair_units(k))) / af for k in range(7)]
+
+
+def write_drops(path, pools):
+    """Every section's drop in mV, one line a section, for the datasheet."""
+    with open(path, "w") as handle:
+        handle.write("units drop_mv\n")
+        for units in UNIT_COUNTS:
+            for drop in pools[units]:
+                handle.write(f"{units} {drop * 1e3:.6f}\n")
 
 
 def worst(pairs):
@@ -246,6 +207,7 @@ def main():
         run_deck(folder, "sections", sections_deck(header, netlist, section, reference, level, copies, raw))
         pools, sigmas, pairs = measure(read_operating_point(raw), af, copies)
         worst_k, worst_pair = worst(pairs)
+        write_drops(os.path.join(folder, "section_drops.txt"), pools)
     except (MeasureError, OSError) as error:
         print(f"section_mismatch: {error}", file=sys.stderr)
         return 1

@@ -8,7 +8,7 @@ FRONTEND_GDS := build/gds/pecwin_frontend.gds
 PYTHON_EXE ?= python3
 CORES ?= 2
 
-.PHONY: all encoder layout layout-png ramp fixed-ibias crossings unit test clean
+.PHONY: all encoder layout layout-png ramp fixed-ibias crossings plots unit test clean
 
 all: layout ramp
 
@@ -115,6 +115,33 @@ crossings: $(ENCODER)
 	signoff sim $(CROSSINGS) buffer_dc frontend_ac comparator_delay --corner $(CROSSING_CORNERS) -j $(CORES) --out build/crossings/blocks || status=1; \
 	signoff sim $(CROSSINGS) adc_ramp --corner $(CROSSING_CORNERS) --at fs_mhz=200 -j $(CORES) --out build/crossings/converter || status=1; \
 	exit $$status
+
+# DATASHEET PLOTS
+# Each run is kept under build/datasheet and made again when a circuit or its bench
+# changes. matplotlib serves these plots alone, so it is installed here and not in CI.
+DATASHEET := build/datasheet
+CIRCUITS := $(wildcard ip/*.spice) benches/ibias_reference.spice $(FRONTEND_GDS)
+PLOT_RAMP := $(DATASHEET)/ramp/spec/adc_ramp/tt_fs_mhz_200.0/code_table.txt
+PLOT_AC := $(DATASHEET)/ac/spec/frontend_ac/tt/with_ck.txt
+PLOT_OFFSET := $(DATASHEET)/offset/spec/table.md
+PLOT_SECTIONS := $(DATASHEET)/sections/spec/section_mismatch/ss_cold_sample_1/section_drops.txt
+
+$(PLOT_RAMP): $(ENCODER) $(CIRCUITS) benches/adc_ramp.sp scripts/adc_ramp_post.py
+	signoff sim $(SIGNOFF_CONFIG) adc_ramp --corner tt --at fs_mhz=200 --out $(DATASHEET)/ramp
+
+$(PLOT_AC): $(CIRCUITS) scripts/frontend_ac.py
+	signoff sim $(SIGNOFF_CONFIG) frontend_ac --corner tt --out $(DATASHEET)/ac
+
+$(PLOT_OFFSET): $(CIRCUITS) benches/comparator_offset.sp
+	signoff sim $(SIGNOFF_CONFIG) comparator_offset --corner ss_cold --samples 40 -j $(CORES) --out $(DATASHEET)/offset
+
+# signoff draws two samples at least, and the plot shows the first.
+$(PLOT_SECTIONS): $(CIRCUITS) scripts/section_mismatch.py
+	signoff sim $(SIGNOFF_CONFIG) section_mismatch --corner ss_cold --samples 2 -j $(CORES) --out $(DATASHEET)/sections
+
+plots: $(PLOT_RAMP) $(PLOT_AC) $(PLOT_OFFSET) $(PLOT_SECTIONS) scripts/datasheet_plots.py
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
+	python3 scripts/datasheet_plots.py --runs $(DATASHEET) --linearity build/linearity --out doc
 
 # CHECKS
 unit:

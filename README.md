@@ -151,6 +151,80 @@ Other figures of the same runs:
 | Power with the encoder, extracted front end | 2.55 mW | 1.87 mW | 1.99 mW | 3.27 mW | adc_ramp |
 | Power at 250 MS/s, extracted front end | 2.66 mW | 1.95 mW | 2.07 mW | 3.40 mW | adc_ramp |
 
+### Noise, power by block and LSB
+
+Three benches print figures for the datasheet and hold no row. They ran
+without mismatch, frontend_noise at the four corners, power_blocks and
+lsb_ibias at tt. frontend_noise and lsb_ibias simulate the extracted front end
+and power_blocks its schematic blocks, all with the other blocks on their
+schematics.
+
+frontend_noise runs .noise on the front end with all seven comparators in their
+reset phase, so every preamplifier runs and the latch inputs load it. ngspice
+has no periodic noise analysis, so the clocked latch is left out and the
+figures are an estimate. The noise is taken at comparator 0 (on sn0, a
+seven-unit section) with the input at its threshold, and referred to the input
+by the gain at 10 MHz. The band runs from 1 MHz to 10 GHz, which holds all that
+passes the preamplifier output pole near 1 GHz. Slower noise stays put over
+hundreds of conversions and acts as a drifting offset, so it is given apart.
+The latch decides in about 0.4 ns at tt and so passes noise up to about 1 GHz,
+which is why the 1 MHz to 1 GHz figure is given too. The shares add as squares
+to the total.
+
+| Input-referred rms noise (uV) | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Total at the preamplifier output | 1018 | 824 | 1157 | 884 |
+| Without the 1 kOhm source and the bench reference | 1008 | 815 | 1148 | 873 |
+| At the comparator pins, without the preamplifier | 861 | 782 | 955 | 774 |
+| 1 MHz to 1 GHz only | 856 | 726 | 1002 | 724 |
+| 1 kHz to 1 MHz | 151 | 148 | 152 | 147 |
+| Share of the followers | 174 | 135 | 185 | 162 |
+| Share of the sections | 585 | 535 | 632 | 539 |
+| Share of the section strips (res_high_po) | 289 | 248 | 316 | 259 |
+| Share of the preamplifier | 800 | 598 | 939 | 665 |
+| Share of the bias tree | 55 | 50 | 55 | 53 |
+| Share of the other six comparators | 7 | 5 | 7 | 7 |
+| Share of the source and bench reference | 144 | 122 | 145 | 143 |
+
+power_blocks rebuilds the converter of pecwin_adc with one supply source for
+each block group and runs the slow ramp of adc_ramp at 200 MS/s. The drawn
+front end has a single vdda, so its followers and sections are the schematic
+blocks here. Their currents are static, and the sum (2.5503 mW) agrees with
+adc_ramp on the extracted front end (2.5502 mW).
+
+| Block group at tt, 1.8 V, 27 C | Power |
+|---|---|
+| Bias tree | 0.053 mW |
+| Followers with their loads | 1.415 mW |
+| Section sources (mirror inputs) | 0.245 mW |
+| Comparators | 0.625 mW |
+| Clock driver | 0.169 mW |
+| Encoder | 0.043 mW |
+| Sum | 2.550 mW |
+
+The section currents into the mirror outputs are drawn from fp and fn, so they
+count with the followers.
+
+lsb_ibias reads the seven thresholds at tt from a DC sweep of the front end
+with the comparators attached, on a fixed reference current
+(`--at ibias_ua=8,9,10,11,12`). The thresholds are symmetric about zero to
+1 uV, and the mean LSB is the span of the outer two over six.
+
+| ibias | 8 uA | 9 uA | 10 uA | 11 uA | 12 uA |
+|---|---|---|---|---|---|
+| Mean LSB | 20.14 mV | 22.59 mV | 25.04 mV | 27.49 mV | 29.92 mV |
+
+A straight line gives LSB = 2.447 mV/uA times ibias plus 0.57 mV within
+0.01 mV. The adc_ramp transitions at tt give a mean LSB of 25.28 mV, read in
+ramp steps of 2.7 mV.
+
+`make plots` draws the datasheet pictures (doc/datasheet_*.png) from runs that
+it keeps under build/datasheet: the transfer of adc_ramp at tt, the response of
+frontend_ac at tt with and without Ck, the comparator_offset histogram at
+ss_cold (40 samples) and the section drops of section_mismatch at ss_cold
+(seed 1). It adds DNL and INL from build/linearity/dnl_CORNER.txt when
+`make linearity` has left them.
+
 ## Drawn core
 
 The front end is drawn as one cell by `layout/pecwin_frontend.tcl`, a Magic
@@ -209,6 +283,7 @@ moved the bandwidth most on extraction (doc/notes/frontend_extracted_bandwidth.m
     make test     # unit tests of the scripts, then signoff run on both configurations, then the pending list
     make layout   # front-end GDS only
     make crossings # each block's shortest bench at the range crossings, outside CI
+    make plots    # the datasheet pictures in doc/
     signoff run signoff/frontend.toml --only drc,lvs   # DRC and LVS of the drawn core
 
 The project needs these tools on the machine:
@@ -221,6 +296,8 @@ The project needs these tools on the machine:
 - ngspice, Yosys with read_slang, Python 3 with numpy, GNU make and patch.
 - Magic and netgen for the drawn core, and a Python with KLayout's module
   (PYTHON_EXE) for its picture.
+- matplotlib for `make plots` alone. The target installs it with pip when
+  Python cannot import it, and CI does without it.
 - The SKY130 kit (sky130A, with sky130_fd_pr and sky130_fd_sc_hd) under
   PDK_ROOT.
 

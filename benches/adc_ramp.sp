@@ -35,7 +35,9 @@ Rsrcn srcn vinn 1k
 * CLOCK AND RESET
 Vclk clksrc 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2 - edge} {period})
 Rclk clksrc clk 50
-Vrst rstsrc 0 pwl(0 0 {3*period} 0 {3*period + edge} {vdd})
+* rst_n rises 0.5 ns after a rising edge, clear of the falling edge that clocks
+* every encoder register
+Vrst rstsrc 0 pwl(0 0 {3.5*period + 0.5n} 0 {3.5*period + 0.5n + edge} {vdd})
 Rrst rstsrc rst_n 1k
 
 * CONVERTER

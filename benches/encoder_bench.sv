@@ -105,13 +105,20 @@ module encoder_bench;
   int hand_code [HAND_WORDS] = '{0, 7, 4, 3, 4, 3, 2, 5, 6, 0, 7, 6, 1, 6, 7, 1};
 
   // EXPECTATIONS
-  // Conversion n is sampled on rising edge n, registered on the falling edge 1.5
-  // periods later and read just after rising edge n + 2.
+  // Conversion n is sampled on rising edge n, captured on the falling edge after it,
+  // registered on the falling edge 1.5 periods after it and read just before rising
+  // edge n + 2, where the controller takes it.
   int edge_index = -1;
   conversion_kind kind [0:MAX_EDGES - 1];
   real sampled [0:MAX_EDGES - 1];
   real band [0:MAX_EDGES - 1];
   logic [6:0] forced [0:MAX_EDGES - 1];
+  real captured_at [0:MAX_EDGES - 1];
+  real reset_last_low = 0.0;              // ps, the last time rst_n was seen low
+
+  always @(rst_n) reset_last_low = $realtime;
+
+  always @(negedge clk) if (edge_index >= 0) captured_at[edge_index] = $realtime;
 
   always @(posedge clk) begin
     edge_index++;
@@ -148,9 +155,12 @@ module encoder_bench;
     end
   endtask
 
-  always @(posedge clk) begin
+  // A conversion whose capture met a low rst_n, or which a reset met later, must leave
+  // the outputs in their reset state.
+  always @(negedge clk) begin
     int n, low, high;
-    #(STEP / 4);
+    #(PERIOD / 2 - STEP / 4);
+    n = edge_index - 1;
     if (rst_n !== 1'b0 && rst_n !== 1'b1) begin
       // before the reset is first asserted
     end else if (^{code, over, under} === 1'bx) begin
@@ -158,25 +168,22 @@ module encoder_bench;
       if (reports < MAX_REPORTS)
         $display("UNKNOWN at %.3f ns: code %b, %s", $realtime / 1000.0, code, flags_text());
       reports++;
-    end else if (rst_n === 1'b0) begin
+    end else if (rst_n === 1'b0 || (n >= 0 && reset_last_low >= captured_at[n])) begin
       if (code !== 3'd0 || over !== 1'b0 || under !== 1'b0)
-        fail($sformatf("in reset, got code %0d (%s)", code, flags_text()));
-    end else begin
-      n = edge_index - 2;
-      if (n >= 0) begin
-        case (kind[n])
-          ANALOG: begin
-            low = codes_below(sampled[n] - band[n]);
-            high = codes_below(sampled[n] + band[n]);
-            check_range(low, high, $sformatf("input %+.3f mV", 1e3 * sampled[n]));
-          end
-          WORD: begin
-            low = majority_code(forced[n]);
-            check_range(low, low, $sformatf("word %b", forced[n]));
-          end
-          default: ;
-        endcase
-      end
+        fail($sformatf("in or after reset, got code %0d (%s)", code, flags_text()));
+    end else if (n >= 0) begin
+      case (kind[n])
+        ANALOG: begin
+          low = codes_below(sampled[n] - band[n]);
+          high = codes_below(sampled[n] + band[n]);
+          check_range(low, high, $sformatf("input %+.3f mV", 1e3 * sampled[n]));
+        end
+        WORD: begin
+          low = majority_code(forced[n]);
+          check_range(low, low, $sformatf("word %b", forced[n]));
+        end
+        default: ;
+      endcase
     end
   end
 

@@ -19,6 +19,13 @@ export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
+# OUTPUT PATH
+# The outputs leave on the falling edge and have half a period to the controller, so
+# the registers drive the ports without port buffers, and the twelve registers hang
+# on one level of clock buffers.
+export BUFFER_PORTS_ARGS = -inputs
+export CTS_CLUSTER_SIZE = 16
+
 # FLOORPLAN
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6

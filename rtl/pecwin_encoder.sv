@@ -14,13 +14,19 @@ module pecwin_encoder (
   logic [8:0] topped;      // corrected with the ends tied again
   logic [7:0] transition;  // one-hot position of the 1 to 0 step
   logic [2:0] binary;
+  logic       primed;    // a capture has been made since reset
 
   // CAPTURE
   // The comparator SR latches hold their decision across the falling edge, so the
   // thermometer is sampled there and clear of the next rising edge.
   always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) captured <= '0;
-    else        captured <= therm;
+    if (!rst_n) begin
+      captured <= '0;
+      primed   <= 1'b0;
+    end else begin
+      captured <= therm;
+      primed   <= 1'b1;
+    end
   end
 
   // BUBBLE SUPPRESSION
@@ -49,13 +55,14 @@ module pecwin_encoder (
 
   // OUTPUT REGISTERS
   // Registered on the falling edge one period after the capture, so the encoding has a
-  // whole period at the slow corner. The code is valid 1.5 periods after its sampling edge.
+  // whole period at the slow corner. The outputs keep their reset state until the first
+  // capture after reset has been encoded, since the cleared capture is no decision.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       code  <= '0;
       over  <= 1'b0;
       under <= 1'b0;
-    end else begin
+    end else if (primed) begin
       code  <= binary;
       over  <= (binary == 3'd7);
       under <= (binary == 3'd0);

@@ -47,7 +47,7 @@ committed.
 | clk | in | 200 MHz, 50% duty, the rising edge samples the input |
 | rst_n | in | Active-low asynchronous reset of the encoder registers |
 | ibias | in | 10 uA reference current sunk into the IP, tracking the res_high_po body |
-| code[2:0] | out | Offset binary, valid 1.5 clock cycles after the sampling edge |
+| code[2:0] | out | Offset binary, registered on the falling edge 1.5 clock cycles after the sampling edge, taken on the rising edge 2 cycles after it |
 | over, under | out | Asserted with code 7 and code 0 |
 | vdda, vssa, vddd, vssd | supply | Analog and digital supplies |
 
@@ -157,13 +157,15 @@ encoder_bench compiles the real-number model, the encoder RTL and
 `benches/encoder_bench.sv` with Icarus and runs them on
 `model/pecwin_typical.params`. The testbench drives the model's inputs with a
 slow ramp, a sine and steps to ±300 mV, and checks the code and flags of every
-conversion two periods after its sampling edge (the code is registered on the
-falling edge 1.5 periods after it) against the model's own thresholds, found
+conversion just before the rising edge two periods after its sampling edge,
+where the controller takes it (the code is registered on the falling edge 1.5
+periods after it), against the model's own thresholds, found
 by bisection on its DC decision. It then forces every thermometer word,
 bubbles included, onto the encoder and checks the code against a reference of
 its own (three-input majority, then the OR of the codes named by every step
 from 1 to 0). A reset is held at the start and pulsed
-between edges later, and every output sampled after it must be known. The
+between edges later. Every output sampled after it must be known, and every
+conversion whose capture met a low rst_n must leave code 0 with both flags low. The
 bench checks 4,297 conversions with no failure and no unknown output
 (`signoff sim signoff/pecwin.toml encoder_bench --corner tt`).
 
@@ -182,19 +184,20 @@ and the figures below come from `signoff sim signoff/pecwin.toml encoder_flow
 | Clock | 5.0 ns, 0.1 ns uncertainty, 0.15 ns transition |
 | therm[6:0] | 1.7 ns after the rising edge at most, 0.2 ns at least, captured on the falling edge |
 | rst_n | 1.0 ns after the rising edge at most, 0 ns at least |
-| code, over, under | registered on the falling edge, 0.5 ns output delay against the next rising edge, 10 fF load |
+| Clock source latency | 0.30 ns max, 0.17 ns min, the clock driver between the clk pin and the encoder |
+| code, over, under | registered on the falling edge, no port buffers, 0.5 ns output delay against the next rising edge at the clk pin, 10 fF load |
 | Hold repair margin | 0.1 ns |
 
 | Figure | slow | fast | Judged |
 |---|---|---|---|
-| Setup slack | 0.21 ns | 0.58 ns | 0.21 ns |
-| Hold slack | 1.08 ns | 0.25 ns | 0.25 ns |
+| Setup slack | 0.10 ns | 0.46 ns | 0.10 ns |
+| Hold slack | 0.80 ns | 0.18 ns | 0.18 ns |
 | Route violations | | | 0 |
 
 The first encoder registered its code on the rising edge after a ones count
 and missed setup by 2.85 ns at the slow corner. The transition encoder and the
-falling-edge output registers that close it are described in
-doc/notes/encoder_half_cycle_setup.md.
+falling-edge output registers that close it, and the faults that a review of
+that change found, are described in doc/notes/encoder_half_cycle_setup.md.
 
 ### Noise, power by block and LSB
 

@@ -246,3 +246,75 @@ schematic.
      - section_mismatch prints each unit sigma, its copy count, Af and
        every pair. Its two seeds differ by at most 0.36 mV on any pair at
        ss_cold and 0.27 mV at ss_hot.
+
+Review of the encoder timing change
+-----------------------------------
+
+The first encoder missed setup by 2.85 ns at the slow Liberty corner, so the
+ones count became a transition encoder and the outputs are now registered on
+the falling edge (doc/notes/encoder_half_cycle_setup.md). A reviewer who had
+no part in the change read it with the specification, the plan's encoder
+timing, the RTL, the SDC, the benches and the clock driver, and worked the
+cases with Icarus, static timing on copies of the routed block and short
+ngspice runs of the clock driver.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - The 0.5 ns output delay was taken against the encoder's own clock,
+       which pecwin_clock puts 0.17 to 0.29 ns behind the clk pin that the
+       controller uses. Against the pin the slow-corner slack was -0.07 ns.
+     - medium
+     - The SDC gives the clock 0.30 ns (max) and 0.17 ns (min) of source
+       latency and measures the outputs against the clk pin. The ports are
+       driven without port buffers.
+     - encoder_flow in CI: setup slack 0.10 ns at the slow corner (thermometer
+       input to capture), hold 0.18 ns at the fast corner.
+   * - E2
+     - The first falling edge after reset loaded the outputs from the
+       cleared capture register, so the controller took code 0 with under
+       high for a conversion that no comparator made.
+     - medium
+     - A register (primed) holds the outputs in reset until a real capture
+       has been encoded.
+     - encoder_bench checks every conversion whose capture met a low rst_n.
+       A copy without primed gives 2 failures.
+   * - E3
+     - encoder_bench read each code just after the controller's edge, so an
+       encoder one period late passed.
+     - medium
+     - The bench reads just before rising edge n + 2.
+     - encoder_bench in CI, 0 failures in 4297 conversions.
+   * - E4
+     - The port table gave the code as valid 1.5 cycles after sampling,
+       while it reaches the pins up to 2 ns later.
+     - low
+     - The port table and the datasheet give the registering edge and the
+       controller's edge.
+     - README and doc/datasheet.md.
+   * - E5
+     - adc_ramp released rst_n on the falling edge that now clocks every
+       register.
+     - low
+     - rst_n rises 0.5 ns after a rising edge.
+     - adc_ramp at every corner in CI.
+   * - E6
+     - adc_ramp reads at the ideal edge on a netlist with no clock tree or
+       port buffers, so it does not judge the output timing.
+     - low
+     - Stated in doc/notes/encoder_half_cycle_setup.md. The output timing is
+       judged by encoder_flow.
+     - encoder_flow in CI.
+
+Checked and found sound in this review: capture setup and SR latch hold in
+the transistor converter (the latest decision 1.97 ns before capture at
+ss_cold, the next decision 2.70 ns after it at ff_cold), the encoder on all
+36 words one bit from a thermometer (the same codes as the ones count), and
+two-step words, which need two comparators out of order by more than 5 sigma.

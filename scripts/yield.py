@@ -1,0 +1,206 @@
+#!/usr/bin/env python3
+"""Model yield from the comparator and section sigmas of one mismatch draw, around the transistor thresholds."""
+
+import os
+import sys
+
+import numpy as np
+
+import model_thresholds as model
+import section_mismatch as sections
+from ngspice_batch import MeasureError, fresh, read_wrdata, run_deck, signoff_paths
+
+COMPARATORS = 100
+# Each comparator's pin offset is found by successive approximation over about five
+# sigma each way. The first step is half the span and every later one half the one
+# before, so eight decisions close to 0.08 mV.
+SEARCH_SPAN = 20e-3
+SEARCH_DECISIONS = 8
+SEARCH_LEAD_EDGES = 1  # a decision from the operating point, not used
+STEP_CAPACITANCE = 1e-12
+# Each step is taken from the falling clock edge, when the decision is held, and ends
+# 1.4 ns before the next edge, so that the preamplifier (about 0.25 ns) has settled.
+STEP_START = 2.5e-9
+STEP_STOP = 3.6e-9
+STEP_EDGE = 80e-12
+SEARCH_MAX_STEP = 200e-12  # 1 ns let the decisions chatter over 0.7 mV at ss_cold
+CONVERTERS = 1000
+SEED = 1
+NO_MISMATCH_V = 1e-6
+
+
+# MEASURES
+
+
+def comparator_sigma(trips, af):
+    """Sample sigma of the trip points, referred to the input."""
+    trips = np.asarray(trips, dtype=float)
+    if len(trips) < COMPARATORS:
+        raise MeasureError(f"{len(trips)} comparators read, {COMPARATORS} needed")
+    sigma = float(np.std(trips, ddof=1))
+    if sigma < NO_MISMATCH_V:
+        raise MeasureError("the comparators show no mismatch, so the draw is nominal")
+    return sigma / af
+
+
+def search_steps():
+    return [SEARCH_SPAN / 2 ** (k + 1) for k in range(SEARCH_DECISIONS)]
+
+
+def search_trips(pins):
+    """Trip point of every comparator, the pin difference that its search settled at."""
+    pins = np.asarray(pins, dtype=float)
+    if len(pins) < COMPARATORS:
+        raise MeasureError(f"{len(pins)} comparators read, {COMPARATORS} needed")
+    limit = SEARCH_SPAN - 2 * search_steps()[-1]
+    outside = np.nonzero(np.abs(pins) > limit)[0]
+    if len(outside):
+        raise MeasureError(f"comparator {outside[0]} trips at {pins[outside[0]] * 1e3:.2f} mV, "
+                           f"at the end of the search span")
+    return pins
+
+
+def yield_figures(block, thresholds, sigma_comparator, pairs):
+    figures = dict(block)
+    figures.update({f"threshold_{k}": thresholds[k] for k in range(7)})
+    figures.update({f"sigma_section_{k}": pairs[k] for k in range(7)})
+    figures.update({"sigma_comparator": sigma_comparator, "converters": CONVERTERS, "seed": SEED})
+    return figures
+
+
+# RUNS
+
+
+def section_draw(header, netlist, folder):
+    """Af, copies and pair sigmas from the section mismatch run, as section_mismatch makes them."""
+    section = model.project_file("ip", "pecwin_section.spice")
+    reference = model.project_file("benches", "ibias_reference.spice")
+    copies = {units: sections.COPIES for units in sections.UNIT_COUNTS}
+    table = fresh(os.path.join(folder, "follower.txt"))
+    run_deck(folder, "follower", sections.follower_deck(header, netlist, reference, table))
+    af, level = sections.follower(sections.read_table(table, ["vdiff", "fp", "fn"]))
+    raw = fresh(os.path.join(folder, "sections.raw"))
+    run_deck(folder, "sections", sections.sections_deck(header, netlist, section, reference, level, copies, raw))
+    pools, _, pairs = sections.measure(sections.read_operating_point(raw), af, copies)
+    return af, {units: len(pool) for units, pool in pools.items()}, pairs
+
+
+def search_deck(header, netlist, count, common, resistance, vbn, table):
+    """count comparators on one clock, each with its own pin offset held on an ideal
+    integrator. After each decision the integrator takes the next step of the search,
+    up while the comparator decides low and down while it decides high. The tails hang
+    on an ideal source at the nominal vbn_pre."""
+    edges = model.FIRST_EDGE + model.PERIOD * np.arange(SEARCH_LEAD_EDGES + SEARCH_DECISIONS)
+    points = ["0 0"]
+    for edge, step in zip(edges[SEARCH_LEAD_EDGES:], search_steps()):
+        current = STEP_CAPACITANCE * step / (STEP_STOP - STEP_START)
+        for time, value in ((STEP_START, 0), (STEP_START + STEP_EDGE, current),
+                            (STEP_STOP, current), (STEP_STOP + STEP_EDGE, 0)):
+            points.append(f"{edge + time:.6g} {value:.6g}")
+    stop_time = edges[-1] + model.PERIOD
+    lines = ["yield comparators", f".include {header}", f".include {netlist}", "",
+             "* SUPPLY AND BIAS",
+             "Vdda vdda 0 {vdd}",
+             f"Vhold vbn_hold 0 {vbn:.6f}",
+             "",
+             "* CLOCK AND SEARCH STEPS",
+             model.clock_source(model.FIRST_EDGE),
+             f"Vstep step 0 PWL({' '.join(points)})",
+             "",
+             "* COMPARATORS"]
+    for i in range(count):
+        lines += [
+            f"Co{i} o{i} 0 {STEP_CAPACITANCE:g}",
+            f"Ro{i} o{i} 0 1e12",
+            f"Bo{i} 0 o{i} I = v(step) * (1 - 2*v(q{i})/v(vdda))",
+            f"Ep{i} sp{i} 0 vol='{common:.6f} + 0.5*v(o{i})'",
+            f"En{i} sn{i} 0 vol='{common:.6f} - 0.5*v(o{i})'",
+            f"Rp{i} sp{i} p{i} {resistance:.6g}",
+            f"Rn{i} sn{i} n{i} {resistance:.6g}",
+            f"Cp{i} p{i} 0 {model.WIRE_LOAD}",
+            f"Cn{i} n{i} 0 {model.WIRE_LOAD}",
+            f"X{i} p{i} n{i} clk vbn_hold q{i} qb{i} vdda 0 pecwin_comparator",
+            f".nodeset v(q{i})=0",
+        ]
+    columns = [f"pin{i}" for i in range(count)]
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(f"v(p{i}) v(n{i})" for i in range(count)),
+        f"tran {SEARCH_MAX_STEP:g} {stop_time:.6g}",
+    ]
+    lines += [f"let pin{i} = v(p{i}) - v(n{i})" for i in range(count)]
+    lines += model.table_lines(table, columns, 9) + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def comparator_bank(header, netlist, folder, common, resistance, vbn):
+    table = fresh(os.path.join(folder, "comparator_bank.txt"))
+    run_deck(folder, "comparator_bank", search_deck(header, netlist, COMPARATORS, common, resistance, vbn, table))
+    columns = read_wrdata(table, [f"pin{i}" for i in range(COMPARATORS)], min_rows=10)[1]
+    return search_trips([columns[f"pin{i}"][-1] for i in range(COMPARATORS)])
+
+
+def run_yield(folder, params):
+    names = ["yield_pct", "monotonic", "converters", "worst_dnl_lsb"]
+    return model.run_model(folder, "pecwin_yield", "model/pecwin_yield.sv", params, names)
+
+
+# COMMAND
+
+
+def main():
+    try:
+        header, netlist, folder = signoff_paths()
+    except MeasureError as error:
+        print(f"yield: {error}", file=sys.stderr)
+        return 2
+
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
+    seed = os.environ.get("SIGNOFF_SEED", "unknown")
+    try:
+        # Block figures and thresholds are nominal. The draw is the run's own.
+        nominal = model.nominal_header(header, folder)
+        block, extra = model.block_figures(nominal, netlist, folder)
+        model.write_params(os.path.join(folder, "model.params"), block, model.MODEL_KEYS,
+                           f"block figures at {corner}, yield")
+        thresholds, _, _ = model.transistor_thresholds(nominal, netlist, folder)
+
+        af, copies, pairs = section_draw(header, netlist, folder)
+        trips = comparator_bank(header, netlist, folder, extra["common"], extra["resistance"], extra["vbn"])
+        sigma_comparator = comparator_sigma(trips, af)
+
+        figures = yield_figures(block, thresholds, sigma_comparator, pairs)
+        params = model.write_params(os.path.join(folder, "yield.params"), figures,
+                                    model.MODEL_KEYS + model.YIELD_KEYS,
+                                    f"block figures, nominal thresholds and sigmas at {corner}, seed {seed}, yield")
+        found = run_yield(folder, params)
+    except (MeasureError, OSError) as error:
+        print(f"yield: {error}", file=sys.stderr)
+        return 1
+
+    print(f"* sigmas referred to the input with af {af:.4f} of this draw; thresholds nominal; "
+          f"{CONVERTERS} converters drawn with seed {SEED}")
+    print(f"* comparators at {extra['common']:.4f} V common mode through {extra['resistance']:.0f} Ohm, "
+          f"mean trip {np.mean(trips) * 1e3:.3f} mV at the pins")
+    print(f"comparators = {len(trips)}")
+    for units, count in copies.items():
+        print(f"copies_units{units} = {count}")
+    for k in range(7):
+        print(f"threshold_{k}_mv = {thresholds[k] * 1e3:.3f}")
+        print(f"sigma_section_{k}_mv = {pairs[k] * 1e3:.4f}")
+    worst_k, worst_pair = sections.worst(pairs)
+    print(f"* worst section pair at comparator {worst_k}")
+    print(f"sigma_comparator_mv = {sigma_comparator * 1e3:.4f}")
+    print(f"sigma_section_mv = {worst_pair * 1e3:.4f}")
+    print(f"sigma_total_mv = {np.hypot(sigma_comparator, worst_pair) * 1e3:.4f}")
+    print(f"converters = {int(found['converters'])}")
+    print(f"monotonic = {int(found['monotonic'])}")
+    print(f"worst_dnl_lsb = {found['worst_dnl_lsb']:.4f}")
+    print(f"yield_pct = {found['yield_pct']:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,7 @@
+* ss_cold sample 1
+.param MC_MM_SWITCH=1
+.param MC_PR_SWITCH=0
+.param mismatch_factor=1
+.option seed=1
+.temp -40
+.param vdd=1.62

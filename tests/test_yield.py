@@ -1,0 +1,167 @@
+import contextlib
+import importlib.util
+import io
+import os
+import re
+import sys
+import tempfile
+import unittest
+from unittest import mock
+
+import numpy as np
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+CASES = os.path.join(ROOT, "tests", "cases")
+
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import ngspice_batch  # noqa: E402
+import model_thresholds  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("yield_bench", os.path.join(ROOT, "scripts", "yield.py"))
+yield_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(yield_bench)
+
+MeasureError = yield_bench.MeasureError
+NOMINAL = [(k - 3) * 0.025 for k in range(7)]
+
+
+def unit_spread(count):
+    """A fixed spread of zero mean and a sample sigma of exactly one."""
+    values = np.sin(np.arange(count) * 2.399963)
+    values -= values.mean()
+    return values / np.std(values, ddof=1)
+
+
+def typical_figures():
+    figures = {}
+    with open(os.path.join(ROOT, "model", "pecwin_typical.params")) as handle:
+        for line in handle:
+            words = line.split()
+            if words and not words[0].startswith("#"):
+                figures[words[0]] = float(words[1])
+    return figures
+
+
+class SearchTest(unittest.TestCase):
+    def test_steps_halve_from_half_the_span(self):
+        steps = yield_bench.search_steps()
+        self.assertEqual(len(steps), yield_bench.SEARCH_DECISIONS)
+        self.assertAlmostEqual(steps[0], yield_bench.SEARCH_SPAN / 2)
+        self.assertAlmostEqual(steps[1], steps[0] / 2)
+        self.assertLess(steps[-1], 0.1e-3)
+
+    def test_trips_inside_the_span(self):
+        pins = 4.3e-3 * unit_spread(100)
+        np.testing.assert_array_equal(yield_bench.search_trips(pins), pins)
+
+    def test_trip_at_either_end_of_the_span_fails(self):
+        for end in (yield_bench.SEARCH_SPAN, -yield_bench.SEARCH_SPAN):
+            pins = 4.3e-3 * unit_spread(100)
+            pins[37] = end * (1 - 2 ** -yield_bench.SEARCH_DECISIONS)
+            with self.assertRaises(MeasureError):
+                yield_bench.search_trips(pins)
+
+    def test_too_few_comparators_fail(self):
+        with self.assertRaises(MeasureError):
+            yield_bench.search_trips(4.3e-3 * unit_spread(99))
+
+    def test_deck_of_separate_comparators_with_their_own_steps(self):
+        deck = yield_bench.search_deck("h.spice", "n.spice", 100, 1.2241, 3062, 0.8023, "t.txt")
+        self.assertEqual(deck.count(" pecwin_comparator\n"), 100)
+        self.assertTrue("X99 p99 n99 clk vbn_hold q99 qb99 vdda 0 pecwin_comparator\n" in deck)
+        self.assertTrue("Bo99 0 o99 I = v(step) * (1 - 2*v(q99)/v(vdda))\n" in deck)
+        self.assertTrue("Vhold vbn_hold 0 0.802300\n" in deck)
+        self.assertFalse(" m=" in deck)
+        points = re.search(r"^Vstep step 0 PWL\((.*)\)$", deck, re.MULTILINE).group(1).split()
+        values = [float(value) for value in points[1::2]]
+        self.assertEqual(len(values), 1 + 4 * yield_bench.SEARCH_DECISIONS)
+        # each step's charge on the integrator is that step of the search
+        self.assertAlmostEqual(values[2] * (yield_bench.STEP_STOP - yield_bench.STEP_START)
+                               / yield_bench.STEP_CAPACITANCE, yield_bench.SEARCH_SPAN / 2)
+        self.assertAlmostEqual(values[6], values[2] / 2)
+
+
+class SigmaTest(unittest.TestCase):
+    def test_known_sigma_referred_to_the_input(self):
+        trips = 0.2e-3 + 4.3e-3 * unit_spread(100)
+        self.assertAlmostEqual(yield_bench.comparator_sigma(trips, 0.925), 4.3e-3 / 0.925, delta=1e-12)
+
+    def test_nominal_draw_fails(self):
+        with self.assertRaises(MeasureError):
+            yield_bench.comparator_sigma(np.full(100, 0.2e-3), 0.925)
+
+    def test_too_few_comparators_fail(self):
+        with self.assertRaises(MeasureError):
+            yield_bench.comparator_sigma(4.3e-3 * unit_spread(60), 0.925)
+
+
+class ParamsTest(unittest.TestCase):
+    def test_every_key_of_the_yield_top(self):
+        figures = yield_bench.yield_figures(typical_figures(), NOMINAL, 4.7e-3, [2.5e-3] * 7)
+        with tempfile.TemporaryDirectory() as folder:
+            path = model_thresholds.write_params(os.path.join(folder, "yield.params"), figures,
+                                                 model_thresholds.MODEL_KEYS + model_thresholds.YIELD_KEYS, "test")
+            with open(path) as handle:
+                text = handle.read()
+        self.assertIn("threshold_0 -0.075\n", text)
+        self.assertIn("sigma_comparator 0.0047\n", text)
+        self.assertIn("sigma_section_6 0.0025\n", text)
+        self.assertIn(f"converters {yield_bench.CONVERTERS}\n", text)
+        self.assertIn(f"seed {yield_bench.SEED}\n", text)
+
+    def test_model_output(self):
+        with open(os.path.join(CASES, "yield_output.txt")) as handle:
+            found = model_thresholds.parse_model_output(handle.read(), ["yield_pct", "monotonic", "converters"])
+        self.assertEqual(found, {"yield_pct": 96.8, "monotonic": 1000, "converters": 1000})
+
+
+class ModelYieldTest(unittest.TestCase):
+    def run_yield(self, thresholds, sigma):
+        figures = yield_bench.yield_figures(typical_figures(), thresholds, sigma, [0.0] * 7)
+        figures["converters"] = 40
+        with tempfile.TemporaryDirectory() as folder, contextlib.chdir(ROOT):
+            params = model_thresholds.write_params(os.path.join(folder, "yield.params"), figures,
+                                                   model_thresholds.MODEL_KEYS + model_thresholds.YIELD_KEYS,
+                                                   "test")
+            return yield_bench.run_yield(folder, params)
+
+    def test_small_sigma_yields_every_converter(self):
+        found = self.run_yield(NOMINAL, 1e-3)
+        self.assertEqual(found["converters"], 40)
+        self.assertEqual(found["yield_pct"], 100.0)
+
+    def test_swapped_comparator_fails_most_converters(self):
+        # comparator 2 at +25 mV leaves code 2 two LSB wide, and only the converters
+        # that draw it a little narrower keep their DNL under 1 LSB
+        thresholds = list(NOMINAL)
+        thresholds[2] = 0.025
+        found = self.run_yield(thresholds, 1e-3)
+        self.assertLess(found["yield_pct"], 50.0)
+
+
+class CommandTest(unittest.TestCase):
+    def test_unset_environment_fails(self):
+        with mock.patch.dict(os.environ, {}, clear=True), contextlib.redirect_stderr(io.StringIO()):
+            self.assertNotEqual(yield_bench.main(), 0)
+
+    def test_failed_simulation_prints_no_figures(self):
+        with tempfile.TemporaryDirectory() as folder:
+            header = os.path.join(folder, "header.spice")
+            with open(os.path.join(CASES, "header_mismatch.spice")) as source, open(header, "w") as target:
+                target.write(source.read())
+            environment = {
+                "SIGNOFF_HEADER": header,
+                "SIGNOFF_NETLIST": os.path.join(folder, "missing.spice"),
+                "SIGNOFF_DIR": folder,
+            }
+            output = io.StringIO()
+            with mock.patch.dict(os.environ, environment), contextlib.redirect_stdout(output), \
+                    contextlib.redirect_stderr(io.StringIO()), \
+                    mock.patch.object(ngspice_batch.subprocess, "run", return_value=mock.Mock(returncode=1)):
+                status = yield_bench.main()
+        self.assertNotEqual(status, 0)
+        self.assertNotIn("=", output.getvalue())
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -8,7 +8,7 @@ FRONTEND_GDS := build/gds/pecwin_frontend.gds
 PYTHON_EXE ?= python3
 CORES ?= 2
 
-.PHONY: all encoder layout layout-png ramp fixed-ibias crossings plots unit test clean
+.PHONY: all encoder layout layout-png ramp fixed-ibias crossings linearity plots unit test clean
 
 all: layout ramp
 
@@ -115,6 +115,23 @@ crossings: $(ENCODER)
 	signoff sim $(CROSSINGS) buffer_dc frontend_ac comparator_delay --corner $(CROSSING_CORNERS) -j $(CORES) --out build/crossings/blocks || status=1; \
 	signoff sim $(CROSSINGS) adc_ramp --corner $(CROSSING_CORNERS) --at fs_mhz=200 -j $(CORES) --out build/crossings/converter || status=1; \
 	exit $$status
+
+# LINEARITY ON THE MODEL, OUTSIDE CI
+# The yield bench leaves its block figures and sigmas in yield.params. One converter
+# is drawn from them (seed 1) and its DNL and INL are read from a slow ramp and from
+# a sine. The runs and their tables stay in build/linearity.
+LINEARITY := build/linearity
+LINEARITY_CORNERS := tt ss_cold ss_hot
+
+linearity: $(FRONTEND_GDS)
+	mkdir -p $(LINEARITY)
+	signoff sim $(SIGNOFF_CONFIG) yield --corner $$(echo $(LINEARITY_CORNERS) | tr ' ' ,) --samples 2 -j $(CORES) --out $(LINEARITY)/yield
+	rm -f $(LINEARITY)/summary.txt
+	set -e; for corner in $(LINEARITY_CORNERS); do \
+		python3 scripts/linearity.py --params $(LINEARITY)/yield/spec/yield/$${corner}_sample_1/yield.params \
+			--name $$corner --draw 1 --out $(LINEARITY) >> $(LINEARITY)/summary.txt; \
+	done
+	cat $(LINEARITY)/summary.txt
 
 # DATASHEET PLOTS
 # Each run is kept under build/datasheet and made again when a circuit or its bench

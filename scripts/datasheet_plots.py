@@ -267,18 +267,25 @@ def plot_drops(plt, pools, path, footnote):
     plt.close(figure)
 
 
-def plot_linearity(plt, codes, dnl, inl, path, footnote, corner):
+def plot_linearity(plt, runs, path, footnote):
+    """DNL and INL of every run in two panels. runs: [(label, codes, dnl, inl)]."""
     figure = new_figure(plt)
-    axes = figure.add_axes([0.11, 0.22, 0.85, 0.66])
-    axes.plot(codes, dnl, "o-", color="C0", markersize=4, label="DNL")
-    axes.plot(codes, inl, "s--", color="C3", markersize=4, label="INL")
-    axes.axhline(0, color="0.5", linewidth=0.6)
-    axes.set_xticks(codes)
-    axes.set_xlabel("code")
-    axes.set_ylabel("LSB")
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=7)
-    axes.set_title(f"DNL and INL at {corner}", fontsize=9)
+    panels = [figure.add_axes([0.11, 0.60, 0.85, 0.30]), figure.add_axes([0.11, 0.24, 0.85, 0.30])]
+    corners = sorted({label.split()[-1] for label, *_ in runs})
+    for label, codes, dnl, inl in runs:
+        style = "o-" if label.startswith("ramp") else "x--"
+        color = f"C{corners.index(label.split()[-1])}"
+        panels[0].plot(codes, dnl, style, color=color, markersize=4, label=label)
+        panels[1].plot(codes, inl, style, color=color, markersize=4)
+    for axes, name in zip(panels, ("DNL (LSB)", "INL (LSB)")):
+        axes.axhline(0, color="0.5", linewidth=0.6)
+        axes.set_xticks(runs[0][1])
+        axes.set_ylabel(name)
+        axes.grid(True, linewidth=0.3)
+    panels[0].set_xticklabels([])
+    panels[1].set_xlabel("code")
+    panels[0].legend(fontsize=6, ncol=3)
+    panels[0].set_title("DNL and INL of one drawn model converter", fontsize=9)
     save(figure, path, *footnote)
     plt.close(figure)
 
@@ -289,7 +296,7 @@ def plot_linearity(plt, codes, dnl, inl, path, footnote, corner):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default="build/datasheet", help="folder of the signoff runs")
-    parser.add_argument("--linearity", default="build/linearity", help="folder of dnl_CORNER.txt")
+    parser.add_argument("--linearity", default="build/linearity", help="folder of dnl_MODE_CORNER.txt")
     parser.add_argument("--out", default="doc", help="folder for the pictures")
     args = parser.parse_args(argv)
 
@@ -329,17 +336,20 @@ def main(argv=None):
 
     found = sorted(glob.glob(os.path.join(args.linearity, "dnl_*.txt")))
     if not found:
-        print(f"datasheet_plots: no DNL and INL plot, since {args.linearity} holds no dnl_CORNER.txt "
+        print(f"datasheet_plots: no DNL and INL plot, since {args.linearity} holds no dnl_MODE_CORNER.txt "
               "(make linearity writes them)")
-    for path in found:
-        corner = os.path.basename(path)[len("dnl_"):-len(".txt")]
-        try:
-            codes, dnl, inl = read_linearity(path)
-            plot_linearity(plt, codes, dnl, inl, os.path.join(args.out, f"datasheet_dnl_{corner}.png"),
-                           (f"make linearity at {corner}", f"file {path}"), corner)
-        except (MeasureError, OSError) as error:
-            print(f"datasheet_plots: {error}", file=sys.stderr)
-            return 1
+        return 0
+    runs = []
+    try:
+        for path in found:
+            label = os.path.basename(path)[len("dnl_"):-len(".txt")].replace("_", " ", 1)
+            runs.append((label, *read_linearity(path)))
+    except (MeasureError, OSError) as error:
+        print(f"datasheet_plots: {error}", file=sys.stderr)
+        return 1
+    plot_linearity(plt, runs, os.path.join(args.out, "datasheet_linearity.png"),
+                   ("make linearity: model on the block figures and sigmas of yield sample 1 at each corner, "
+                    "offsets drawn with seed 1", f"files {args.linearity}/dnl_*.txt"))
     return 0
 
 

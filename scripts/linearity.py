@@ -135,7 +135,7 @@ def main():
             levels, (lsb, rows) = measure(codes_path, mode)
             table = os.path.join(args.out, f"dnl_{mode}_{args.name}.txt")
             with open(table, "w") as handle:
-                handle.write(f"# {args.name}, {mode}, draw {args.draw}: code dnl inl, LSB {lsb * 1e3:.3f} mV\n")
+                handle.write("code dnl inl\n")
                 for code, dnl, inl in rows:
                     handle.write(f"{code} {dnl:.4f} {inl:.4f}\n")
             print(f"{args.name} {mode}: LSB {lsb * 1e3:.3f} mV, transitions "

@@ -7,6 +7,9 @@ RAMP_RUN := build/signoff/pecwin.sim.adc_ramp/spec/adc_ramp/tt
 FRONTEND_GDS := build/gds/pecwin_frontend.gds
 PYTHON_EXE ?= python3
 CORES ?= 2
+# The yield and section-mismatch decks each reach about 4.7 GB, so signoff runs one
+# job for every 5 GB of free memory and never more than the cores.
+SIGNOFF_JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ { jobs = int($$2 / 5e6); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
 .PHONY: all encoder layout layout-png ramp fixed-ibias crossings linearity plots unit test clean
 
@@ -168,7 +171,7 @@ test: unit $(ENCODER) $(FRONTEND_GDS)
 	@set -o pipefail; status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		signoff run $$config 2>&1 | tee build/signoff_$$name.log || status=1; \
+		signoff run -j $(SIGNOFF_JOBS) $$config 2>&1 | tee build/signoff_$$name.log || status=1; \
 	done; \
 	echo; echo "Pending items (signoff/pending):"; cat signoff/pending; echo; \
 	for config in $(SIGNOFF_CONFIGS); do tail -n 1 build/signoff_$$(basename $$config .toml).log; done; \

@@ -41,7 +41,9 @@ Findings on the plan
        ramp spans ±130 mV. Ru also takes in the 19.7 uA that the mirror
        really sinks.
      - adc_ramp at every corner prints the seven transitions. buffer_dc
-       prints Af. model_thresholds is not built yet.
+       prints Af. model_thresholds, run in CI at tt, places the model's seven
+       thresholds within 0.036 LSB of the transistor ones (0.034 to 0.037 LSB
+       at the other corners).
    * - R3
      - Mirror matching and a fast mirror pole cannot both hold.
      - high
@@ -54,7 +56,9 @@ Findings on the plan
      - frontend_ac at every corner, run in CI. section_mismatch at ss_cold
        and ss_hot, two draws of about 1,500 sections, run in CI: worst pair
        2.57 mV at ss_cold against 3.94 mV (doc/notes/section_matching.md).
-       The yield bench is not built yet.
+       The yield bench, run in CI at ss_cold and ss_hot with two draws each,
+       prints the comparator and section sigmas apart: 4.55 to 5.08 mV and
+       2.00 to 2.57 mV, with a yield of 99.4 to 99.8%.
    * - R4
      - A trip point read at the source counts the section mismatch as
        comparator offset.
@@ -70,16 +74,24 @@ Findings on the plan
    * - R5
      - A yield taken from about eight comparators a run depends on the seed.
      - medium
-     - The yield bench is to use at least 100 comparators on one ramp and
-       200 sections by DC in one draw.
-     - Not built yet (listed in signoff/pending).
+     - The yield bench uses 100 comparators and 1,498 sections in one draw.
+       The comparators find their trip points by a search at their pins in
+       place of a shared ramp, which read the same sigma within 0.01 mV on
+       one draw at a third of the cost (doc/notes/yield_comparator_search.md).
+     - The yield row in CI (two draws at ss_cold and ss_hot, 99.4 to 99.8%).
+       With ten draws at each ss corner, outside CI, the lowest of
+       nineteen was 99.2% at ss_cold and 99.5% at ss_hot (sample 9 at
+       ss_cold was killed for lack of memory and not repeated).
    * - R6
      - A one-unit short moves a threshold by half an LSB and escapes the
        yield row.
      - medium
      - The planted circuit fault for the model exchanges n+ and n- in
        comparator 2.
-     - Not built yet, as it needs the model (listed in signoff/pending).
+     - The swapped_units fault entry, which patches the schematic and the
+       layout script, run in CI. The yield falls to 22.6 and 23.4% at
+       ss_cold, because the majority takes comparator 3 for a bubble and
+       code 4 goes missing.
    * - R7
      - A same-phase Ck on a narrow section hides in a differential average.
      - medium
@@ -160,8 +172,8 @@ Cases from a second reading
        transitions of adc_ramp fall at ±89.4 mV at ss_hot and ±65.0 mV at
        ff_cold at 200 MS/s, against ±75.8 mV on the tracking reference, and
        all eight codes still appear in order at every corner at 200 and
-       250 MS/s (doc/crossings.rst, review runs). The yield figure that the
-       case names waits for the yield bench (listed in signoff/pending).
+       250 MS/s (doc/crossings.rst, review runs). The yield runs on the
+       tracking reference, 99.6 and 99.8% at ss_hot.
 
 Cases from the review of the revision
 -------------------------------------

@@ -59,38 +59,42 @@ must. It gives 9.1 uA at ss_cold, 8.5 uA at ss_hot and 12.0 uA at ff_cold.
 
 ## Results
 
-The converter configuration (`signoff/pecwin.toml`) simulates the drawn front
-end from its extracted netlist (capacitance only) and every other block from
-its schematic. Each figure below names its bench. They come from
-`signoff sim signoff/pecwin.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold`,
-with `--samples 40` for comparator_offset and `--samples 2` for
-section_mismatch, at the commit that last changed a circuit, and a row marked
-extracted ran on the drawn core.
+Every row of the specification, at every corner where it was run. The figures
+come from `make test` at commit 9807434 (signoff run of `signoff/pecwin.toml`),
+except where the last column names another run, and each says whether it comes
+from the model, the schematic or the extracted front-end core. The datasheet
+(`doc/datasheet.md`) holds the detail, the plots and the figures that no row
+judges.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source, bench |
 |---|---|---|---|---|---|---|
-| Codes in order, 200 MS/s (codes_typical, codes), extracted front end | at least 8 | 8 | 8 | 8 | 8 | adc_ramp |
-| Power with the encoder (power), extracted front end | at most 4.5 mW | 2.55 mW | | | | adc_ramp |
-| Comparator offset sigma, 40 samples (comparator_offset_sigma) | at most 6 mV | | 4.12 mV | 4.22 mV | | comparator_offset |
-| Decision at 12.5 mV overdrive (decision_time) | at most 1.6 ns | 0.43 ns | 0.61 ns | 0.63 ns | 0.30 ns | comparator_delay |
-| -1 dB bandwidth, worst of fourteen nodes (bandwidth, bandwidth_drawn), extracted | at least 250 MHz | 491 MHz | 456 MHz | 395 MHz | 628 MHz | frontend_ac |
-| Peaking, worst of fourteen nodes (peaking, peaking_drawn), extracted | at most 1 dB | 0.61 dB | 0.70 dB | 0.69 dB | 0.56 dB | frontend_ac |
-| Worst section-pair threshold sigma, seeds 1 and 2 (section_pair_sigma, project row) | at most 3.94 mV | | 2.57 mV | 2.07 mV | | section_mismatch |
-| Bandwidth with Ck over without, stretch (bandwidth_ratio_ck), extracted | at least 2 | 1.45 (missed) | 1.65 (missed) | 1.50 (missed) | 1.38 (missed) | frontend_ac |
-| Codes in order at 250 MS/s, stretch (codes_250), extracted front end | at least 8 | 8 | 8 | 8 | 8 | adc_ramp, fs_mhz = 250 |
-| Yield (yield) | at least 90% | not built yet | | | | yield |
-| Model against transistors (model_thresholds) | at most 0.25 LSB | not built yet | | | | model_thresholds |
-| Encoder bench, reset, route and slack | 0 failures, 0 unknown, 0 violations, no negative slack | not built yet | | | | encoder_bench, encoder_flow |
+| Codes in order, 200 MS/s (codes_typical, codes) | at least 8 | 8 | 8 | 8 | 8 | extracted, adc_ramp |
+| Power with the encoder (power) | at most 4.5 mW at tt | 2.55 mW | 1.87 mW | 1.99 mW | 3.27 mW | extracted, adc_ramp |
+| Comparator offset sigma, 40 samples (comparator_offset_sigma) | at most 6 mV at ss_cold | | 4.12 mV | 4.22 mV | | schematic comparator, comparator_offset; ss_hot from the run that closed the corners |
+| Decision at 12.5 mV overdrive (decision_time) | at most 1.6 ns at ss_cold, ss_hot | 0.43 ns | 0.61 ns | 0.63 ns | 0.30 ns | schematic comparator, comparator_delay; tt and ff_cold from the run that closed the corners |
+| -1 dB bandwidth, worst of fourteen nodes (bandwidth; bandwidth_drawn at tt, ss_hot, ff_cold) | at least 250 MHz | 491 MHz | 456 MHz | 395 MHz | 628 MHz | extracted, frontend_ac |
+| Peaking, worst of fourteen nodes (peaking; peaking_drawn) | at most 1 dB | 0.61 dB | 0.70 dB | 0.69 dB | 0.56 dB | extracted, frontend_ac |
+| Yield, 1,000 model converters, samples 1 and 2 (yield) | at least 90% at ss_cold, ss_hot | 99.8%, 99.4% | 99.7%, 99.4% | 99.8%, 99.6% | | model on schematic sigmas, yield; tt and ss_hot sample 1 from `make linearity` |
+| Model against transistor thresholds (model_thresholds) | at most 0.25 LSB at tt | 0.036 LSB | 0.034 LSB | 0.034 LSB | 0.037 LSB | model against the extracted front end, model_thresholds; other corners from `signoff sim` |
+| Bandwidth with Ck over without, stretch (bandwidth_ratio_ck) | at least 2 | 1.45 | 1.65 | 1.50 | 1.38 | extracted, frontend_ac; out of reach, doc/notes/stretch_bandwidth_ratio.md |
+| Codes in order at 250 MS/s, stretch (codes_250) | at least 8 | 8 | 8 | 8 | 8 | extracted, adc_ramp |
+| Encoder bench (encoder_bench) | 0 failures | 0 in 4,297 conversions | | | | model with the encoder RTL, encoder_bench |
+| Encoder reset (encoder_reset) | 0 unknown outputs | 0 | | | | encoder RTL, encoder_bench |
+| Encoder routed (encoder_route) | 0 violations | 0 | | | | encoder_flow |
+| Encoder setup slack (encoder_setup_slack) | at least 0 | 0.10 ns | | | | routed, slow and fast Liberty, encoder_flow |
+| Encoder hold slack (encoder_hold_slack) | at least 0 | 0.18 ns | | | | routed, slow and fast Liberty, encoder_flow |
+| Worst section-pair sigma, samples 1 and 2 (section_pair_sigma, the project's own row) | at most 3.94 mV | | 2.49, 2.57 mV | 2.00, 2.07 mV | | schematic sections, section_mismatch |
 
-The judged rows sit at the corners that the specification names (power at tt,
-the offset at ss_cold, the decision at ss_cold and ss_hot), and the other
-figures are printed for reference. The ss_hot offset is not judged. The drawn
-configuration (`signoff/frontend.toml`) judges bandwidth_drawn and
+In the first `make test` at 9807434 the yield run at ss_hot, sample 1, was
+killed for lack of memory while other work shared the machine, and with it the
+swapped_units fault, which needs that row to pass. Since then `make test` runs
+signoff one job for every 5 GB of free memory.
+
+The drawn configuration (`signoff/frontend.toml`) judges bandwidth_drawn and
 peaking_drawn on the drawn core alone at tt, ss_hot and ff_cold, with the same
-frontend_ac bench and the same figures. Power is the average of both supplies
-over the ramp. The adc_ramp runs read the seven code transitions at tt at
--75.8, -51.4, -24.4, 0.0, 24.4, 51.5 and 75.9 mV, within one conversion step
-(2.7 mV of ramp) of the thresholds.
+frontend_ac bench and the same figures, and passes DRC and LVS. The judged rows
+sit at the corners that the specification names, and the other figures are
+printed for reference. Power is the average of both supplies over the ramp.
 
 The comparator benches drive comparator 0 through the whole front end from the
 input source (0.6 V common mode, 1 kOhm a side), at the input that puts it at
@@ -98,6 +102,20 @@ its own trip point, and the other six comparators load their sections held in
 reset. Every comparator trips at the same section common mode within 15 uV,
 because n+ + n- is 8 for each, so the comparator on the widest section was
 taken. The offset is read at the comparator pins by bisection.
+
+### Model and yield
+
+`model/pecwin_adc_model.sv` is the real-number model. It runs in Icarus with the
+encoder RTL behind its comparators, and takes its figures (follower
+polynomial, the drop and H(s) of each section, the comparator trip point and
+decision time) from block runs that model_thresholds and yield make at their
+own corner. model_thresholds compares the model's seven thresholds with those
+of the transistor front end and comparators, found by DC search to 0.1 mV. The
+yield bench draws 100 comparators and 1,498 sections in one mismatch draw,
+refers their sigmas to the input and lets the model draw 1,000 converters about
+the transistor thresholds. `make linearity` reads the DNL and INL of one drawn
+model converter at tt, ss_cold and ss_hot (worst DNL 0.44 to 0.48 LSB, worst
+INL 0.34 to 0.39 LSB).
 
 ### Threshold mismatch
 
@@ -120,36 +138,6 @@ budget leaves beside a 4.79 mV comparator offset.
 
 Every total is under the 6.2 mV budget. Af is 0.925 at ss_cold and 0.920 at
 ss_hot in the same runs, and the comparator offsets are 4.12 and 4.22 mV.
-
-### Front end, schematic and extracted
-
-frontend_ac on the drawn core (extracted) and on its schematic
-(`--schematic`). The schematic no longer holds wire estimates inside the core,
-since the layout now carries them, so it reads faster and peaks more. Ck was
-sized on the extracted core. g is Ki Ck / C01 over the fourteen section nodes,
-read at 20 MHz.
-
-| Figure | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| -1 dB bandwidth, extracted | 491 MHz | 456 MHz | 395 MHz | 628 MHz |
-| -1 dB bandwidth, schematic | 781 MHz | 740 MHz | 634 MHz | 978 MHz |
-| Peaking, extracted | 0.61 dB | 0.70 dB | 0.69 dB | 0.56 dB |
-| Peaking, schematic | 0.94 dB | 1.08 dB | 1.04 dB | 0.86 dB |
-| g, extracted | 0.49 to 0.59 | 0.60 to 0.73 | 0.62 to 0.73 | 0.36 to 0.46 |
-| g, schematic | 0.73 to 0.88 | 0.88 to 1.09 | 0.92 to 1.09 | 0.54 to 0.69 |
-| Without Ck, extracted | 339 MHz | 276 MHz | 264 MHz | 454 MHz |
-| Follower -1 dB at fp and fn, extracted | 510 MHz | 450 MHz | 389 MHz | 685 MHz |
-
-Other figures of the same runs:
-
-| Figure | tt | ss_cold | ss_hot | ff_cold | Bench |
-|---|---|---|---|---|---|
-| Follower gain Af (schematic) | 0.923 | 0.925 | 0.920 | 0.925 | buffer_dc |
-| fp at +150 mV, load margin above Vdsat (schematic) | 1.176 V, 0.465 V | 1.346 V, 0.145 V | 1.134 V, 0.314 V | 1.202 V, 0.633 V | buffer_dc |
-| Section nodes over ±150 mV (schematic) | 0.949 to 1.156 V | 1.122 to 1.326 V | 0.908 to 1.115 V | 0.973 to 1.181 V | buffer_dc |
-| Section source bias headroom (schematic) | 0.287 V | 0.081 V | 0.194 V | 0.399 V | buffer_dc |
-| Power with the encoder, extracted front end | 2.55 mW | 1.87 mW | 1.99 mW | 3.27 mW | adc_ramp |
-| Power at 250 MS/s, extracted front end | 2.66 mW | 1.95 mW | 2.07 mW | 3.40 mW | adc_ramp |
 
 ### Encoder
 
@@ -199,79 +187,16 @@ and missed setup by 2.85 ns at the slow corner. The transition encoder and the
 falling-edge output registers that close it, and the faults that a review of
 that change found, are described in doc/notes/encoder_half_cycle_setup.md.
 
-### Noise, power by block and LSB
-
-Three benches print figures for the datasheet and hold no row. They ran
-without mismatch, frontend_noise at the four corners, power_blocks and
-lsb_ibias at tt. frontend_noise and lsb_ibias simulate the extracted front end
-and power_blocks its schematic blocks, all with the other blocks on their
-schematics.
-
-frontend_noise runs .noise on the front end with all seven comparators in their
-reset phase, so every preamplifier runs and the latch inputs load it. ngspice
-has no periodic noise analysis, so the clocked latch is left out and the
-figures are an estimate. The noise is taken at comparator 0 (on sn0, a
-seven-unit section) with the input at its threshold, and referred to the input
-by the gain at 10 MHz. The band runs from 1 MHz to 10 GHz, which holds all that
-passes the preamplifier output pole near 1 GHz. Slower noise stays put over
-hundreds of conversions and acts as a drifting offset, so it is given apart.
-The latch decides in about 0.4 ns at tt and so passes noise up to about 1 GHz,
-which is why the 1 MHz to 1 GHz figure is given too. The shares add as squares
-to the total.
-
-| Input-referred rms noise (uV) | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| Total at the preamplifier output | 1018 | 824 | 1157 | 884 |
-| Without the 1 kOhm source and the bench reference | 1008 | 815 | 1148 | 873 |
-| At the comparator pins, without the preamplifier | 861 | 782 | 955 | 774 |
-| 1 MHz to 1 GHz only | 856 | 726 | 1002 | 724 |
-| 1 kHz to 1 MHz | 151 | 148 | 152 | 147 |
-| Share of the followers | 174 | 135 | 185 | 162 |
-| Share of the sections | 585 | 535 | 632 | 539 |
-| Share of the section strips (res_high_po) | 289 | 248 | 316 | 259 |
-| Share of the preamplifier | 800 | 598 | 939 | 665 |
-| Share of the bias tree | 55 | 50 | 55 | 53 |
-| Share of the other six comparators | 7 | 5 | 7 | 7 |
-| Share of the source and bench reference | 144 | 122 | 145 | 143 |
-
-power_blocks rebuilds the converter of pecwin_adc with one supply source for
-each block group and runs the slow ramp of adc_ramp at 200 MS/s. The drawn
-front end has a single vdda, so its followers and sections are the schematic
-blocks here. Their currents are static, and the sum (2.5503 mW) agrees with
-adc_ramp on the extracted front end (2.5502 mW).
-
-| Block group at tt, 1.8 V, 27 C | Power |
-|---|---|
-| Bias tree | 0.053 mW |
-| Followers with their loads | 1.415 mW |
-| Section sources (mirror inputs) | 0.245 mW |
-| Comparators | 0.625 mW |
-| Clock driver | 0.169 mW |
-| Encoder | 0.043 mW |
-| Sum | 2.550 mW |
-
-The section currents into the mirror outputs are drawn from fp and fn, so they
-count with the followers.
-
-lsb_ibias reads the seven thresholds at tt from a DC sweep of the front end
-with the comparators attached, on a fixed reference current
-(`--at ibias_ua=8,9,10,11,12`). The thresholds are symmetric about zero to
-1 uV, and the mean LSB is the span of the outer two over six.
-
-| ibias | 8 uA | 9 uA | 10 uA | 11 uA | 12 uA |
-|---|---|---|---|---|---|
-| Mean LSB | 20.14 mV | 22.59 mV | 25.04 mV | 27.49 mV | 29.92 mV |
-
-A straight line gives LSB = 2.447 mV/uA times ibias plus 0.57 mV within
-0.01 mV. The adc_ramp transitions at tt give a mean LSB of 25.28 mV, read in
-ramp steps of 2.7 mV.
+### Datasheet plots
 
 `make plots` draws the datasheet pictures (doc/datasheet_*.png) from runs that
 it keeps under build/datasheet: the transfer of adc_ramp at tt, the response of
 frontend_ac at tt with and without Ck, the comparator_offset histogram at
 ss_cold (40 samples) and the section drops of section_mismatch at ss_cold
-(seed 1). It adds DNL and INL from build/linearity/dnl_CORNER.txt when
-`make linearity` has left them.
+(seed 1). It adds DNL and INL from build/linearity/dnl_MODE_CORNER.txt when
+`make linearity` has left them. The noise estimate, the power of each block and
+the LSB against ibias come from benches that hold no row (frontend_noise,
+power_blocks and lsb_ibias) and are given in the datasheet.
 
 ## Drawn core
 
@@ -331,6 +256,7 @@ moved the bandwidth most on extraction (doc/notes/frontend_extracted_bandwidth.m
     make test     # unit tests of the scripts, then signoff run on both configurations, then the pending list
     make layout   # front-end GDS only
     make crossings # each block's shortest bench at the range crossings, outside CI
+    make linearity # DNL and INL of the model at tt, ss_cold and ss_hot, outside CI
     make plots    # the datasheet pictures in doc/
     signoff run signoff/frontend.toml --only drc,lvs   # DRC and LVS of the drawn core
 
@@ -355,8 +281,13 @@ The project needs these tools on the machine:
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet and every part of the
-specification that is not built, each with its reason. `doc/design_review.rst`
+`signoff/pending` lists every row that is not met and every part of the
+specification that is not built, each with its reason. It holds the stretch
+bandwidth ratio, which three recorded attempts show out of reach beside the
+section matching (doc/notes/stretch_bandwidth_ratio.md). The design targets of
+the plan that are not met, while the rows they protect are, and the findings
+of the range crossings that no row judges, are listed in the datasheet under
+"Design targets of the plan" and "Known limitations". `doc/design_review.rst`
 keeps the review of the plan and the run that covers each case,
 `doc/crossings.rst` records the runs at the crossings of the specification's
 ranges, and `doc/notes/` keeps one note for each design failure met on the

@@ -1,0 +1,215 @@
+# Pecwin datasheet
+
+Pecwin is a 3-bit window flash ADC for SKY130 that converts the voltage error of a digital multiphase buck controller at 200 MS/s. Seven comparators have thresholds at 0, ±25, ±50 and ±75 mV of differential input, so one LSB is 25 mV. Outside the ±75 mV window the code saturates at 0 or 7 and raises its flag. The IP runs from 1.62 to 1.98 V and over a junction temperature of -40 to 105 C.
+
+## Design
+
+A pair of pfet_01v8_lvt source followers, each with its body tied to its source, buffers the two input halves onto fp and fn. Every comparator has its own analog section on each half: a res_high_po resistor of n units from the follower down to the section node, above a 1:2 nfet_01v8 mirror that sinks 20 uA. Comparator k sees k + 1 units on fp and 7 - k units on fn, so it trips at (k - 3) 25 mV, and every comparator works at the same section common mode. No comparator hangs on a shared ladder.
+
+The resistor of each section forms a pole with the comparator input capacitance C01. A cap_mim_m3_1 capacitor Ck couples the opposite input phase into the mirror input of each section, and the mirror returns twice its current into the section node, which cancels part of C01. This technique follows Lecture 3, "High-speed ADCs for radiation-hardened SiGe processes", section 3.1.6.
+
+The comparators are resistor-loaded NMOS preamplifiers driving StrongARM latches, each followed by a NAND SR latch that holds the decision through the reset phase. The encoder (rtl/pecwin_encoder.sv) captures the seven decisions on the falling clock edge, removes single bubbles with a three-input majority, encodes the thermometer and registers the code and the flags on the next falling edge.
+
+The LSB is Ru times the section current. The section current is copied from ibias, so the integrator must feed ibias from a reference that tracks the res_high_po body resistance (the benches use benches/ibias_reference.spice, which gives 10 uA at tt and 27 C, 9.1 uA at ss_cold, 8.5 uA at ss_hot and 12.0 uA at ff_cold).
+
+| Block | File | Content |
+|---|---|---|
+| pecwin_bias | ip/pecwin_bias.spice | NMOS reference diode, PMOS diodes for the section and follower sources, preamplifier tail diode |
+| pecwin_buffer | ip/pecwin_buffer.spice | Two source followers on pfet_01v8 load sources |
+| pecwin_section | ip/pecwin_section.spice | res_high_po of n units, 1:2 mirror, Ck from the opposite phase |
+| pecwin_frontend | ip/pecwin_frontend.spice, layout/pecwin_frontend.tcl | Buffer and fourteen sections, the drawn core |
+| pecwin_comparator | ip/pecwin_comparator.spice | Preamplifier, StrongARM latch, SR latch |
+| pecwin_clock | ip/pecwin_clock.spice | Clock drivers for the comparators and the encoder |
+| pecwin_encoder | rtl/pecwin_encoder.sv | Capture, bubble suppression, encoding, output registers |
+| pecwin_adc | ip/pecwin_adc.spice | Top level |
+| Model | model/pecwin_adc_model.sv | Real-number model with the encoder RTL |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vinp, vinn | in | Differential input, 0.6 V common mode, ±300 mV without fold-back |
+| clk | in | Sampling clock, 200 MHz nominal, 50% duty. The rising edge samples the input |
+| rst_n | in | Active-low asynchronous reset of the encoder registers |
+| ibias | in | 10 uA sunk into the IP at tt, tracking the res_high_po body |
+| code[2:0] | out | Offset binary, 0 below -75 mV and 7 above +75 mV |
+| over | out | High with code 7 |
+| under | out | High with code 0 |
+| vdda, vssa | supply | Analog supply, 1.62 to 1.98 V |
+| vddd, vssd | supply | Digital supply, at the same voltage as vdda |
+
+## Timing
+
+| Event | Time from the sampling edge (rising edge n) | Source |
+|---|---|---|
+| Comparator decision at 12.5 mV overdrive | 0.43 ns at tt, 0.61 ns at ss_cold, 0.63 ns at ss_hot, 0.30 ns at ff_cold | comparator_delay, schematic |
+| Decision allowed by the encoder constraints | at most 1.7 ns, at least 0.2 ns after the next edge | flow/pecwin_encoder.sdc |
+| Thermometer capture | falling edge, 0.5 period | rtl/pecwin_encoder.sv |
+| code, over and under registered | falling edge, 1.5 periods | rtl/pecwin_encoder.sv |
+| Outputs settled at the pins | 1.5 periods plus at most 2.0 ns at the slow corner (0.3 ns clock driver, 1.7 ns encoder) | comparator clock driver in ngspice, encoder_flow |
+| Controller register | rising edge n + 2, with 0.5 ns of setup and wire left to it | flow/pecwin_encoder.sdc |
+
+The encoder setup slack is 0.21 ns at the slow Liberty corner (ss, -40 C, 1.60 V) and 0.58 ns at the fast one (ff, -40 C, 1.95 V), and the hold slack is 1.08 and 0.25 ns, with a 5% derate and 0.1 ns of clock uncertainty (encoder_flow, routed, the flow's own parasitics). A low rst_n clears the code to 0 and both flags. After it rises, the outputs keep that state until the first conversion captured after the release is registered, 1.5 periods after its sampling edge. The flow times rst_n as an input that rises at most 1.0 ns after a rising edge, clear of the falling edge that clocks every register.
+
+## Results over the corners
+
+Every figure below names the bench that made it and says whether it comes from the model, the schematic or the extracted layout. "Extracted" means the drawn front-end core from its extracted netlist (capacitance only) with the other blocks on their schematics. Every bench takes ibias from the tracking reference.
+
+| Corner | Process | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| tt | tt | 1.80 V | 27 C | typical |
+| ss_cold | ss | 1.62 V | -40 C | high |
+| ss_hot | ss | 1.62 V | 105 C | high |
+| ff_cold | ff | 1.98 V | -40 C | low |
+
+### Rows of the specification
+
+The converter configuration (signoff/pecwin.toml) ran whole with `make test` at commit 9807434. The yield figures come from `make linearity` on the same circuits, which runs the yield bench with the same seeds and read the same figures wherever both ran.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source, bench |
+|---|---|---|---|---|---|---|
+| Eight codes in order at 200 MS/s (codes_typical, codes) | at least 8 | 8 | 8 | 8 | 8 | extracted, adc_ramp |
+| Power with the encoder (power) | at most 4.5 mW at tt | 2.55 mW | 1.87 mW | 1.99 mW | 3.27 mW | extracted, adc_ramp |
+| Comparator offset sigma, 40 samples (comparator_offset_sigma) | at most 6 mV at ss_cold | | 4.12 mV | 4.22 mV | | schematic comparator on the extracted front end, comparator_offset |
+| Decision at 12.5 mV overdrive (decision_time) | at most 1.6 ns at ss_cold and ss_hot | 0.43 ns | 0.61 ns | 0.63 ns | 0.30 ns | schematic comparator on the extracted front end, comparator_delay |
+| -1 dB bandwidth, worst of fourteen nodes (bandwidth) | at least 250 MHz | 491 MHz | 456 MHz | 395 MHz | 628 MHz | extracted, frontend_ac |
+| Peaking, worst of fourteen nodes (peaking) | at most 1 dB | 0.61 dB | 0.70 dB | 0.69 dB | 0.56 dB | extracted, frontend_ac |
+| Yield of 1,000 model converters, two mismatch draws (yield) | at least 90% at ss_cold and ss_hot | 99.8%, 99.4% | 99.7%, 99.4% | 99.8%, 99.6% | | model on schematic sigmas, yield |
+| Model against transistor thresholds (model_thresholds) | at most 0.25 LSB at tt | 0.036 LSB | 0.034 LSB | 0.034 LSB | 0.037 LSB | model against the extracted front end, model_thresholds |
+| Bandwidth with Ck over without, stretch (bandwidth_ratio_ck) | at least 2 | 1.45 | 1.65 | 1.50 | 1.38 | extracted, frontend_ac, not met |
+| Eight codes in order at 250 MS/s, stretch (codes_250) | at least 8 | 8 | 8 | 8 | 8 | extracted, adc_ramp |
+| Encoder bench (encoder_bench) | 0 failures | 0 of 4,297 conversions | | | | model with the encoder RTL, encoder_bench |
+| Encoder reset (encoder_reset) | 0 unknown outputs | 0 | | | | encoder RTL, encoder_bench |
+| Encoder routed (encoder_route) | 0 violations | 0 | | | | encoder_flow |
+| Encoder setup slack (encoder_setup_slack) | at least 0 | 0.10 ns (slow Liberty), 0.46 ns (fast) | | | | routed, encoder_flow |
+| Encoder hold slack (encoder_hold_slack) | at least 0 | 0.80 ns (slow), 0.18 ns (fast) | | | | routed, encoder_flow |
+
+The drawn core alone (signoff/frontend.toml) gives the same bandwidth and peaking at tt, ss_hot and ff_cold, passes the kit's DRC and matches its schematic in LVS. Figures in the unjudged cells of power were printed by the same runs. The ss_hot offset (40 samples) and the tt and ff_cold decision times come from the runs that closed the corners on the same comparator and front end (`signoff sim` of comparator_offset and comparator_delay).
+
+### Front end, schematic and extracted
+
+frontend_ac on the drawn core (extracted) and on its schematic (`--schematic`). The schematic holds no wire estimates inside the core, since the layout carries them, so it reads faster and peaks more. Ck was sized on the extracted core. g is Ki Ck / C01 over the fourteen section nodes, read at 20 MHz.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| -1 dB bandwidth, extracted | 491 MHz | 456 MHz | 395 MHz | 628 MHz |
+| -1 dB bandwidth, schematic | 781 MHz | 740 MHz | 634 MHz | 978 MHz |
+| Peaking, extracted | 0.61 dB | 0.70 dB | 0.69 dB | 0.56 dB |
+| Peaking, schematic | 0.94 dB | 1.08 dB | 1.04 dB | 0.86 dB |
+| g, extracted | 0.49 to 0.59 | 0.60 to 0.73 | 0.62 to 0.73 | 0.36 to 0.46 |
+| Without Ck, extracted | 339 MHz | 276 MHz | 264 MHz | 454 MHz |
+| Follower -1 dB at fp and fn, extracted | 510 MHz | 450 MHz | 389 MHz | 685 MHz |
+| Follower gain Af, schematic (buffer_dc) | 0.923 | 0.925 | 0.920 | 0.925 |
+| Section nodes over ±150 mV, schematic (buffer_dc) | 0.949 to 1.156 V | 1.122 to 1.326 V | 0.908 to 1.115 V | 0.973 to 1.181 V |
+
+## Transfer and LSB
+
+The seven transitions at tt fall at -75.8, -51.4, -24.4, 0.0, 24.4, 51.5 and 75.9 mV (adc_ramp, extracted, read to one conversion step of 2.7 mV of ramp). At ss_cold they fall at ±73.1 mV, at ±48.7 mV and at ±24.4 mV.
+
+The LSB follows the section current, which is a copy of ibias. On a fixed reference at tt (lsb_ibias, extracted, `--at ibias_ua=8,9,10,11,12`) the mean LSB is the span of the outer two thresholds over six:
+
+| ibias | 8 uA | 9 uA | 10 uA | 11 uA | 12 uA |
+|---|---|---|---|---|---|
+| Mean LSB | 20.14 mV | 22.59 mV | 25.04 mV | 27.49 mV | 29.92 mV |
+
+A straight line gives LSB = 2.447 mV/uA times ibias plus 0.57 mV, within 0.01 mV. The reference must track the res_high_po body. On a fixed 10 uA (`make fixed-ibias`) the outer transitions move to ±89.4 mV at ss_hot and ±65.0 mV at ff_cold, and all eight codes still appear in order.
+
+![Transfer over the slow ramp at tt](datasheet_transfer.png)
+
+## Bandwidth
+
+Ck extends the -1 dB bandwidth from the input to the farthest comparator input from 339 to 491 MHz at tt on the extracted core, with 0.61 dB of peaking. The follower sets the limit (fp reaches 510 MHz), and the mirror-input pole is 6.7 to 8.3 times slower than the section pole after the mirror was sized for matching, so the stretch target of twice the bandwidth without Ck is not met (doc/notes/stretch_bandwidth_ratio.md).
+
+![AC response with and without Ck at tt](datasheet_ac.png)
+
+## Mismatch and yield
+
+Each comparator's threshold error is its own offset plus that of its two sections. Both are drawn from schematic Monte Carlo in one mismatch draw a sample (the yield bench): 100 comparators at the section common mode, each finding its own trip point by a nine-step search at its pins (doc/notes/yield_comparator_search.md), and 1,498 sections by DC, 214 of each unit count. Every sigma is referred to the input by Af of the same corner. The model then draws 1,000 converters about the nominal thresholds of the transistor front end and counts those that are monotonic with every |DNL| below 1 LSB.
+
+| Corner, sample | Comparator sigma | Worst section pair | Worst total | Yield |
+|---|---|---|---|---|
+| ss_cold, 1 | 4.55 mV | 2.49 mV | 5.18 mV | 99.7% |
+| ss_cold, 2 | 4.98 mV | 2.57 mV | 5.60 mV | 99.4% |
+| ss_hot, 1 | 4.73 mV | 2.00 mV | 5.14 mV | 99.8% |
+| ss_hot, 2 | 5.08 mV | 2.07 mV | 5.48 mV | 99.6% |
+| tt, 1 | 4.68 mV | 2.14 mV | 5.15 mV | 99.8% |
+| tt, 2 | 5.04 mV | 2.22 mV | 5.50 mV | 99.4% |
+
+Every total stays under the 6.2 mV that the plan allows. The 40-sample offset row reads 4.12 mV at the pins at ss_cold (4.45 mV at the input), where the 100-comparator draws read 4.5 to 5.1 mV. A 40-sample sigma is known to about 11%, and the yield bench drives its comparators through a four-unit resistance in place of the whole front end. With ten draws at each ss corner (`signoff sim signoff/pecwin.toml yield --corner ss_cold,ss_hot --samples 10`, outside CI), the lowest yield of nineteen draws was 99.2% at ss_cold and 99.5% at ss_hot, against the 92% that the plan asks of the lowest of ten. The tenth draw at ss_cold (sample 9) was killed for lack of memory while another run shared the machine, and was not repeated.
+
+With comparator 2 built with its units exchanged (the swapped_units fault), the yield falls to 22.6% and 23.4% at ss_cold.
+
+![Comparator offset at ss_cold](datasheet_offset.png)
+
+![Section drops at ss_cold](datasheet_section_drops.png)
+
+## Linearity
+
+`make linearity` takes the block figures and sigmas that the yield bench left at tt, ss_cold and ss_hot (sample 1), draws one converter from them with seed 1, and reads its DNL and INL from code-density histograms of a slow ramp (0.0008 LSB a conversion, 13,001 conversions) and of a sine (110 mV, 65,536 conversions, 1,031 cycles). The two methods agree within 0.001 LSB. The LSB is the end-point one.
+
+| Corner | LSB | Worst DNL | Worst INL | Transitions |
+|---|---|---|---|---|
+| tt | 24.77 mV | +0.44 LSB | +0.35 LSB | -77.4, -47.6, -28.0, 7.7, 28.2, 49.4, 71.3 mV |
+| ss_cold | 23.68 mV | +0.48 LSB | +0.39 LSB | -74.6, -45.0, -26.9, 8.1, 26.9, 47.2, 67.5 mV |
+| ss_hot | 24.63 mV | +0.44 LSB | +0.34 LSB | -76.7, -47.5, -27.8, 7.6, 28.1, 49.1, 71.1 mV |
+
+The same draw is used at every corner, so the pattern repeats. Over the 1,000 converters of each yield run the worst |DNL| of any converter reached 1.12 to 1.28 LSB, which is why 0.2 to 0.6% of them fail. No drawn converter was non-monotonic. The nominal model converter places its thresholds within 0.04 LSB of the transistor ones (model_thresholds).
+
+![DNL and INL of the model](datasheet_linearity.png)
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise is an estimate from .noise (frontend_noise, extracted). The comparators are held in their reset phase, so every preamplifier runs and the latch inputs load it, and the latch itself is left out. The noise is taken at comparator 0 with the input at its threshold and referred to the input by the gain at 10 MHz, over 1 MHz to 10 GHz.
+
+| Input-referred rms noise | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Total at the preamplifier output | 1.02 mV | 0.82 mV | 1.16 mV | 0.88 mV |
+| 1 MHz to 1 GHz | 0.86 mV | 0.73 mV | 1.00 mV | 0.72 mV |
+| Followers | 0.17 mV | 0.14 mV | 0.19 mV | 0.16 mV |
+| Sections | 0.59 mV | 0.54 mV | 0.63 mV | 0.54 mV |
+| Preamplifier | 0.80 mV | 0.60 mV | 0.94 mV | 0.67 mV |
+| 1 kHz to 1 MHz, a slowly drifting offset | 0.15 mV | 0.15 mV | 0.15 mV | 0.15 mV |
+
+The estimate is about 0.04 LSB rms, small beside the 4.1 to 4.7 mV of comparator offset.
+
+## Power
+
+Power is taken from transients over the slow ramp at 200 MS/s, as the average of both supplies. The total is 2.55 mW at tt (adc_ramp, extracted), 1.87 mW at ss_cold, 1.99 mW at ss_hot and 3.27 mW at ff_cold, and 2.66 mW at tt at 250 MS/s.
+
+| Block group at tt, 1.8 V, 27 C | Power |
+|---|---|
+| Bias tree | 0.053 mW |
+| Followers with their loads, which also carry the section current | 1.415 mW |
+| Section sources (mirror inputs) | 0.245 mW |
+| Comparators | 0.625 mW |
+| Clock driver | 0.169 mW |
+| Encoder | 0.043 mW |
+| Sum | 2.550 mW |
+
+The split comes from power_blocks, which rebuilds the converter with one supply source a block group and uses the schematic followers and sections, since the drawn core has one vdda. The section currents are static, so the sum agrees with adc_ramp on the extracted core (2.5502 mW) within 0.1 uW.
+
+## Area and layout
+
+The drawn core (pecwin_frontend, the followers and the fourteen sections with their Ck) measures 132.0 um by 59.5 um (7,854 um2). It is drawn by layout/pecwin_frontend.tcl from the kit's device generators, passes the kit's DRC and matches its schematic in LVS (102 devices, 20 ports). The two sections of each comparator form a common-centroid group, and each Ck sits over its own section source beside its mirror. The comparators, bias tree, clock driver and encoder are not drawn yet.
+
+![Drawn front-end core](pecwin_frontend_layout.png)
+
+## Design targets of the plan
+
+The plan set budgets for the blocks that protect the rows. Every row holds, but these targets are not met, and are kept here so that the margins are known:
+
+| Target | Plan | Reached | Source |
+|---|---|---|---|
+| Follower -1 dB with its load | at least 1.5 GHz | 510 MHz at tt, 389 MHz at ss_hot | frontend_ac, extracted |
+| Mirror-input pole tm over section pole ts | at most 2.5 | 7.6 at tt, 8.3 at ss_hot | AC runs on the schematic, doc/notes/section_matching.md |
+| Cancellation g = Ki Ck / C01 | 0.7 at tt, at least 0.55 at cap low | 0.49 to 0.59 at tt, 0.36 to 0.46 at ff_cold | frontend_ac, extracted |
+| Compensated -1 dB bandwidth, worst corner | 450 MHz | 395 MHz at ss_hot | frontend_ac, extracted |
+| Preamplifier input capacitance | 12 fF | 13 to 15 fF | doc/notes/comparator_offset.md |
+
+## Known limitations
+
+- The stretch ratio of bandwidth with Ck over without is 1.38 to 1.65 against 2 (above).
+- With slow transistors and low passives at 1.62 V and -40 C, a crossing outside the locked corners, the nfet that feeds the section-source diode runs at 0.11 V of drain voltage against the reference diode's 0.71 V, so the section current is 9% short and the outer transitions fall at ±70.4 mV. At ss_cold the loss is 6% (±73.1 mV). This is a gain error of the LSB, not a DNL error (doc/notes/section_current_low_passives.md).
+- With typical or fast transistors at 105 C the section nodes fall to 0.73 V, under the 0.85 V floor of the plan, and the preamplifier tail works in triode. The offset there reads 4.25 mV (40 samples) and the decision 0.46 to 0.55 ns (doc/notes/section_common_mode_hot.md).
+- The two section sources of a group sit side by side, not in a common centroid. They carry 2 to 10% of the section error variance.
+- Only the front-end core is drawn.

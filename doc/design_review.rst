@@ -79,9 +79,9 @@ Findings on the plan
        place of a shared ramp, which read the same sigma within 0.01 mV on
        one draw at a third of the cost (doc/notes/yield_comparator_search.md).
      - The yield row in CI (two draws at ss_cold and ss_hot, 99.4 to 99.8%).
-       With ten draws at each ss corner, outside CI, the lowest of
-       nineteen was 99.2% at ss_cold and 99.5% at ss_hot (sample 9 at
-       ss_cold was killed for lack of memory and not repeated).
+       With ten draws at each ss corner, outside CI, the lowest was 99.2%
+       at ss_cold and 99.5% at ss_hot (sample 9 at ss_cold, killed for
+       lack of memory in the first run, read 99.6% when repeated).
    * - R6
      - A one-unit short moves a threshold by half an LSB and escapes the
        yield row.

@@ -124,7 +124,7 @@ Ck extends the -1 dB bandwidth from the input to the farthest comparator input f
 
 ## Mismatch and yield
 
-Each comparator's threshold error is its own offset plus that of its two sections. Both are drawn from schematic Monte Carlo in one mismatch draw a sample (the yield bench): 100 comparators at the section common mode, each finding its own trip point by a nine-step search at its pins (doc/notes/yield_comparator_search.md), and 1,498 sections by DC, 214 of each unit count. Every sigma is referred to the input by Af of the same corner. The model then draws 1,000 converters about the nominal thresholds of the transistor front end and counts those that are monotonic with every |DNL| below 1 LSB.
+Each comparator's threshold error is its own offset plus that of its two sections. Both are drawn from schematic Monte Carlo in one mismatch draw a sample (the yield bench): 100 comparators at the section common mode, each finding its own trip point by an eight-step search at its pins (doc/notes/yield_comparator_search.md), and 1,498 sections by DC, 214 of each unit count. Every sigma is referred to the input by Af of the same corner. The model then draws 1,000 converters about the nominal thresholds of the transistor front end and counts those that are monotonic with every |DNL| below 1 LSB.
 
 | Corner, sample | Comparator sigma | Worst section pair | Worst total | Yield |
 |---|---|---|---|---|
@@ -135,7 +135,7 @@ Each comparator's threshold error is its own offset plus that of its two section
 | tt, 1 | 4.68 mV | 2.14 mV | 5.15 mV | 99.8% |
 | tt, 2 | 5.04 mV | 2.22 mV | 5.50 mV | 99.4% |
 
-Every total stays under the 6.2 mV that the plan allows. The 40-sample offset row reads 4.12 mV at the pins at ss_cold (4.45 mV at the input), where the 100-comparator draws read 4.5 to 5.1 mV. A 40-sample sigma is known to about 11%, and the yield bench drives its comparators through a four-unit resistance in place of the whole front end. With ten draws at each ss corner (`signoff sim signoff/pecwin.toml yield --corner ss_cold,ss_hot --samples 10`, outside CI), the lowest yield of nineteen draws was 99.2% at ss_cold and 99.5% at ss_hot, against the 92% that the plan asks of the lowest of ten. The tenth draw at ss_cold (sample 9) was killed for lack of memory while another run shared the machine, and was not repeated.
+Every total stays under the 6.2 mV that the plan allows. The 40-sample offset row reads 4.12 mV at the pins at ss_cold (4.45 mV at the input), where the 100-comparator draws read 4.5 to 5.1 mV. A 40-sample sigma is known to about 11%, and the yield bench drives its comparators through a four-unit resistance in place of the whole front end. With ten draws at each ss corner (`signoff sim signoff/pecwin.toml yield --corner ss_cold,ss_hot --samples 10`, outside CI), the lowest yield of the twenty draws was 99.2% at ss_cold and 99.5% at ss_hot, against the 92% that the plan asks of the lowest of ten. Sample 9 at ss_cold was killed for lack of memory while another run shared the machine, and read 99.6% when the ten were run again.
 
 With comparator 2 built with its units exchanged (the swapped_units fault), the yield falls to 22.6% and 23.4% at ss_cold.
 

@@ -68,20 +68,20 @@ option numdgt=7
 * part is integrated apart below. Each run leaves its spectrum plot and then its
 * integrated plot, which holds one total for every noise source.
 noise v(sp0, sn0) Vid dec 20 1meg 10g 1
-write frontend_noise_pins.raw
+write frontend_noise_pins_totals.txt
 setplot previous
 let density = onoise_spectrum
 wrdata frontend_noise_pins.txt density
 
 noise v(xcmp0.pap, xcmp0.pam) Vid dec 20 1meg 10g 1
-write frontend_noise_preamp.raw
+write frontend_noise_preamp_totals.txt
 setplot previous
 let density = onoise_spectrum
 wrdata frontend_noise_preamp.txt density
 
 * FLICKER BELOW THE BAND
 noise v(xcmp0.pap, xcmp0.pam) Vid dec 20 1k 1meg 1
-write frontend_noise_flicker.raw
+write frontend_noise_flicker_totals.txt
 
 * GAIN FROM THE INPUT
 * A save list would leave .noise without data, so it comes after the noise runs.

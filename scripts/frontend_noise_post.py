@@ -197,9 +197,9 @@ def measure(folder):
     gain_pins = gain_at(frequency, pins_gain, REFERENCE_HZ)
     gain_preamp = gain_at(frequency, preamp_gain, REFERENCE_HZ)
 
-    pins = read_totals(os.path.join(folder, "frontend_noise_pins.raw"))
-    preamp = read_totals(os.path.join(folder, "frontend_noise_preamp.raw"))
-    flicker = read_totals(os.path.join(folder, "frontend_noise_flicker.raw"))
+    pins = read_totals(os.path.join(folder, "frontend_noise_pins_totals.txt"))
+    preamp = read_totals(os.path.join(folder, "frontend_noise_preamp_totals.txt"))
+    flicker = read_totals(os.path.join(folder, "frontend_noise_flicker_totals.txt"))
     groups = shares(preamp, frontend)
     resistors = poly_resistor_noise(preamp, frontend)
     if resistors <= 0:

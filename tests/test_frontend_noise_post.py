@@ -69,7 +69,7 @@ class CaseTest(unittest.TestCase):
         self.assertAlmostEqual(figures["noise_to_1ghz_uv"], expected, delta=0.01 * expected)
 
     def test_missing_raw_fails(self):
-        os.remove(os.path.join(self.folder, "frontend_noise_pins.raw"))
+        os.remove(os.path.join(self.folder, "frontend_noise_pins_totals.txt"))
         status, figures = run_main(self.folder)
         self.assertEqual(status, 1)
         self.assertEqual(figures, {})
@@ -79,7 +79,7 @@ class CaseTest(unittest.TestCase):
         self.assertEqual(run_main(self.folder)[0], 1)
 
     def test_truncated_raw_fails(self):
-        path = os.path.join(self.folder, "frontend_noise_preamp.raw")
+        path = os.path.join(self.folder, "frontend_noise_preamp_totals.txt")
         with open(path) as handle:
             lines = handle.readlines()
         with open(path, "w") as handle:

@@ -21,6 +21,12 @@ Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
 Vref vref 0 {vdd}
 
+* CK TRIM
+* Static vdda levels, code = 2 ck_trim1 + ck_trim0, default 1.
+.param ck_code = 1
+Vtrim0 ck_trim0 0 {vdd*(ck_code - 2*floor(ck_code/2))}
+Vtrim1 ck_trim1 0 {vdd*floor(ck_code/2)}
+
 * REFERENCE CURRENT
 .include $ROOT/benches/ibias_reference.spice
 Xref ibias vref 0 pecwin_ibias_reference tracking={ibias_tracking}
@@ -41,7 +47,7 @@ Vrst rstsrc 0 pwl(0 0 {3.5*period + 0.5n} 0 {3.5*period + 0.5n + edge} {vdd})
 Rrst rstsrc rst_n 1k
 
 * CONVERTER
-Xadc vinp vinn clk rst_n ibias code0 code1 code2 over under vdda 0 vddd 0 pecwin_adc
+Xadc vinp vinn clk rst_n ibias ck_trim0 ck_trim1 code0 code1 code2 over under vdda 0 vddd 0 pecwin_adc
 
 * OUTPUT LOADS
 Cl0 code0 0 10f

@@ -14,6 +14,12 @@ comparator offset at the comparator pins by bisection, through the front end
 Vdda vdda 0 {vdd}
 Xref ibias vdda 0 pecwin_ibias_reference
 Xbias ibias vbp_sec vbp_buf vbn_pre vdda 0 pecwin_bias
+
+* CK TRIM
+* Static vdda levels, code = 2 ck_trim1 + ck_trim0, default 1.
+.param ck_code = 1
+Vtrim0 ck_trim0 0 {vdd*(ck_code - 2*floor(ck_code/2))}
+Vtrim1 ck_trim1 0 {vdd*floor(ck_code/2)}
 Cw_vbn_pre vbn_pre 0 30f
 
 * INPUT, EACH SIDE THROUGH 1 KOHM
@@ -24,7 +30,7 @@ Rsrcp srcp vinp 1k
 Rsrcn srcn vinn 1k
 
 * FRONT END
-Xfe vinp vinn vbp_buf vbp_sec sp0 sp1 sp2 sp3 sp4 sp5 sp6 sn0 sn1 sn2 sn3 sn4 sn5 sn6 vdda 0 pecwin_frontend
+Xfe vinp vinn vbp_buf vbp_sec ck_trim0 ck_trim1 sp0 sp1 sp2 sp3 sp4 sp5 sp6 sn0 sn1 sn2 sn3 sn4 sn5 sn6 vdda 0 pecwin_frontend
 
 * SECTION-TO-COMPARATOR WIRE
 Cw_sp0 sp0 0 8f

@@ -17,6 +17,12 @@ Vdda vdda 0 {vdd}
 Vclk clk 0 0
 Xref ibias vdda 0 pecwin_ibias_reference
 Xbias ibias vbp_sec vbp_buf vbn_pre vdda 0 pecwin_bias
+
+* CK TRIM
+* Static vdda levels, code = 2 ck_trim1 + ck_trim0, default 1.
+.param ck_code = 1
+Vtrim0 ck_trim0 0 {vdd*(ck_code - 2*floor(ck_code/2))}
+Vtrim1 ck_trim1 0 {vdd*floor(ck_code/2)}
 Cw_vbn_pre vbn_pre 0 30f
 
 * INPUT AT COMPARATOR 0'S THRESHOLD, EACH SIDE THROUGH 1 KOHM
@@ -29,7 +35,7 @@ Rsrcp srcp vinp 1k
 Rsrcn srcn vinn 1k
 
 * FRONT END AND COMPARATORS
-Xfe vinp vinn vbp_buf vbp_sec sp0 sp1 sp2 sp3 sp4 sp5 sp6 sn0 sn1 sn2 sn3 sn4 sn5 sn6 vdda 0 pecwin_frontend
+Xfe vinp vinn vbp_buf vbp_sec ck_trim0 ck_trim1 sp0 sp1 sp2 sp3 sp4 sp5 sp6 sn0 sn1 sn2 sn3 sn4 sn5 sn6 vdda 0 pecwin_frontend
 Xcmp0 sp0 sn0 clk vbn_pre q0 qb0 vdda 0 pecwin_comparator
 Xcmp1 sp1 sn1 clk vbn_pre q1 qb1 vdda 0 pecwin_comparator
 Xcmp2 sp2 sn2 clk vbn_pre q2 qb2 vdda 0 pecwin_comparator

@@ -49,24 +49,30 @@ Rrst rstsrc rst_n 1k
 * BIAS
 Xbias ibias vbp_sec vbp_buf vbn_pre vdda_bias 0 pecwin_bias
 
+* CK TRIM
+* Static vdda levels, code = 2 ck_trim1 + ck_trim0, default 1.
+.param ck_code = 1
+Vtrim0 ck_trim0 0 {vdd*(ck_code - 2*floor(ck_code/2))}
+Vtrim1 ck_trim1 0 {vdd*floor(ck_code/2)}
+
 * FOLLOWERS
 Xbuf vinp vinn vbp_buf fp fn vdda_followers 0 pecwin_buffer
 
 * SECTIONS
-Xsp0 fp fn sp0 vbp_sec vdda_sections 0 pecwin_section units=1
-Xsp1 fp fn sp1 vbp_sec vdda_sections 0 pecwin_section units=2
-Xsp2 fp fn sp2 vbp_sec vdda_sections 0 pecwin_section units=3
-Xsp3 fp fn sp3 vbp_sec vdda_sections 0 pecwin_section units=4
-Xsp4 fp fn sp4 vbp_sec vdda_sections 0 pecwin_section units=5
-Xsp5 fp fn sp5 vbp_sec vdda_sections 0 pecwin_section units=6
-Xsp6 fp fn sp6 vbp_sec vdda_sections 0 pecwin_section units=7
-Xsn0 fn fp sn0 vbp_sec vdda_sections 0 pecwin_section units=7
-Xsn1 fn fp sn1 vbp_sec vdda_sections 0 pecwin_section units=6
-Xsn2 fn fp sn2 vbp_sec vdda_sections 0 pecwin_section units=5
-Xsn3 fn fp sn3 vbp_sec vdda_sections 0 pecwin_section units=4
-Xsn4 fn fp sn4 vbp_sec vdda_sections 0 pecwin_section units=3
-Xsn5 fn fp sn5 vbp_sec vdda_sections 0 pecwin_section units=2
-Xsn6 fn fp sn6 vbp_sec vdda_sections 0 pecwin_section units=1
+Xsp0 fp fn sp0 vbp_sec ck_trim0 ck_trim1 vdda_sections 0 pecwin_section units=1
+Xsp1 fp fn sp1 vbp_sec ck_trim0 ck_trim1 vdda_sections 0 pecwin_section units=2
+Xsp2 fp fn sp2 vbp_sec ck_trim0 ck_trim1 vdda_sections 0 pecwin_section units=3
+Xsp3 fp fn sp3 vbp_sec ck_trim0 ck_trim1 vdda_sections 0 pecwin_section units=4
+Xsp4 fp fn sp4 vbp_sec ck_trim0 ck_trim1 vdda_sections 0 pecwin_section units=5
+Xsp5 fp fn sp5 vbp_sec ck_trim0 ck_trim1 vdda_sections 0 pecwin_section units=6
+Xsp6 fp fn sp6 vbp_sec ck_trim0 ck_trim1 vdda_sections 0 pecwin_section units=7
+Xsn0 fn fp sn0 vbp_sec ck_trim0 ck_trim1 vdda_sections 0 pecwin_section units=7
+Xsn1 fn fp sn1 vbp_sec ck_trim0 ck_trim1 vdda_sections 0 pecwin_section units=6
+Xsn2 fn fp sn2 vbp_sec ck_trim0 ck_trim1 vdda_sections 0 pecwin_section units=5
+Xsn3 fn fp sn3 vbp_sec ck_trim0 ck_trim1 vdda_sections 0 pecwin_section units=4
+Xsn4 fn fp sn4 vbp_sec ck_trim0 ck_trim1 vdda_sections 0 pecwin_section units=3
+Xsn5 fn fp sn5 vbp_sec ck_trim0 ck_trim1 vdda_sections 0 pecwin_section units=2
+Xsn6 fn fp sn6 vbp_sec ck_trim0 ck_trim1 vdda_sections 0 pecwin_section units=1
 
 * COMPARATORS
 Xcmp0 sp0 sn0 clk_cmp vbn_pre therm0 thermb0 vdda_comparators 0 pecwin_comparator

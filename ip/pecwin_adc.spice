@@ -1,8 +1,8 @@
-.subckt pecwin_adc vinp vinn clk rst_n ibias code0 code1 code2 over under vdda vssa vddd vssd
+.subckt pecwin_adc vinp vinn clk rst_n ibias ck_trim0 ck_trim1 code0 code1 code2 over under vdda vssa vddd vssd
 
 * BIAS AND FRONT END
 Xbias ibias vbp_sec vbp_buf vbn_pre vdda vssa pecwin_bias
-Xfrontend vinp vinn vbp_buf vbp_sec sp0 sp1 sp2 sp3 sp4 sp5 sp6 sn0 sn1 sn2 sn3 sn4 sn5 sn6 vdda vssa pecwin_frontend
+Xfrontend vinp vinn vbp_buf vbp_sec ck_trim0 ck_trim1 sp0 sp1 sp2 sp3 sp4 sp5 sp6 sn0 sn1 sn2 sn3 sn4 sn5 sn6 vdda vssa pecwin_frontend
 
 * COMPARATORS
 Xcmp0 sp0 sn0 clk_cmp vbn_pre therm0 thermb0 vdda vssa pecwin_comparator

@@ -1,10 +1,10 @@
-.subckt pecwin_section top opp out vbp_sec vdda vssa units=1
+.subckt pecwin_section top opp out vbp_sec ck_trim0 ck_trim1 vdda vssa units=1
 
-* Ru I is 12.5 mV times the follower gain (0.921 at tt), with the 19.7 uA that the mirror
-* sinks at tt, so Ru = 11.51 mV / 19.7 uA = 585 Ohm. Each unit is split over two strips of
+* Ru I is 12.5 mV times the follower gain (0.922 at tt), with the 20.45 uA that the mirror
+* sinks at tt, so Ru = 11.53 mV / 20.45 uA = 564 Ohm. Each unit is split over two strips of
 * 1.41 um body at 230.3 Ohm/um (tt), less the 0.247 um that the PDK adds to each. The
-* one-unit strip is then 1.02 um long, above the 0.5 um minimum of the PDK generator.
-.param ru = 585
+* one-unit strip is then 0.98 um long, above the 0.5 um minimum of the PDK generator.
+.param ru = 564
 .param lstrip = {units*ru/2/230.3 - 0.247}
 
 * REFERENCE RESISTOR
@@ -12,7 +12,7 @@ XRa top mid vssa sky130_fd_pr__res_high_po w=1.41 l={lstrip}
 XRb mid out vssa sky130_fd_pr__res_high_po w=1.41 l={lstrip}
 
 * MIRROR INPUT
-XMsrc mi vbp_sec vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; copy of the bias diode, 10 uA, 0.8% current error
+XMsrc mi vbp_sec vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; copy of the bias diode, 10 uA, 0.8% current error
 XMin mi mi vssa vssa sky130_fd_pr__nfet_01v8 w=2.5 l=1.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 ; gm/I near 9 at 10 uA, half the ratio error of gm/I 18 at the same gm
 
 * MIRROR OUTPUT
@@ -20,5 +20,21 @@ XMout1 out mi vssa vssa sky130_fd_pr__nfet_01v8 w=2.5 l=1.5 ad=0.725 as=0.725 pd
 XMout2 out mi vssa vssa sky130_fd_pr__nfet_01v8 w=2.5 l=1.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1 ; unit copy of the input
 
 * CANCELLATION CAPACITOR
-XCk mi opp sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 ; g of 0.6 to 0.73 at the cap-high corners on the extracted core
+* Ck is a fixed part and two trim weights, code = 2 ck_trim1 + ck_trim0. Code 1 gives
+* the 2.3 um square of the untrimmed design at tt (12.0 fF), and each code step adds
+* 2.6 fF, a g step of 0.08 at ff_cold to 0.18 at ss_hot. The unit is the 1 um square
+* that the MIM width rule allows. Every unit keeps its plate on the opposite phase, so
+* the follower load moves little with the code.
+XCk mi opp sky130_fd_pr__cap_mim_m3_1 w=2.01 l=2.01 ; 9.33 fF at tt, code 0
+XCu0 u0 opp sky130_fd_pr__cap_mim_m3_1 w=1 l=1 ; weight 1, 2.65 fF at tt
+XCu1a u1 opp sky130_fd_pr__cap_mim_m3_1 w=1 l=1 ; weight 2 as two unit squares, so the ratio holds at every MIM corner
+XCu1b u1 opp sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+
+* TRIM SWITCHES
+* On the mirror-input side, so an open unit leaves only its switch junction on mi and
+* its plate floats on the junction, away from the mirror's operating point. W/L near 3
+* for the unit puts Ron Cu near 20 ps at ss_cold, a tenth of the 80 ps budget, and adds
+* about 0.3 fF to mi when open. The weight-2 switch is twice as wide for the same RC.
+XMt0 mi ck_trim0 u0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMt1 mi ck_trim1 u1 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 .ends

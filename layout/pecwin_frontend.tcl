@@ -6,7 +6,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 # SIZES
 # These follow ip/pecwin_section.spice and ip/pecwin_buffer.spice.
 set strip_width   1.41    ;# res_high_po body
-set unit_ohms     585     ;# Ru
+set unit_ohms     564     ;# Ru
 set ohms_per_um   230.3   ;# body at strip_width, tt
 set strip_end     0.247   ;# length that the kit adds to every strip
 set mirror_w      2.5

@@ -8,7 +8,8 @@ import sys
 
 import numpy as np
 
-from ngspice_batch import MeasureError, fresh, read_wrdata, run_deck, signoff_paths
+from ngspice_batch import (DEFAULT_TRIM, MeasureError, fresh, read_wrdata, run_deck, signoff_paths, trim_code,
+                           trim_lines)
 
 SECTION_NODES = [f"sp{k}" for k in range(7)] + [f"sn{k}" for k in range(7)]
 FOLLOWER_NODES = ["fp", "fn"]
@@ -179,10 +180,10 @@ def cancellation_ratios(drives):
 # DECKS
 
 
-def deck(header, netlist, reference, table, drive="differential"):
-    """AC deck of the front end with its comparators. drive is differential,
-    or p or n for one side alone at the lowest frequencies (real and
-    imaginary parts written)."""
+def deck(header, netlist, reference, table, drive="differential", code=DEFAULT_TRIM):
+    """AC deck of the front end with its comparators at one trim code. drive is
+    differential, or p or n for one side alone at the lowest frequencies (real
+    and imaginary parts written)."""
     probes = SECTION_NODES + FOLLOWER_NODES
     source_p = {"differential": "ac 0.5", "p": "ac 1", "n": "ac 0"}[drive]
     source_n = {"differential": "ac 0.5 180", "p": "ac 0", "n": "ac 1"}[drive]
@@ -198,6 +199,8 @@ def deck(header, netlist, reference, table, drive="differential"):
         "Xref ibias vdda 0 pecwin_ibias_reference",
         "Xbias ibias vbp_sec vbp_buf vbn_pre vdda 0 pecwin_bias",
         "",
+    ] + trim_lines(code) + [
+        "",
         "* INPUT",
         "Vcm cm 0 0.6",
         f"Vsp sp cm dc 0 {source_p}",
@@ -206,7 +209,7 @@ def deck(header, netlist, reference, table, drive="differential"):
         "Rsn sn vinn 1k",
         "",
         "* FRONT END AND COMPARATORS",
-        "Xfe vinp vinn vbp_buf vbp_sec " + " ".join(SECTION_NODES) + " vdda 0 pecwin_frontend",
+        "Xfe vinp vinn vbp_buf vbp_sec ck_trim0 ck_trim1 " + " ".join(SECTION_NODES) + " vdda 0 pecwin_frontend",
     ]
     for k in range(7):
         lines.append(f"Xcmp{k} sp{k} sn{k} clk vbn_pre q{k} qb{k} vdda 0 pecwin_comparator")
@@ -246,9 +249,9 @@ def deck(header, netlist, reference, table, drive="differential"):
 # RUNS
 
 
-def simulate(folder, name, header, netlist, reference, drive="differential"):
+def simulate(folder, name, header, netlist, reference, drive="differential", code=DEFAULT_TRIM):
     table = fresh(os.path.join(folder, f"{name}.txt"))
-    run_deck(folder, name, deck(header, netlist, reference, table, drive))
+    run_deck(folder, name, deck(header, netlist, reference, table, drive, code))
     probes = SECTION_NODES + FOLLOWER_NODES
     if drive == "differential":
         return read_table(table, probes)
@@ -278,6 +281,7 @@ def main():
         print("frontend_ac: SIGNOFF_CK_SCALE is not a number", file=sys.stderr)
         return 2
     try:
+        code = trim_code()
         with open(netlist) as handle:
             text = handle.read()
         if not holds_frontend(text):
@@ -287,16 +291,16 @@ def main():
             netlist = write(folder, "cells_scaled_ck.spice", text)
         netlist_nock = write(folder, "cells_without_ck.spice", without_ck(text))
 
-        frequency, columns = simulate(folder, "with_ck", header, netlist, reference)
+        frequency, columns = simulate(folder, "with_ck", header, netlist, reference, code=code)
         sections = {name: columns[name] for name in SECTION_NODES}
         (bw_node, bw), (peak_node, peak) = judge(frequency, sections)
         followers = {name: columns[name] for name in FOLLOWER_NODES}
         (_, fp_bw), (_, fp_peak) = judge(frequency, followers)
 
-        frequency, columns = simulate(folder, "without_ck", header, netlist_nock, reference)
+        frequency, columns = simulate(folder, "without_ck", header, netlist_nock, reference, code=code)
         (nock_node, nock_bw), _ = judge(frequency, {name: columns[name] for name in SECTION_NODES})
 
-        drives = [simulate(folder, f"drive_{side}", header, netlist, reference, side) for side in ("p", "n")]
+        drives = [simulate(folder, f"drive_{side}", header, netlist, reference, side, code) for side in ("p", "n")]
         ratios = cancellation_ratios(drives)
         g_low_node, g_low = worst(ratios, min)
         g_high_node, g_high = worst(ratios, max)

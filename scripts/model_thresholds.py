@@ -9,8 +9,8 @@ import sys
 
 import numpy as np
 
-from ngspice_batch import MeasureError, fresh, read_wrdata, run_deck, signoff_paths
-from section_mismatch import UNIT_COUNTS, deck_head, pair_units, read_operating_point
+from ngspice_batch import MeasureError, deck_head, fresh, read_wrdata, run_deck, signoff_paths
+from section_mismatch import UNIT_COUNTS, pair_units, read_operating_point
 
 LSB = 25e-3
 VCM_IN = 0.6
@@ -368,8 +368,8 @@ def follower_deck(header, netlist, reference, buffer, section, table):
     ]
     for k in range(7):
         plus, minus = pair_units(k)
-        lines.append(f"Xsp{k} fp fn sp{k} vbp_sec vdda 0 pecwin_section units={plus}")
-        lines.append(f"Xsn{k} fn fp sn{k} vbp_sec vdda 0 pecwin_section units={minus}")
+        lines.append(f"Xsp{k} fp fn sp{k} vbp_sec ck_trim0 ck_trim1 vdda 0 pecwin_section units={plus}")
+        lines.append(f"Xsn{k} fn fp sn{k} vbp_sec ck_trim0 ck_trim1 vdda 0 pecwin_section units={minus}")
     lines += [
         "",
         ".control",
@@ -402,8 +402,8 @@ def slice_deck(header, netlist, section, reference, level, raw, tables):
         lines += [
             f"Vtp{k} a tp{k} 0",
             f"Vtn{k} b tn{k} 0",
-            f"Xsp{k} tp{k} b sp{k} vbp_sec vdda 0 pecwin_section units={plus}",
-            f"Xsn{k} tn{k} a sn{k} vbp_sec vdda 0 pecwin_section units={minus}",
+            f"Xsp{k} tp{k} b sp{k} vbp_sec ck_trim0 ck_trim1 vdda 0 pecwin_section units={plus}",
+            f"Xsn{k} tn{k} a sn{k} vbp_sec ck_trim0 ck_trim1 vdda 0 pecwin_section units={minus}",
             f"Cw_sp{k} sp{k} 0 {WIRE_LOAD}",
             f"Cw_sn{k} sn{k} 0 {WIRE_LOAD}",
             f"Xcmp{k} sp{k} sn{k} 0 vbn_pre q{k} qb{k} vdda 0 pecwin_comparator",
@@ -545,7 +545,7 @@ def frontend_lines(clocked):
         f"Rsrcn srcn vinn {SOURCE}",
         "",
         "* FRONT END AND WIRES",
-        "Xfe vinp vinn vbp_buf vbp_sec " + " ".join(SECTION_NODES) + " vdda 0 pecwin_frontend",
+        "Xfe vinp vinn vbp_buf vbp_sec ck_trim0 ck_trim1 " + " ".join(SECTION_NODES) + " vdda 0 pecwin_frontend",
     ]
     lines += [f"Cw_{node} {node} 0 {WIRE_LOAD}" for node in SECTION_NODES]
     if clocked:

@@ -9,6 +9,8 @@ import numpy as np
 
 
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+TRIM_CODES = 4
+DEFAULT_TRIM = 1
 
 
 class MeasureError(Exception):
@@ -21,6 +23,41 @@ def signoff_paths():
         if name not in os.environ:
             raise MeasureError(f"{name} is not set")
     return tuple(os.environ[name] for name in ENVIRONMENT)
+
+
+def trim_code(environment=os.environ):
+    """The Ck trim code of a run, from --at ck_code=N, or the default code."""
+    text = environment.get("SIGNOFF_CK_CODE", str(DEFAULT_TRIM))
+    try:
+        code = float(text)
+    except ValueError:
+        raise MeasureError(f"ck_code {text} is not a number") from None
+    if code != int(code) or not 0 <= code < TRIM_CODES:
+        raise MeasureError(f"ck_code {text} is not a code from 0 to {TRIM_CODES - 1}")
+    return int(code)
+
+
+def trim_lines(code):
+    """Static trim inputs at vdda levels, code = 2 ck_trim1 + ck_trim0."""
+    if code not in range(TRIM_CODES):
+        raise MeasureError(f"no trim code {code}")
+    return [
+        "* CK TRIM",
+        f"Vtrim0 ck_trim0 0 {{vdd*{code & 1}}}",
+        f"Vtrim1 ck_trim1 0 {{vdd*{code >> 1}}}",
+    ]
+
+
+def deck_head(title, includes, code=DEFAULT_TRIM):
+    """Title, includes, supply, bias tree and trim inputs that the command benches share."""
+    return [title] + [f".include {path}" for path in includes] + [
+        "",
+        "* SUPPLY AND BIAS",
+        "Vdda vdda 0 {vdd}",
+        "Xref ibias vdda 0 pecwin_ibias_reference",
+        "Xbias ibias vbp_sec vbp_buf vbn_pre vdda 0 pecwin_bias",
+        "",
+    ] + trim_lines(code) + [""]
 
 
 def run_deck(folder, name, text):

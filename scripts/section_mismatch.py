@@ -7,7 +7,8 @@ import sys
 
 import numpy as np
 
-from ngspice_batch import MeasureError, fresh, read_operating_point, read_wrdata, run_deck, signoff_paths
+from ngspice_batch import (MeasureError, deck_head, fresh, read_operating_point, read_wrdata, run_deck,
+                           signoff_paths)
 
 UNIT_COUNTS = tuple(range(1, 8))
 COPIES = 214
@@ -109,18 +110,6 @@ def measure(voltages, af, copies):
 # DECKS
 
 
-def deck_head(title, includes):
-    """Title, includes, supply and bias tree, common to both decks."""
-    return [title] + [f".include {path}" for path in includes] + [
-        "",
-        "* SUPPLY AND BIAS",
-        "Vdda vdda 0 {vdd}",
-        "Xref ibias vdda 0 pecwin_ibias_reference",
-        "Xbias ibias vbp_sec vbp_buf vbn_pre vdda 0 pecwin_bias",
-        "",
-    ]
-
-
 def follower_deck(header, netlist, reference, table):
     return "\n".join(deck_head("section_mismatch follower", [header, netlist, reference]) + [
         "* INPUT",
@@ -132,7 +121,7 @@ def follower_deck(header, netlist, reference, table):
         "Rsn sn vinn 1k",
         "",
         "* FRONT END",
-        "Xfe vinp vinn vbp_buf vbp_sec sp0 sp1 sp2 sp3 sp4 sp5 sp6 sn0 sn1 sn2 sn3 sn4 sn5 sn6 vdda 0 pecwin_frontend",
+        "Xfe vinp vinn vbp_buf vbp_sec ck_trim0 ck_trim1 sp0 sp1 sp2 sp3 sp4 sp5 sp6 sn0 sn1 sn2 sn3 sn4 sn5 sn6 vdda 0 pecwin_frontend",
         "",
         ".control",
         "set num_threads=1",
@@ -164,7 +153,7 @@ def sections_deck(header, netlist, section, reference, level, copies, raw):
         for copy in range(copies[units]):
             name = node_name(units, copy)
             names.append(name)
-            lines.append(f"X{name} top top {name} vbp_sec vdda 0 pecwin_section units={units}")
+            lines.append(f"X{name} top top {name} vbp_sec ck_trim0 ck_trim1 vdda 0 pecwin_section units={units}")
             lines.append(f"C{name} {name} 0 {WIRE_LOAD}")
 
     lines += ["", "* SAVED NODES", ".save v(top)"]

@@ -163,7 +163,7 @@ class DeckTest(unittest.TestCase):
         self.assertIn(".include s.spice\n", deck)
         self.assertGreaterEqual(section_mismatch.COPIES, section_mismatch.MIN_COPIES)
         self.assertIn("Vtop top 0 1.234500\n", deck)
-        self.assertIn("Xs7_000 top top s7_000 vbp_sec vdda 0 pecwin_section units=7\n", deck)
+        self.assertIn("Xs7_000 top top s7_000 vbp_sec ck_trim0 ck_trim1 vdda 0 pecwin_section units=7\n", deck)
         self.assertEqual(deck.count(" pecwin_section units=7\n"), section_mismatch.COPIES)
         self.assertEqual(deck.count(" pecwin_section units="), 7 * section_mismatch.COPIES)
         self.assertEqual(deck.count(" 0 8f\n"), 7 * section_mismatch.COPIES)

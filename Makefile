@@ -115,7 +115,7 @@ crossings: $(ENCODER)
 	printf '%s\n' "$$CROSSINGS_TOML" > $(CROSSINGS)
 	signoff validate $(CROSSINGS)
 	status=0; \
-	signoff sim $(CROSSINGS) buffer_dc frontend_ac comparator_delay --corner $(CROSSING_CORNERS) -j $(CORES) --out build/crossings/blocks || status=1; \
+	signoff sim $(CROSSINGS) buffer_dc frontend_ac trim_search comparator_delay --corner $(CROSSING_CORNERS) -j $(CORES) --out build/crossings/blocks || status=1; \
 	signoff sim $(CROSSINGS) adc_ramp --corner $(CROSSING_CORNERS) --at fs_mhz=200 -j $(CORES) --out build/crossings/converter || status=1; \
 	exit $$status
 

@@ -9,7 +9,8 @@ import sys
 
 import numpy as np
 
-from ngspice_batch import MeasureError, deck_head, fresh, read_wrdata, run_deck, signoff_paths
+from ngspice_batch import (DEFAULT_TRIM, MeasureError, deck_head, fresh, read_wrdata, run_deck, signoff_paths,
+                           trim_code)
 from section_mismatch import UNIT_COUNTS, pair_units, read_operating_point
 
 LSB = 25e-3
@@ -352,9 +353,9 @@ def table_lines(table, columns, digits=9):
     ]
 
 
-def follower_deck(header, netlist, reference, buffer, section, table):
+def follower_deck(header, netlist, reference, buffer, section, table, code=DEFAULT_TRIM):
     """Schematic followers carrying their fourteen sections, swept over the window."""
-    lines = deck_head("model_thresholds follower", [header, netlist, reference, buffer, section]) + [
+    lines = deck_head("model_thresholds follower", [header, netlist, reference, buffer, section], code) + [
         "* INPUT",
         "Vcm cm 0 0.6",
         "Vdiff diff 0 0",
@@ -383,10 +384,10 @@ def follower_deck(header, netlist, reference, buffer, section, table):
     return "\n".join(lines) + "\n"
 
 
-def slice_deck(header, netlist, section, reference, level, raw, tables):
+def slice_deck(header, netlist, section, reference, level, raw, tables, code=DEFAULT_TRIM):
     """Comparators 0 to 3 with their two sections each, both tops held at the follower
     level by ideal sources a and b. An operating point, then ac with a alone and b alone."""
-    lines = deck_head("model_thresholds sections", [header, netlist, section, reference]) + [
+    lines = deck_head("model_thresholds sections", [header, netlist, section, reference], code) + [
         "* FOLLOWER LEVEL, ONE SIDE DRIVEN AT A TIME",
         ".param drive_a = 1",
         ".param drive_b = 0",
@@ -555,8 +556,8 @@ def frontend_lines(clocked):
     return lines + [""]
 
 
-def frontend_dc_deck(header, netlist, reference, table):
-    lines = deck_head("model_thresholds front end", [header, netlist, reference]) + frontend_lines(False)
+def frontend_dc_deck(header, netlist, reference, table, code=DEFAULT_TRIM):
+    lines = deck_head("model_thresholds front end", [header, netlist, reference], code) + frontend_lines(False)
     saved = ["v(vid)"] + [f"v({node})" for node in SECTION_NODES]
     lines += [
         ".control",
@@ -570,9 +571,9 @@ def frontend_dc_deck(header, netlist, reference, table):
     return "\n".join(lines) + "\n"
 
 
-def frontend_fine_deck(header, netlist, reference, centres, tables):
+def frontend_fine_deck(header, netlist, reference, centres, tables, code=DEFAULT_TRIM):
     """DC sweep of each comparator's pin difference around its bisected trip point."""
-    lines = deck_head("model_thresholds fine sweeps", [header, netlist, reference]) + frontend_lines(False)
+    lines = deck_head("model_thresholds fine sweeps", [header, netlist, reference], code) + frontend_lines(False)
     saved = ["v(vid)"] + [f"v({node})" for node in SECTION_NODES]
     lines += [".control", "set num_threads=1", "save " + " ".join(saved)]
     for k, (centre, table) in enumerate(zip(centres, tables)):
@@ -585,11 +586,11 @@ def frontend_fine_deck(header, netlist, reference, centres, tables):
     return "\n".join(lines) + "\n"
 
 
-def frontend_trip_deck(header, netlist, reference, zeros):
+def frontend_trip_deck(header, netlist, reference, zeros, code=DEFAULT_TRIM):
     """Bisection of each comparator's trip point in the whole front end. Each step starts
     from the operating point at one input, runs two clock cycles and keeps the second
     decision, with the pin difference read just before its edge."""
-    lines = deck_head("model_thresholds trip points", [header, netlist, reference]) + frontend_lines(True)
+    lines = deck_head("model_thresholds trip points", [header, netlist, reference], code) + frontend_lines(True)
     saved = ["v(vdda)"] + [f"v(sp{k}) v(sn{k}) v(q{k})" for k in range(7)]
     lines += [".control", "set num_threads=1", "save " + " ".join(saved)]
     for k, zero in enumerate(zeros):
@@ -655,8 +656,9 @@ def ac_columns(path, nodes):
     return columns["frequency"], responses
 
 
-def block_figures(header, netlist, folder):
-    """Follower, section and comparator figures of the model, each from its own block run."""
+def block_figures(header, netlist, folder, code=DEFAULT_TRIM):
+    """Follower, section and comparator figures of the model, each from its own block run,
+    with the sections at one trim code."""
     reference = project_file("benches", "ibias_reference.spice")
     buffer = project_file("ip", "pecwin_buffer.spice")
     section = project_file("ip", "pecwin_section.spice")
@@ -664,7 +666,7 @@ def block_figures(header, netlist, folder):
 
     # FOLLOWERS
     table = fresh(os.path.join(folder, "block_follower.txt"))
-    run_deck(folder, "block_follower", follower_deck(header, netlist, reference, buffer, section, table))
+    run_deck(folder, "block_follower", follower_deck(header, netlist, reference, buffer, section, table, code))
     columns = read_wrdata(table, ["vdiff", "fp", "fn"], min_rows=5)[1]
     follower = follower_fit(columns["vdiff"], columns["fp"], columns["fn"])
     figures.update({key: follower[key] for key in ("af", "a2", "a3")})
@@ -672,7 +674,7 @@ def block_figures(header, netlist, folder):
     # SECTIONS
     raw = fresh(os.path.join(folder, "block_sections.raw"))
     tables = [fresh(os.path.join(folder, f"block_sections_{side}.txt")) for side in ("a", "b")]
-    run_deck(folder, "block_sections", slice_deck(header, netlist, section, reference, follower["f0"], raw, tables))
+    run_deck(folder, "block_sections", slice_deck(header, netlist, section, reference, follower["f0"], raw, tables, code))
     voltages = read_operating_point(raw)
     nodes = [f"{side}{k}" for k in range(4) for side in ("sp", "sn")]
     frequency, drive_a = ac_columns(tables[0], nodes)
@@ -753,18 +755,18 @@ def read_decision(table, edges, trip):
     return float(max(delays))
 
 
-def transistor_thresholds(header, netlist, folder):
+def transistor_thresholds(header, netlist, folder, code=DEFAULT_TRIM):
     """Input at which each comparator's pin difference in the whole front end equals its
     own trip point, that trip point bisected in a clocked run."""
     reference = project_file("benches", "ibias_reference.spice")
     table = fresh(os.path.join(folder, "frontend_dc.txt"))
-    run_deck(folder, "frontend_dc", frontend_dc_deck(header, netlist, reference, table))
+    run_deck(folder, "frontend_dc", frontend_dc_deck(header, netlist, reference, table, code))
     names = ["vid"] + [f"pin{k}" for k in range(7)]
     columns = read_wrdata(table, names, min_rows=100)[1]
     zeros = [crossing(columns["vid"], columns[f"pin{k}"], 0.0) for k in range(7)]
 
     name = "frontend_trips"
-    run_deck(folder, name, frontend_trip_deck(header, netlist, reference, zeros))
+    run_deck(folder, name, frontend_trip_deck(header, netlist, reference, zeros, code))
     with open(os.path.join(folder, f"{name}.log")) as handle:
         bisections = parse_bisections(handle.read())
     trips = []
@@ -776,7 +778,7 @@ def transistor_thresholds(header, netlist, folder):
 
     tables = [fresh(os.path.join(folder, f"frontend_fine{k}.txt")) for k in range(7)]
     centres = [bisections[k][4] for k in range(7)]
-    run_deck(folder, "frontend_fine", frontend_fine_deck(header, netlist, reference, centres, tables))
+    run_deck(folder, "frontend_fine", frontend_fine_deck(header, netlist, reference, centres, tables, code))
     thresholds = []
     for k in range(7):
         fine = read_wrdata(tables[k], ["vid", "pin"], min_rows=5)[1]
@@ -805,16 +807,18 @@ def main():
 
     corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
     try:
-        figures, extra = block_figures(header, netlist, folder)
+        code = trim_code()
+        figures, extra = block_figures(header, netlist, folder, code)
         params = write_params(os.path.join(folder, "model.params"), figures, MODEL_KEYS,
                               f"block figures at {corner}, model_thresholds")
         model = model_thresholds(folder, params)
-        transistors, trips, zeros = transistor_thresholds(header, netlist, folder)
+        transistors, trips, zeros = transistor_thresholds(header, netlist, folder, code)
         worst_k, worst = max_error_lsb(model, transistors)
     except (MeasureError, OSError) as error:
         print(f"model_thresholds: {error}", file=sys.stderr)
         return 1
 
+    print(f"* Ck trim code {code}")
     print(f"* block figures in {params}; follower level {extra['f0']:.4f} V, fit within "
           f"{extra['follower_residual'] * 1e6:.1f} uV")
     print(f"* comparator at {extra['common']:.4f} V common mode through {extra['resistance']:.0f} Ohm, "

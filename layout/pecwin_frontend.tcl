@@ -12,10 +12,12 @@ set strip_end     0.247   ;# length that the kit adds to every strip
 set mirror_w      2.5
 set mirror_l      1.5
 set mirror_units  1       ;# input units; the output has twice as many
-set source_w      8.0
+set source_w      8.0     ;# pfet_01v8_lvt
 set source_l      4.0
-set ck_w          2.3 
-set ck_l          2.3 
+set ck_w          2.01    ;# fixed part of Ck, square
+set cu_w          1.0     ;# trim unit, square, at the capm.1 minimum
+set switch_w      {0.42 0.84}   ;# trim switches of weight 1 and 2
+set switch_l      0.15
 set follower_w    120
 set follower_l    0.42
 set follower_nf   24
@@ -24,22 +26,23 @@ set load_l        0.35
 set load_nf       32
 
 # SECTIONS
-# Rows 2k and 2k+1 form the common-centroid group of comparator k.
+# Rows 2k and 2k+1 form the common-centroid group of comparator k. trim0 and
+# trim1 are the lines on the gates of the weight-1 and weight-2 switches.
 set sections {
-    sp0  fp fn  sp0  1
-    sn0  fn fp  sn0  7
-    sp1  fp fn  sp1  2
-    sn1  fn fp  sn1  6
-    sp2  fp fn  sp2  3
-    sn2  fn fp  sn2  5
-    sp3  fp fn  sp3  4
-    sn3  fn fp  sn3  4
-    sp4  fp fn  sp4  5
-    sn4  fn fp  sn4  3
-    sp5  fp fn  sp5  6
-    sn5  fn fp  sn5  2
-    sp6  fp fn  sp6  7
-    sn6  fn fp  sn6  1
+    sp0  fp fn  sp0  ck_trim0 ck_trim1  1
+    sn0  fn fp  sn0  ck_trim0 ck_trim1  7
+    sp1  fp fn  sp1  ck_trim0 ck_trim1  2
+    sn1  fn fp  sn1  ck_trim0 ck_trim1  6
+    sp2  fp fn  sp2  ck_trim0 ck_trim1  3
+    sn2  fn fp  sn2  ck_trim0 ck_trim1  5
+    sp3  fp fn  sp3  ck_trim0 ck_trim1  4
+    sn3  fn fp  sn3  ck_trim0 ck_trim1  4
+    sp4  fp fn  sp4  ck_trim0 ck_trim1  5
+    sn4  fn fp  sn4  ck_trim0 ck_trim1  3
+    sp5  fp fn  sp5  ck_trim0 ck_trim1  6
+    sn5  fn fp  sn5  ck_trim0 ck_trim1  2
+    sp6  fp fn  sp6  ck_trim0 ck_trim1  7
+    sn6  fn fp  sn6  ck_trim0 ck_trim1  1
 }
 
 # DRAWING HELPERS
@@ -126,21 +129,41 @@ lassign [probe metal1 [expr {$mirror_l / 2}] -20 20 20] unit_strip0 unit_bottom 
 set unit_strip [expr {($unit_strip0 + $unit_strip1) / 2}]
 lassign [probe metal1 -0.05 [expr {$unit_top + 0.01}] 0.05 [expr {$unit_top + 1}]] - unit_pad0 - unit_pad1
 
-device pecwin_source sky130_fd_pr__pfet_01v8 [list w $source_w l $source_l nf 1 botc 0]
+device pecwin_source sky130_fd_pr__pfet_01v8_lvt [list w $source_w l $source_l nf 1 botc 0]
 lassign [probe metal1 [expr {$source_l / 2}] -20 20 20] source_strip0 source_bottom source_strip1 source_top
 set source_strip [expr {($source_strip0 + $source_strip1) / 2}]
 lassign [probe metal1 -0.05 [expr {$source_top + 0.01}] 0.05 [expr {$source_top + 1}]] - source_pad0 - source_pad1
 lassign [probe nsubdiffcont -0.05 $source_pad1 0.05 20] - source_ring0 - source_ring1
 lassign [probe nwell -20 -20 20 20] source_well_left source_well_bottom - source_well_top
 
-device pecwin_ck sky130_fd_pr__cap_mim_m3_1 [list w $ck_w l $ck_l]
-lassign [probe mimcap -20 -20 20 20] cap0 cap1 cap2 cap3
-set ck_center [expr {($cap0 + $cap2) / 2}]
-lassign [probe metal3 -20 -20 20 20] - plate1 plate2 plate3
-lassign [probe metal4 $cap0 $cap1 $cap2 $cap3] - top_plate0 - -
+# Ck and its trim unit. The generator's _draw procedure takes the 1 um square,
+# which its dialog (wmin 2) would refuse. As drawn, the bottom-plate contact
+# lies to the right of the plate; tab is how far the bottom plate reaches past
+# capm on that side.
+foreach {cell w} [list pecwin_ck $ck_w pecwin_cu $cu_w] {
+    device $cell sky130_fd_pr__cap_mim_m3_1 [list w $w l $w]
+    lassign [probe mimcap -20 -20 20 20] left bottom right top
+    lassign [probe metal3 -20 -20 20 20] - - plate_right -
+    lassign [probe metal4 $left $bottom $right $top] plate4_left
+    dict set cap_cells $cell [dict create left $left tab [expr {$plate_right - $right}] \
+        inset [expr {$plate4_left - $left}]]
+}
+
+# Trim switches, gate contact below the diffusion. Both are placed by the
+# centre line of their diffusion.
+foreach bit {0 1} {
+    device pecwin_switch$bit sky130_fd_pr__nfet_01v8 \
+        [list w [lindex $switch_w $bit] l $switch_l nf 1 guard 0 topc 0]
+    lassign [probe ndiff -5 -5 5 5] diff_left diff_bottom - diff_top
+    set middle [expr {($diff_bottom + $diff_top) / 2}]
+    lassign [probe metal1 -5 [expr {$middle - 0.01}] 5 [expr {$middle + 0.01}]] strip0
+    lassign [probe metal1 -0.01 -5 0.01 [expr {$diff_bottom - 0.01}]] - pad0 - pad1
+    dict set switch_cells $bit [dict create middle $middle half [expr {$diff_top - $middle}] \
+        diff [expr {-$diff_left}] strip [expr {-$strip0 - 0.115}] gate [expr {($pad0 + $pad1) / 2 - $middle}]]
+}
 
 set strip_cells {}
-foreach {name top opp out units} $sections {
+foreach {name top opp out trim0 trim1 units} $sections {
     dict set strip_cells $units {}
 }
 set dummy_units [lindex [lsort -integer [dict keys $strip_cells]] end]
@@ -177,12 +200,11 @@ load pecwin_frontend -silent
 # FLOORPLAN
 # Every group has the same width, so strips, mirror units and sources each
 # sit on one even pitch along the whole row, with their own rings apart.
-set group_count [expr {[llength $sections] / 10}]
+set group_count [expr {[llength $sections] / 14}]
 set lane_offset 0.55    ;# output lanes either side of the group centre
 set unit_count [expr {6 * $mirror_units}]
 set group_width [expr {max($unit_count * ($unit_diff2 - $unit_diff0 + 0.5), \
-    2 * (-2 * $source_well_left + 0.3), 4 * (-2 * $strip_well_left + 0.3), \
-    4 * (($cap2 - $cap0) / 2 + 1.34 + $lane_offset + 0.15))}]
+    2 * (-2 * $source_well_left + 0.3), 4 * (-2 * $strip_well_left + 0.3))}]
 set group_width [expr {ceil($group_width * 10) / 10.0}]
 set unit_pitch [expr {$group_width / $unit_count}]
 set strip_pitch [expr {$group_width / 4}]
@@ -194,8 +216,9 @@ proc group_x {g} {
 set row_left [expr {[group_x 0] - $group_width / 2}]
 set row_right [expr {-$row_left}]
 
-# Bands from the bottom: mirror row, mirror-input channel, sources with Ck
-# over them, supply tracks, buses, strips, followers.
+# Bands from the bottom: mirror row, mirror-input channel, trim lines, switch
+# row, sources with Ck and its units over them, supply tracks, buses, strips,
+# followers.
 set track 0.36
 set rail [expr {$unit_diff1 - 0.6}]
 set out_y [dict create A [expr {$unit_top - 0.4}] B [expr {$unit_bottom + 0.4}]]
@@ -204,9 +227,12 @@ for {set i 0} {$i < 5} {incr i} {
     lappend channel [expr {$unit_pad1 + 0.7 + $i * 0.9}]   ;# 0.54 um between tracks
 }
 set mi_y [dict create A [lindex $channel 1] B [lindex $channel 3]]
-# The mirror-input stack at the drain jog keeps its metal 3 1.34 um from capm.
-set drain_jog [expr {[lindex $channel 4] + 0.6}]
-set source_y [expr {max($drain_jog + 0.1 - $source_well_bottom, $drain_jog + 1.6 - $cap1)}]
+set trim_y [dict create ck_trim1 [expr {[lindex $channel 4] + 0.9}] ck_trim0 [expr {[lindex $channel 4] + 1.8}]]
+set switch_y [expr {[lindex $channel 4] + 2.7}]   ;# centre line of the switch diffusions
+# The jog passes 0.15 um over the strips of the wider switch, and the n-well of
+# the source row keeps 0.38 um from its diffusion.
+set drain_jog [expr {$switch_y + [dict get $switch_cells 1 half] + 0.28}]
+set source_y [expr {$drain_jog + 0.1 - $source_well_bottom}]
 set vdda_y [expr {$source_y + $source_well_top + 0.6}]
 set vbp_y [expr {$vdda_y + 0.7}]
 set jog_y [expr {$vbp_y + 0.9}]
@@ -306,9 +332,46 @@ for {set g 0} {$g < $group_count} {incr g} {
     }
 }
 
-# SOURCES AND CK
-# Ck sits over its own source, on a vssa plate of metal 2 that screens the
-# source drain (the mirror input) from the Ck bottom plate.
+# SOURCES, CK AND TRIM
+# x is measured from the group centre in the frame of section B, on the right;
+# section A is its mirror image. The source has its drain, the mirror input, on
+# the inner side. The drain runs down to the jog under the source row, where the
+# mirror-input strips of both trim switches meet it, and on down a gap between
+# mirror units to its channel track. Ck and its units form one column over the
+# source, units below, on one bottom plate that reaches the bus on metal 3.
+set drain_x [expr {$source_offset - $source_strip}]
+set limit [expr {$group_width / 2 / $unit_pitch - 1}]
+set gap_x [expr {$unit_pitch * max(-$limit, min($limit, round($drain_x / $unit_pitch)))}]
+
+# Weight 2 inside, weight 1 outside, their mirror-input strips facing each other
+# 0.27 um apart; each unit strip carries the stack up to its unit.
+set pair_x [expr {$gap_x + 1.2}]
+set pair_half [expr {[dict get $switch_cells 0 diff] + 0.135}]
+foreach bit {0 1} side {1 -1} {
+    set x [expr {$pair_x + $side * $pair_half}]
+    set strip [dict get $switch_cells $bit strip]
+    dict set switch_cells $bit x $x
+    dict set switch_cells $bit unit_x [expr {$x + $side * $strip}]
+    dict set switch_cells $bit mi_x [expr {$x - $side * $strip}]
+}
+set drop_x [expr {$pair_x + 1.4}]   ;# vssa drop with the tap of the switch row
+
+# The lowest capm keeps capm.11 (1.34 um) and a little more from the 0.5 um
+# metal 3 of the stacks in the switch row, and Ck keeps it from the stack on
+# the drain. One bottom plate joins the column, as capm.2b wants of plates
+# closer than 1.2 um.
+set column_x [expr {$drain_x + 0.25 + 1.4}]   ;# inner capm edge
+set column_y [expr {$switch_y + 0.25 + 1.4}]  ;# lowest capm edge
+set cap_pitch [expr {$cu_w + 0.84}]            ;# capm.2a
+set ck_y [expr {$column_y + 3 * $cap_pitch + $ck_w / 2}]
+set unit_y [dict create u0 [expr {$column_y + $cu_w / 2}] u1b [expr {$column_y + $cu_w / 2 + $cap_pitch}] \
+    u1a [expr {$column_y + $cu_w / 2 + 2 * $cap_pitch}]]
+set shield_x [expr {$source_offset + $source_strip - 0.3}]   ;# clear of the source's vdda via
+if {$column_x + $ck_w + [dict get $cap_cells pecwin_ck tab] > $group_width / 2 - 0.15
+        || $column_x + $ck_w + 0.2 > $shield_x} {
+    error "the Ck column does not fit the group"
+}
+
 proc bus_feed {x y_from net} {
     global bus_y bus_width jumper_y
     set y [dict get $bus_y $net]
@@ -339,46 +402,111 @@ proc source_unit {xc s gate_y} {
     expr {$xc + $s * $source_strip}
 }
 
-proc section_source {xg side opp} {
-    global source_y source_offset source_top source_bottom drain_jog vbp_y mi_y unit_pitch
-    global group_width channel ck_center plate1 plate2 plate3 top_plate0 source_strip
+# Switch pair, each switch placed on the switch row; returns the x of each
+proc switch_pair {xg s} {
+    global switch_cells switch_y
+    foreach bit {0 1} {
+        set x [expr {$xg + $s * [dict get $switch_cells $bit x]}]
+        place pecwin_switch$bit $x [expr {$switch_y - [dict get $switch_cells $bit middle]}]
+        lappend xs $x
+    }
+    return $xs
+}
+
+# Tap of the switch row on a vssa drop to the top channel track
+proc switch_tap {x y_top} {
+    global switch_y channel
+    area [expr {$x - 0.085}] [expr {$switch_y - 0.25}] [expr {$x + 0.085}] [expr {$switch_y + 0.25}]
+    sky130::subconn_draw
+    sky130::mcon_draw
+    wire m1 0.26 $x $y_top $x [lindex $channel 4]
+    via via1 $x [lindex $channel 4]
+}
+
+proc section {xg side opp trims} {
+    global source_offset source_y source_bottom vbp_y mi_y drain_jog drain_x gap_x
+    global switch_cells switch_y trim_y drop_x cap_cells column_x column_y ck_w cu_w ck_y unit_y shield_x
     set s [expr {$side eq "A" ? -1 : 1}]
-    set xc [expr {$xg + $s * $source_offset}]
-    set drain [source_unit $xc $s $vbp_y]
+    set orient [expr {$s > 0 ? 0 : "h"}]
+    set drain [source_unit [expr {$xg + $s * $source_offset}] [expr {-$s}] $vbp_y]
 
-    # Drain to the mirror-input track, stepping aside to a gap between units
-    set limit [expr {$group_width / 2 / $unit_pitch - 1}]
-    set gap [expr {$xg + $unit_pitch * max(-$limit, min($limit, round(($drain - $xg) / $unit_pitch)))}]
-    set mi [dict get $mi_y $side]
+    # Mirror input: drain, jog, both switches, gap, channel track
+    set gap [expr {$xg + $s * $gap_x}]
+    set far [expr {$xg + $s * max($gap_x, [dict get $switch_cells 0 mi_x], [dict get $switch_cells 1 mi_x])}]
     wire m1 0.23 $drain [expr {$source_y + $source_bottom + 0.1}] $drain $drain_jog
-    wire m1 0.26 $drain $drain_jog $gap $drain_jog
-    wire m1 0.26 $gap $drain_jog $gap $mi
-    via via1 $gap $mi
+    wire m1 0.26 $drain $drain_jog $far $drain_jog
+    wire m1 0.26 $gap $drain_jog $gap [dict get $mi_y $side]
+    via via1 $gap [dict get $mi_y $side]
 
-    # Ck, shield and mirror-input stack
-    place pecwin_ck [expr {$xc - $s * $ck_center}] $source_y [expr {$s > 0 ? 0 : "h"}]
-    set outer [expr {$xc + $s * ($plate2 - $ck_center + 0.2)}]
-    set inner [expr {$xc - $s * ($source_strip - 0.33)}]
-    rect m2 $outer [expr {$source_y + $plate1 - 0.2}] $inner [expr {$source_y + $plate3 + 0.2}]
-    wire m2 0.3 $xc [expr {$source_y + $plate1 - 0.2}] $xc [lindex $channel 4]
-    stack $drain $drain_jog m1 m4
-    rect m4 $drain [expr {$drain_jog - 0.2}] [expr {$xc + $s * 0.2}] [expr {$drain_jog + 0.2}]
-    rect m4 [expr {$xc - 0.2}] [expr {$drain_jog - 0.2}] [expr {$xc + 0.2}] \
-        [expr {$source_y + $top_plate0 + 0.3}]
-    bus_feed $xc [expr {$source_y + $plate3 - 0.1}] $opp
+    # Switches: mirror-input strip up to the jog, gate down to its trim line
+    switch_pair $xg $s
+    foreach bit {0 1} net $trims {
+        set cell [dict get $switch_cells $bit]
+        set x [expr {$xg + $s * [dict get $cell x]}]
+        set mi [expr {$xg + $s * [dict get $cell mi_x]}]
+        wire m1 0.23 $mi [expr {$switch_y + [dict get $cell half]}] $mi $drain_jog
+        wire m1 0.26 $x [expr {$switch_y + [dict get $cell gate]}] $x [dict get $trim_y $net]
+        via via1 $x [dict get $trim_y $net]
+    }
+
+    # Ck and its units, bottom-plate contacts outwards, on one bottom plate
+    foreach {cell y} [list pecwin_ck $ck_y pecwin_cu [dict get $unit_y u0] \
+            pecwin_cu [dict get $unit_y u1b] pecwin_cu [dict get $unit_y u1a]] {
+        place $cell [expr {$xg + $s * ($column_x - [dict get $cap_cells $cell left])}] $y $orient
+    }
+    set plate_outer [expr {$column_x + $cu_w + [dict get $cap_cells pecwin_cu tab]}]
+    rect m3 [expr {$xg + $s * ($column_x - 0.2)}] [expr {$column_y - 0.2}] \
+        [expr {$xg + $s * $plate_outer}] $ck_y
+
+    # Top plates: Ck to the drain, each unit to its switch
+    set centre [expr {$xg + $s * ($column_x + $ck_w / 2)}]
+    rect m4 $drain [expr {$ck_y - 0.2}] $centre [expr {$ck_y + 0.2}]
+    stack $drain $ck_y m1 m4
+    set centre [expr {$xg + $s * ($column_x + $cu_w / 2)}]
+    set half [expr {$cu_w / 2 - [dict get $cap_cells pecwin_cu inset]}]
+    foreach bit {0 1} units {u0 {u1b u1a}} {
+        set x [expr {$xg + $s * [dict get $switch_cells $bit unit_x]}]
+        set edge [expr {$x + ($x > $centre ? 0.15 : -0.15)}]
+        foreach unit $units {
+            set y [dict get $unit_y $unit]
+            rect m4 $centre [expr {$y - $half}] $edge [expr {$y + $half}]
+        }
+        wire m4 0.3 $x $switch_y $x [dict get $unit_y [lindex $units end]]
+        stack $x $switch_y m1 m4
+    }
+
+    # vssa plate of metal 2 under the column, screening it from the source, on
+    # a drop to the top channel track that also taps the switch row
+    rect m2 [expr {$xg + $s * ($column_x - 0.4)}] [expr {$column_y - 0.4}] \
+        [expr {$xg + $s * $shield_x}] [expr {$ck_y + $ck_w / 2 + 0.4}]
+    set drop [expr {$xg + $s * $drop_x}]
+    via via1 $drop [expr {$column_y - 0.2}]
+    switch_tap $drop [expr {$column_y - 0.2}]
+
+    bus_feed [expr {$xg + $s * ($column_x + $ck_w / 2)}] [expr {$ck_y + $ck_w / 2 + 0.1}] $opp
 }
 
 set group 0
-foreach {name top opp out units} $sections {
-    section_source [group_x [expr {$group / 2}]] [expr {$group % 2 ? "B" : "A"}] $opp
+foreach {name top opp out trim0 trim1 units} $sections {
+    section [group_x [expr {$group / 2}]] [expr {$group % 2 ? "B" : "A"}] $opp [list $trim0 $trim1]
     incr group
 }
 
-# Dummy sources, all terminals on vdda
-foreach {xc s} [list [expr {$row_left - $source_offset}] 1 [expr {$row_right + $source_offset}] -1] {
-    set drain [source_unit $xc $s $vdda_y]
+# Row ends: a dummy source with all terminals on vdda, and under it a dummy
+# switch pair and tap with all terminals on vssa, each where the B section of
+# the group beyond the left end and the A section beyond the right end would be
+foreach {xg s} [list [group_x -1] 1 [group_x $group_count] -1] {
+    set xc [expr {$xg + $s * $source_offset}]
+    set drain [source_unit $xc [expr {-$s}] $vdda_y]
     via via1 $drain [expr {$source_y + $source_top - 0.25}]
     wire m2 0.26 $drain [expr {$source_y + $source_top - 0.25}] $drain $vdda_y
+    lassign [switch_pair $xg $s] x0 x1
+    set reach [expr {[dict get $switch_cells 0 strip] + 0.115}]
+    rect m1 [expr {$x0 + $s * $reach}] [expr {$switch_y + [dict get $switch_cells 1 gate] - 0.115}] \
+        [expr {$x1 - $s * $reach}] [expr {$switch_y + [dict get $switch_cells 1 half]}]
+    wire m1 0.26 $x0 $switch_y $x0 [lindex $channel 4]
+    via via1 $x0 [lindex $channel 4]
+    switch_tap [expr {$xg + $s * $drop_x}] $switch_y
 }
 rect nwell [expr {$row_left - $source_offset}] [expr {$source_y + $source_well_bottom}] \
     [expr {$row_right + $source_offset}] [expr {$source_y + $source_well_top}]
@@ -386,6 +514,9 @@ rect nwell [expr {$row_left - $source_offset}] [expr {$source_y + $source_well_b
 # SUPPLY TRACKS AND BUSES
 wire m2 $track $vdda_left $vdda_y [expr {-$vdda_left}] $vdda_y
 wire m2 $track $strap_left $vbp_y [expr {-$strap_left}] $vbp_y
+dict for {net y} $trim_y {
+    wire m2 $track $strap_left $y [expr {-$strap_left}] $y
+}
 foreach net {fp fn} {
     wire m3 $bus_width [expr {$row_left - $strip_pitch}] [dict get $bus_y $net] \
         [expr {$row_right + $strip_pitch}] [dict get $bus_y $net]
@@ -404,7 +535,7 @@ proc strip {x units} {
 }
 
 set group 0
-foreach {name top opp out units} $sections {
+foreach {name top opp out trim0 trim1 units} $sections {
     set g [expr {$group / 2}]
     set side [expr {$group % 2 ? "B" : "A"}]
     set xg [group_x $g]
@@ -525,6 +656,9 @@ foreach s {-1 1} {
 net_label vssa m2 [expr {$strap_left + 1.0}] [lindex $channel 0]
 net_label vdda m2 [expr {$vdda_left + 1.0}] $vdda_y
 net_label vbp_sec m2 $strap_left $vbp_y
+dict for {net y} $trim_y {
+    net_label $net m2 $strap_left $y
+}
 
 select top cell
 puts "pecwin_frontend: group pitch $group_width um, [expr {[box width] / 200.0}] um by [expr {[box height] / 200.0}] um"

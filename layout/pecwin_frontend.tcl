@@ -16,8 +16,10 @@ set source_w      8.0     ;# pfet_01v8_lvt
 set source_l      4.0
 set ck_w          2.01    ;# fixed part of Ck, square
 set cu_w          1.0     ;# trim unit, square, at the capm.1 minimum
-set switch_w      {0.42 0.84}   ;# trim switches of weight 1 and 2
-set switch_l      0.15
+set switch_w      {0.7 1.4}   ;# pfet_01v8_lvt trim switches of weight 1 and 2
+set switch_l      0.35
+set inverter_w    0.42
+set inverter_l    0.15
 set follower_w    120
 set follower_l    0.42
 set follower_nf   24
@@ -27,7 +29,8 @@ set load_nf       32
 
 # SECTIONS
 # Rows 2k and 2k+1 form the common-centroid group of comparator k. trim0 and
-# trim1 are the lines on the gates of the weight-1 and weight-2 switches.
+# trim1 are the lines on the inputs of the inverters that drive the weight-1
+# and weight-2 switches.
 set sections {
     sp0  fp fn  sp0  ck_trim0 ck_trim1  1
     sn0  fn fp  sn0  ck_trim0 ck_trim1  7
@@ -78,13 +81,14 @@ proc via {kind x y} {
 }
 
 # Vias from one metal up to another, all at one point
-proc stack {x y from to} {
+proc stack {x y from to {pad 0.5}} {
     set levels {li m1 m2 m3 m4}
     set cuts {mcon via1 via2 via3}
     for {set i [lsearch $levels $from]} {$i < [lsearch $levels $to]} {incr i} {
         via [lindex $cuts $i] $x $y
         if {[lindex $levels $i] eq "m3"} {
-            rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+            set half [expr {$pad / 2}]
+            rect m3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
         }
     }
 }
@@ -139,27 +143,43 @@ lassign [probe nwell -20 -20 20 20] source_well_left source_well_bottom - source
 # Ck and its trim unit. The generator's _draw procedure takes the 1 um square,
 # which its dialog (wmin 2) would refuse. As drawn, the bottom-plate contact
 # lies to the right of the plate; tab is how far the bottom plate reaches past
-# capm on that side.
+# capm on that side, and tab4 where the contact's metal 4 ends.
 foreach {cell w} [list pecwin_ck $ck_w pecwin_cu $cu_w] {
     device $cell sky130_fd_pr__cap_mim_m3_1 [list w $w l $w]
     lassign [probe mimcap -20 -20 20 20] left bottom right top
     lassign [probe metal3 -20 -20 20 20] - - plate_right -
     lassign [probe metal4 $left $bottom $right $top] plate4_left
-    dict set cap_cells $cell [dict create left $left tab [expr {$plate_right - $right}] \
-        inset [expr {$plate4_left - $left}]]
+    lassign [probe metal4 [expr {$right + 0.01}] -20 20 20] - - tab4_right
+    dict set cap_cells $cell [dict create left $left right $right tab [expr {$plate_right - $right}] \
+        inset [expr {$plate4_left - $left}] tab4 [expr {$tab4_right - $right}]]
 }
 
-# Trim switches, gate contact below the diffusion. Both are placed by the
-# centre line of their diffusion.
-foreach bit {0 1} {
-    device pecwin_switch$bit sky130_fd_pr__nfet_01v8 \
-        [list w [lindex $switch_w $bit] l $switch_l nf 1 guard 0 topc 0]
-    lassign [probe ndiff -5 -5 5 5] diff_left diff_bottom - diff_top
+# Trim switches and inverters. Each transistor is placed by the bottom edge
+# of its diffusion; strip is the offset of its source and drain strips and
+# gate the height of its gate contact above that edge. The switches and the
+# nfets take their gate contact on top, and the inverter pfets take none:
+# their gate poly runs up into the nfet above.
+foreach {cell generator w l contact} [list \
+        pecwin_switch0 sky130_fd_pr__pfet_01v8_lvt [lindex $switch_w 0] $switch_l 1 \
+        pecwin_switch1 sky130_fd_pr__pfet_01v8_lvt [lindex $switch_w 1] $switch_l 1 \
+        pecwin_inverter_p sky130_fd_pr__pfet_01v8 $inverter_w $inverter_l 0 \
+        pecwin_inverter_n sky130_fd_pr__nfet_01v8 $inverter_w $inverter_l 1] {
+    device $cell $generator [list w $w l $l nf 1 guard 0 topc $contact botc 0]
+    set diff [expr {[string match *nfet* $generator] ? "ndiff" : "pdiff"}]
+    lassign [probe $diff -5 -5 5 5] diff_left diff_bottom - diff_top
     set middle [expr {($diff_bottom + $diff_top) / 2}]
     lassign [probe metal1 -5 [expr {$middle - 0.01}] 5 [expr {$middle + 0.01}]] strip0
-    lassign [probe metal1 -0.01 -5 0.01 [expr {$diff_bottom - 0.01}]] - pad0 - pad1
-    dict set switch_cells $bit [dict create middle $middle half [expr {$diff_top - $middle}] \
-        diff [expr {-$diff_left}] strip [expr {-$strip0 - 0.115}] gate [expr {($pad0 + $pad1) / 2 - $middle}]]
+    lassign [probe poly -0.01 -5 0.01 5] - poly_bottom - poly_top
+    lassign [probe nwell -5 -5 5 5] - - - well
+    set data [dict create bottom $diff_bottom height [expr {$diff_top - $diff_bottom}] \
+        half [expr {-$diff_left}] strip [expr {-$strip0 - 0.115}] \
+        poly_bottom [expr {$poly_bottom - $diff_bottom}] poly_top [expr {$poly_top - $diff_bottom}] \
+        well [expr {[llength $well] ? $well - $diff_bottom : 0}]]
+    if {$contact} {
+        lassign [probe metal1 -0.01 [expr {$diff_top + 0.01}] 0.01 5] - pad0 - pad1
+        dict set data gate [expr {($pad0 + $pad1) / 2 - $diff_bottom}]
+    }
+    dict set transistor_cells $cell $data
 }
 
 set strip_cells {}
@@ -216,9 +236,9 @@ proc group_x {g} {
 set row_left [expr {[group_x 0] - $group_width / 2}]
 set row_right [expr {-$row_left}]
 
-# Bands from the bottom: mirror row, mirror-input channel, trim lines, switch
-# row, sources with Ck and its units over them, supply tracks, buses, strips,
-# followers.
+# Bands from the bottom: mirror row, mirror-input channel, sources with Ck and
+# its units over them, the trim row of switches and inverters, supply and trim
+# tracks, buses, strips, followers.
 set track 0.36
 set rail [expr {$unit_diff1 - 0.6}]
 set out_y [dict create A [expr {$unit_top - 0.4}] B [expr {$unit_bottom + 0.4}]]
@@ -227,14 +247,20 @@ for {set i 0} {$i < 5} {incr i} {
     lappend channel [expr {$unit_pad1 + 0.7 + $i * 0.9}]   ;# 0.54 um between tracks
 }
 set mi_y [dict create A [lindex $channel 1] B [lindex $channel 3]]
-set trim_y [dict create ck_trim1 [expr {[lindex $channel 4] + 0.9}] ck_trim0 [expr {[lindex $channel 4] + 1.8}]]
-set switch_y [expr {[lindex $channel 4] + 2.7}]   ;# centre line of the switch diffusions
-# The jog passes 0.15 um over the strips of the wider switch, and the n-well of
-# the source row keeps 0.38 um from its diffusion.
-set drain_jog [expr {$switch_y + [dict get $switch_cells 1 half] + 0.28}]
+set drain_jog [expr {[lindex $channel 4] + 0.6}]
 set source_y [expr {$drain_jog + 0.1 - $source_well_bottom}]
-set vdda_y [expr {$source_y + $source_well_top + 0.6}]
-set vbp_y [expr {$vdda_y + 0.7}]
+set ring_y [expr {$source_y + ($source_ring0 + $source_ring1) / 2}]
+
+# The trim row starts 0.28 um over the tap of the source rings, in the same
+# n-well, and its nfets sit above the well, which covers the switches' own.
+set row_y [expr {$source_y + $source_well_top + 0.1}]
+set well_top [expr {$row_y + max([dict get $transistor_cells pecwin_switch0 well], \
+    [dict get $transistor_cells pecwin_switch1 well])}]
+set nfet_y [expr {$well_top + 0.42}]
+set vssa_y [expr {$nfet_y + $inverter_w / 2}]
+set vdda_y [expr {$nfet_y + $inverter_w + 0.38}]
+set trim_y [dict create ck_trim1 [expr {$vdda_y + 0.7}] ck_trim0 [expr {$vdda_y + 1.4}]]
+set vbp_y [expr {$vdda_y + 2.1}]
 set jog_y [expr {$vbp_y + 0.9}]
 set bus_width 0.6
 set bus_y [dict create fp [expr {$jog_y + 1.2}] fn [expr {$jog_y + 4.8}]]
@@ -335,41 +361,52 @@ for {set g 0} {$g < $group_count} {incr g} {
 # SOURCES, CK AND TRIM
 # x is measured from the group centre in the frame of section B, on the right;
 # section A is its mirror image. The source has its drain, the mirror input, on
-# the inner side. The drain runs down to the jog under the source row, where the
-# mirror-input strips of both trim switches meet it, and on down a gap between
-# mirror units to its channel track. Ck and its units form one column over the
-# source, units below, on one bottom plate that reaches the bus on metal 3.
+# the inner side, and the drain steps aside to a gap between mirror units on
+# its way down to the channel. Ck and its units form one column over the
+# source, Ck at the bottom, every top plate on one metal-4 spine that reaches
+# the drain beside Ck. The trim row above the source holds both inverters on
+# the inner side and both switches on the outer side, so the unit bottom
+# plates reach their switches from below and fp or fn from above.
 set drain_x [expr {$source_offset - $source_strip}]
 set limit [expr {$group_width / 2 / $unit_pitch - 1}]
 set gap_x [expr {$unit_pitch * max(-$limit, min($limit, round($drain_x / $unit_pitch)))}]
 
-# Weight 2 inside, weight 1 outside, their mirror-input strips facing each other
-# 0.27 um apart; each unit strip carries the stack up to its unit.
-set pair_x [expr {$gap_x + 1.2}]
-set pair_half [expr {[dict get $switch_cells 0 diff] + 0.135}]
-foreach bit {0 1} side {1 -1} {
-    set x [expr {$pair_x + $side * $pair_half}]
-    set strip [dict get $switch_cells $bit strip]
-    dict set switch_cells $bit x $x
-    dict set switch_cells $bit unit_x [expr {$x + $side * $strip}]
-    dict set switch_cells $bit mi_x [expr {$x - $side * $strip}]
+# Plates of different nets keep capm 1.55 um apart, for capm.11 (1.34 um from
+# the other plate's metal 3, which reaches 0.2 um past its capm) and capm.2b.
+set column_x [expr {$drain_x + 0.25 + 1.4}]   ;# inner capm edge, clear of the drain stack
+set plate_gap 0.84                             ;# capm.2a, one bottom plate
+set net_gap 1.55
+set column_top [expr {$row_y - 1.1}]
+set column_y [expr {$column_top - $ck_w - 3 * $cu_w - 2 * $net_gap - $plate_gap}]
+set ck_y [expr {$column_y + $ck_w / 2}]
+set unit_y [dict create u1b [expr {$column_y + $ck_w + $net_gap + $cu_w / 2}]]
+dict set unit_y u1a [expr {[dict get $unit_y u1b] + $cu_w + $plate_gap}]
+dict set unit_y u0 [expr {[dict get $unit_y u1a] + $cu_w + $net_gap}]
+set u0_x [expr {$column_x - 0.2}]   ;# capm.11 to the weight-2 stack above
+set shield_x [expr {$source_offset + $source_strip - 0.3}]
+if {$ck_y < $source_y + $source_bottom + 0.15} {
+    error "the drain stack beside Ck falls below the source"
 }
-set drop_x [expr {$pair_x + 1.4}]   ;# vssa drop with the tap of the switch row
 
-# The lowest capm keeps capm.11 (1.34 um) and a little more from the 0.5 um
-# metal 3 of the stacks in the switch row, and Ck keeps it from the stack on
-# the drain. One bottom plate joins the column, as capm.2b wants of plates
-# closer than 1.2 um.
-set column_x [expr {$drain_x + 0.25 + 1.4}]   ;# inner capm edge
-set column_y [expr {$switch_y + 0.25 + 1.4}]  ;# lowest capm edge
-set cap_pitch [expr {$cu_w + 0.84}]            ;# capm.2a
-set ck_y [expr {$column_y + 3 * $cap_pitch + $ck_w / 2}]
-set unit_y [dict create u0 [expr {$column_y + $cu_w / 2}] u1b [expr {$column_y + $cu_w / 2 + $cap_pitch}] \
-    u1a [expr {$column_y + $cu_w / 2 + 2 * $cap_pitch}]]
-set shield_x [expr {$source_offset + $source_strip - 0.3}]   ;# clear of the source's vdda via
-if {$column_x + $ck_w + [dict get $cap_cells pecwin_ck tab] > $group_width / 2 - 0.15
-        || $column_x + $ck_w + 0.2 > $shield_x} {
-    error "the Ck column does not fit the group"
+# Trim row: inverters 1 and 0 from the inside, then switches 0 and 1. The
+# weight-1 unit turns its contact inwards, so the weight-2 contact runs
+# straight up past it on metal 4 to switch 1, and fp or fn comes down the
+# outer side of the units to the Ck contact on metal 3, 1.8 um from the
+# other follower's in the next group.
+set inverter_x {3.2 2.2}
+set plate_y [expr {$row_y - 0.3}]   ;# stacks down to the unit bottom plates
+set weight2_x [expr {$column_x + $cu_w + [dict get $cap_cells pecwin_cu tab4] - 0.23}]
+set switch1 [dict get $transistor_cells pecwin_switch1]
+set switch0 [dict get $transistor_cells pecwin_switch0]
+set switch_x [list [expr {$weight2_x + [dict get $switch1 strip] - [dict get $switch1 half] - 0.27 \
+    - [dict get $switch0 half]}] [expr {$weight2_x + [dict get $switch1 strip]}]]
+set drop_x [expr {$column_x + $cu_w + [dict get $cap_cells pecwin_cu tab] + 0.55}]
+set feed_x [expr {[lindex $switch_x 0] + [dict get $switch0 strip]}]
+set supply_x [expr {$group_width / 2 - 0.45}]   ;# vdda of the source, on metal 1
+set tap_x [expr {[lindex $inverter_x 1] - 1.0}]
+if {$drop_x - 0.25 < $weight2_x + 0.55
+        || [lindex $switch_x 1] + [dict get $switch1 half] > $supply_x - 0.5} {
+    error "the trim switches do not fit the group"
 }
 
 proc bus_feed {x y_from net} {
@@ -385,105 +422,131 @@ proc bus_feed {x y_from net} {
     }
 }
 
-# Source with its ring, source and gate wired up; returns the drain x
+# Source with its ring, source and gate wired up; returns the drain x. The
+# source strip and the ring reach the vdda track on metal 1 past the outer
+# side of the trim row.
 proc source_unit {xc s gate_y} {
-    global source_y source_strip source_top source_pad0 source_ring0 source_ring1 vdda_y
+    global source_y source_strip source_top source_pad0 ring_y vdda_y source_offset supply_x
     place pecwin_source $xc $source_y
     set source [expr {$xc - $s * $source_strip}]
-    set ring [expr {$xc - $s * 0.6 * $source_strip}]
-    set ring_y [expr {$source_y + ($source_ring0 + $source_ring1) / 2}]
+    set supply [expr {$xc - $s * ($supply_x - $source_offset)}]
+    set top [expr {$source_y + $source_top}]
+    rect m1 [expr {$source + $s * 0.115}] [expr {$top - 0.23}] [expr {$supply - $s * 0.13}] $top
+    wire m1 0.26 $supply [expr {$top - 0.23}] $supply $vdda_y
+    via via1 $supply $vdda_y
+    set ring [expr {$source - $s * 0.4}]
     via mcon $ring $ring_y
-    wire m1 0.26 $ring $ring_y $ring $vdda_y
-    via via1 $ring $vdda_y
-    via via1 $source [expr {$source_y + $source_top - 0.25}]
-    wire m2 0.26 $source [expr {$source_y + $source_top - 0.25}] $source $vdda_y
+    rect m1 $ring [expr {$ring_y - 0.115}] $supply [expr {$ring_y + 0.115}]
     wire m1 0.26 $xc [expr {$source_y + $source_pad0}] $xc $gate_y
     via via1 $xc $gate_y
     expr {$xc + $s * $source_strip}
 }
 
-# Switch pair, each switch placed on the switch row; returns the x of each
-proc switch_pair {xg s} {
-    global switch_cells switch_y
-    foreach bit {0 1} {
-        set x [expr {$xg + $s * [dict get $switch_cells $bit x]}]
-        place pecwin_switch$bit $x [expr {$switch_y - [dict get $switch_cells $bit middle]}]
-        lappend xs $x
-    }
-    return $xs
-}
-
-# Tap of the switch row on a vssa drop to the top channel track
-proc switch_tap {x y_top} {
-    global switch_y channel
-    area [expr {$x - 0.085}] [expr {$switch_y - 0.25}] [expr {$x + 0.085}] [expr {$switch_y + 0.25}]
-    sky130::subconn_draw
-    sky130::mcon_draw
-    wire m1 0.26 $x $y_top $x [lindex $channel 4]
-    via via1 $x [lindex $channel 4]
+proc transistor {cell x y orient} {
+    global transistor_cells
+    place $cell $x [expr {$y - [dict get $transistor_cells $cell bottom]}] $orient
+    dict get $transistor_cells $cell
 }
 
 proc section {xg side opp trims} {
-    global source_offset source_y source_bottom vbp_y mi_y drain_jog drain_x gap_x
-    global switch_cells switch_y trim_y drop_x cap_cells column_x column_y ck_w cu_w ck_y unit_y shield_x
+    global source_offset source_y source_bottom vbp_y mi_y drain_jog gap_x
+    global cap_cells column_x column_top ck_w cu_w ck_y unit_y u0_x shield_x channel
+    global transistor_cells inverter_x switch_x row_y plate_y nfet_y vssa_y ring_y trim_y
+    global drop_x feed_x tap_x
     set s [expr {$side eq "A" ? -1 : 1}]
     set orient [expr {$s > 0 ? 0 : "h"}]
     set drain [source_unit [expr {$xg + $s * $source_offset}] [expr {-$s}] $vbp_y]
 
-    # Mirror input: drain, jog, both switches, gap, channel track
+    # Mirror input: drain, jog, gap, channel track
     set gap [expr {$xg + $s * $gap_x}]
-    set far [expr {$xg + $s * max($gap_x, [dict get $switch_cells 0 mi_x], [dict get $switch_cells 1 mi_x])}]
     wire m1 0.23 $drain [expr {$source_y + $source_bottom + 0.1}] $drain $drain_jog
-    wire m1 0.26 $drain $drain_jog $far $drain_jog
+    wire m1 0.26 $drain $drain_jog $gap $drain_jog
     wire m1 0.26 $gap $drain_jog $gap [dict get $mi_y $side]
     via via1 $gap [dict get $mi_y $side]
 
-    # Switches: mirror-input strip up to the jog, gate down to its trim line
-    switch_pair $xg $s
+    # Ck and the weight-2 pair with their bottom-plate contacts outwards, on
+    # separate plates, and the weight-1 unit with its contact inwards
+    foreach {cell y} [list pecwin_ck $ck_y pecwin_cu [dict get $unit_y u1b] \
+            pecwin_cu [dict get $unit_y u1a]] {
+        place $cell [expr {$xg + $s * ($column_x - [dict get $cap_cells $cell left])}] $y $orient
+    }
+    place pecwin_cu [expr {$xg + $s * ($u0_x + [dict get $cap_cells pecwin_cu right])}] \
+        [dict get $unit_y u0] [expr {$s > 0 ? "h" : 0}]
+    rect m3 [expr {$xg + $s * ($column_x - 0.2)}] [dict get $unit_y u1b] \
+        [expr {$xg + $s * ($column_x + $cu_w + [dict get $cap_cells pecwin_cu tab])}] [dict get $unit_y u1a]
+
+    # Top plates: one spine from Ck to the weight-1 unit, Ck to the drain
+    set inset [dict get $cap_cells pecwin_cu inset]
+    wire m4 0.3 [expr {$xg + $s * ($column_x + $inset + 0.15)}] $ck_y \
+        [expr {$xg + $s * ($column_x + $inset + 0.15)}] [dict get $unit_y u0]
+    rect m4 $drain [expr {$ck_y - 0.2}] [expr {$xg + $s * ($column_x + $ck_w / 2)}] [expr {$ck_y + 0.2}]
+    stack $drain $ck_y m1 m4
+
+    # vssa plate of metal 2 under the column, screening it from the source,
+    # down onto the top channel track and up to the inverter nfets
+    set inner [expr {$xg + $s * ($column_x - 0.4)}]
+    rect m2 $inner [lindex $channel 4] [expr {$xg + $s * $shield_x}] [expr {$column_top + 0.4}]
+    rect m2 $inner [expr {$column_top + 0.4}] [expr {$xg + $s * $column_x}] [expr {$nfet_y + 0.4}]
+
+    # Switches: bottom plate on the inner strip from below, fp or fn on the
+    # outer strip from above
+    foreach bit {0 1} {
+        set x [expr {$xg + $s * [lindex $switch_x $bit]}]
+        set cell [transistor pecwin_switch$bit $x $row_y $orient]
+        set plate [expr {$x - $s * [dict get $cell strip]}]
+        set outer [expr {$x + $s * [dict get $cell strip]}]
+        wire m1 0.23 $plate [expr {$plate_y - 0.13}] $plate [expr {$row_y + 0.1}]
+        lappend plates $plate
+        lappend opps [list $outer [expr {$row_y + [dict get $cell height] - 0.13}]]
+        set gate [expr {$row_y + [dict get $cell gate]}]
+        rect m1 [expr {$x - 0.155}] [expr {$gate - 0.115}] [expr {$x + 0.155}] [expr {$gate + 0.3}]
+        lappend gates [list $x $gate]
+    }
+    set x [lindex $plates 0]
+    rect m3 [expr {$xg + $s * ($u0_x + $cu_w)}] [dict get $unit_y u0] [expr {$x + $s * 0.25}] $plate_y
+    stack $x $plate_y m1 m3
+    set x [lindex $plates 1]
+    wire m4 0.46 $x [dict get $unit_y u1a] $x $plate_y
+    stack $x $plate_y m1 m4
+
+    lassign [lindex $opps 0] x0 y0
+    lassign [lindex $opps 1] x1 y1
+    stack $x0 $y0 m1 m3
+    stack $x1 $y1 m1 m3
+    set drop [expr {$xg + $s * $drop_x}]
+    wire m3 0.5 $drop $ck_y $drop [expr {$y1 + 0.25}]
+    rect m3 $x0 [expr {$y0 - 0.25}] [expr {$drop + $s * 0.25}] [expr {$y0 + 0.25}]
+    rect m3 [expr {$x1 - $s * 0.25}] $y0 [expr {$drop + $s * 0.25}] $y1
+    bus_feed [expr {$xg + $s * $feed_x}] $y0 $opp
+
+    # Inverters: pfet on the row, nfet above the well, one gate poly; the
+    # output reaches its switch gate on local interconnect
     foreach bit {0 1} net $trims {
-        set cell [dict get $switch_cells $bit]
-        set x [expr {$xg + $s * [dict get $cell x]}]
-        set mi [expr {$xg + $s * [dict get $cell mi_x]}]
-        wire m1 0.23 $mi [expr {$switch_y + [dict get $cell half]}] $mi $drain_jog
-        wire m1 0.26 $x [expr {$switch_y + [dict get $cell gate]}] $x [dict get $trim_y $net]
+        set x [expr {$xg + $s * [lindex $inverter_x $bit]}]
+        set p [transistor pecwin_inverter_p $x $row_y $orient]
+        set n [transistor pecwin_inverter_n $x $nfet_y $orient]
+        rect poly [expr {$x - 0.075}] [expr {$row_y + [dict get $p poly_top] - 0.01}] \
+            [expr {$x + 0.075}] [expr {$nfet_y + [dict get $n poly_bottom] + 0.01}]
+        set supply [expr {$x - $s * [dict get $p strip]}]
+        set output [expr {$x + $s * [dict get $p strip]}]
+        wire m1 0.23 $supply $ring_y $supply [expr {$row_y + 0.2}]
+        via mcon $supply $ring_y
+        via via1 $supply $vssa_y
+        wire m1 0.23 $output [expr {$row_y + 0.2}] $output [expr {$nfet_y + 0.2}]
+        lassign [lindex $gates $bit] gate gate_y
+        via mcon $output $gate_y
+        wire li 0.17 $output $gate_y $gate $gate_y
+        wire m1 0.26 $x [expr {$nfet_y + [dict get $n gate]}] $x [dict get $trim_y $net]
         via via1 $x [dict get $trim_y $net]
     }
 
-    # Ck and its units, bottom-plate contacts outwards, on one bottom plate
-    foreach {cell y} [list pecwin_ck $ck_y pecwin_cu [dict get $unit_y u0] \
-            pecwin_cu [dict get $unit_y u1b] pecwin_cu [dict get $unit_y u1a]] {
-        place $cell [expr {$xg + $s * ($column_x - [dict get $cap_cells $cell left])}] $y $orient
-    }
-    set plate_outer [expr {$column_x + $cu_w + [dict get $cap_cells pecwin_cu tab]}]
-    rect m3 [expr {$xg + $s * ($column_x - 0.2)}] [expr {$column_y - 0.2}] \
-        [expr {$xg + $s * $plate_outer}] $ck_y
-
-    # Top plates: Ck to the drain, each unit to its switch
-    set centre [expr {$xg + $s * ($column_x + $ck_w / 2)}]
-    rect m4 $drain [expr {$ck_y - 0.2}] $centre [expr {$ck_y + 0.2}]
-    stack $drain $ck_y m1 m4
-    set centre [expr {$xg + $s * ($column_x + $cu_w / 2)}]
-    set half [expr {$cu_w / 2 - [dict get $cap_cells pecwin_cu inset]}]
-    foreach bit {0 1} units {u0 {u1b u1a}} {
-        set x [expr {$xg + $s * [dict get $switch_cells $bit unit_x]}]
-        set edge [expr {$x + ($x > $centre ? 0.15 : -0.15)}]
-        foreach unit $units {
-            set y [dict get $unit_y $unit]
-            rect m4 $centre [expr {$y - $half}] $edge [expr {$y + $half}]
-        }
-        wire m4 0.3 $x $switch_y $x [dict get $unit_y [lindex $units end]]
-        stack $x $switch_y m1 m4
-    }
-
-    # vssa plate of metal 2 under the column, screening it from the source, on
-    # a drop to the top channel track that also taps the switch row
-    rect m2 [expr {$xg + $s * ($column_x - 0.4)}] [expr {$column_y - 0.4}] \
-        [expr {$xg + $s * $shield_x}] [expr {$ck_y + $ck_w / 2 + 0.4}]
-    set drop [expr {$xg + $s * $drop_x}]
-    via via1 $drop [expr {$column_y - 0.2}]
-    switch_tap $drop [expr {$column_y - 0.2}]
-
-    bus_feed [expr {$xg + $s * ($column_x + $ck_w / 2)}] [expr {$ck_y + $ck_w / 2 + 0.1}] $opp
+    # vssa to both nfet sources and a substrate tap beside them
+    set tap [expr {$xg + $s * $tap_x}]
+    wire m2 0.26 $tap $vssa_y [expr {$xg + $s * $column_x}] $vssa_y
+    area [expr {$tap - 0.085}] [expr {$vssa_y - 0.21}] [expr {$tap + 0.085}] [expr {$vssa_y + 0.21}]
+    sky130::subconn_draw
+    sky130::mcon_draw
+    via via1 $tap $vssa_y
 }
 
 set group 0
@@ -492,24 +555,16 @@ foreach {name top opp out trim0 trim1 units} $sections {
     incr group
 }
 
-# Row ends: a dummy source with all terminals on vdda, and under it a dummy
-# switch pair and tap with all terminals on vssa, each where the B section of
+# Row ends: a dummy source with all terminals on vdda, where the B section of
 # the group beyond the left end and the A section beyond the right end would be
 foreach {xg s} [list [group_x -1] 1 [group_x $group_count] -1] {
     set xc [expr {$xg + $s * $source_offset}]
     set drain [source_unit $xc [expr {-$s}] $vdda_y]
     via via1 $drain [expr {$source_y + $source_top - 0.25}]
     wire m2 0.26 $drain [expr {$source_y + $source_top - 0.25}] $drain $vdda_y
-    lassign [switch_pair $xg $s] x0 x1
-    set reach [expr {[dict get $switch_cells 0 strip] + 0.115}]
-    rect m1 [expr {$x0 + $s * $reach}] [expr {$switch_y + [dict get $switch_cells 1 gate] - 0.115}] \
-        [expr {$x1 - $s * $reach}] [expr {$switch_y + [dict get $switch_cells 1 half]}]
-    wire m1 0.26 $x0 $switch_y $x0 [lindex $channel 4]
-    via via1 $x0 [lindex $channel 4]
-    switch_tap [expr {$xg + $s * $drop_x}] $switch_y
 }
 rect nwell [expr {$row_left - $source_offset}] [expr {$source_y + $source_well_bottom}] \
-    [expr {$row_right + $source_offset}] [expr {$source_y + $source_well_top}]
+    [expr {$row_right + $source_offset}] $well_top
 
 # SUPPLY TRACKS AND BUSES
 wire m2 $track $vdda_left $vdda_y [expr {-$vdda_left}] $vdda_y

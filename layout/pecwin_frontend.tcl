@@ -237,7 +237,7 @@ set row_left [expr {[group_x 0] - $group_width / 2}]
 set row_right [expr {-$row_left}]
 
 # Bands from the bottom: mirror row, mirror-input channel, sources with Ck and
-# its units over them, the trim row of switches and inverters, supply and trim
+# its units over them, the trim row of switches and inverters, trim and supply
 # tracks, buses, strips, followers.
 set track 0.36
 set rail [expr {$unit_diff1 - 0.6}]
@@ -258,9 +258,10 @@ set well_top [expr {$row_y + max([dict get $transistor_cells pecwin_switch0 well
     [dict get $transistor_cells pecwin_switch1 well])}]
 set nfet_y [expr {$well_top + 0.42}]
 set vssa_y [expr {$nfet_y + $inverter_w / 2}]
-set vdda_y [expr {$nfet_y + $inverter_w + 0.38}]
-set trim_y [dict create ck_trim1 [expr {$vdda_y + 0.7}] ck_trim0 [expr {$vdda_y + 1.4}]]
-set vbp_y [expr {$vdda_y + 2.1}]
+set trim_y [dict create ck_trim1 [expr {$nfet_y + $inverter_w + 0.38}]]
+dict set trim_y ck_trim0 [expr {[dict get $trim_y ck_trim1] + 0.7}]
+set vdda_y [expr {[dict get $trim_y ck_trim0] + 0.7}]   ;# between the trim lines and vbp_sec
+set vbp_y [expr {$vdda_y + 0.7}]
 set jog_y [expr {$vbp_y + 0.9}]
 set bus_width 0.6
 set bus_y [dict create fp [expr {$jog_y + 1.2}] fn [expr {$jog_y + 4.8}]]
@@ -560,8 +561,11 @@ foreach {name top opp out trim0 trim1 units} $sections {
 foreach {xg s} [list [group_x -1] 1 [group_x $group_count] -1] {
     set xc [expr {$xg + $s * $source_offset}]
     set drain [source_unit $xc [expr {-$s}] $vdda_y]
-    via via1 $drain [expr {$source_y + $source_top - 0.25}]
-    wire m2 0.26 $drain [expr {$source_y + $source_top - 0.25}] $drain $vdda_y
+    set top [expr {$source_y + $source_top}]
+    set up [expr {$drain - $s * 0.6}]
+    rect m1 [expr {$drain + $s * 0.115}] [expr {$top - 0.23}] [expr {$up + $s * 0.13}] $top
+    wire m1 0.26 $up [expr {$top - 0.23}] $up $vdda_y
+    via via1 $up $vdda_y
 }
 rect nwell [expr {$row_left - $source_offset}] [expr {$source_y + $source_well_bottom}] \
     [expr {$row_right + $source_offset}] $well_top

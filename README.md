@@ -209,10 +209,10 @@ them. `make layout` writes `build/gds/pecwin_frontend.gds` and
 
 The seven comparator groups lie in one row, 15.5 um apart, with comparator 3 on
 the axis. From the bottom each group holds its mirror row, the mirror-input
-channel, the two trim lines, the row of trim switches, the two sources with Ck
-and its trim units over them, the vdda and vbp_sec tracks, the fp and fn buses,
-and the strips. The followers and their loads sit above the row on the axis,
-each follower in its own n-well tied to its source.
+channel, the two sources with Ck and its trim units over them, the trim row of
+switches and inverters, the ck_trim1, ck_trim0, vdda and vbp_sec tracks, the fp
+and fn buses, and the strips. The followers and their loads sit above the row
+on the axis, each follower in its own n-well tied to its source.
 
 - Both sections of a comparator are mirror images about the group centre. Its
   four strips read A B B A, all centred on one line, and its mirror units read
@@ -220,61 +220,71 @@ each follower in its own n-well tied to its source.
   centroid of its own outputs. Each section has one pfet_01v8_lvt source, so the
   two sources sit side by side, each with its drain, the mirror input, on the
   inner side.
-- Ck and its three 1 um trim units form one column over their own source:
-  the weight-1 unit at the bottom, the two weight-2 units above it and the
-  2.01 um fixed part on top, all on one bottom plate of metal 3 with the kit's
-  bottom-plate contacts outwards. The column lies on a vssa plate of metal 2
-  that screens it from the source. fp and fn reach the plate on metal 3 from the
-  buses just above, with a metal-4 step over the nearer bus, away from every
-  mirror input.
-- The two trim switches of a section sit under its source, weight 2 inside and
-  weight 1 outside, their mirror-input strips facing each other. Each unit's top
-  plate runs down on metal 4 to its switch just below the column, and Ck's top
-  plate reaches the drain beside it on metal 4.
-- Each mirror input runs from the drain down to a jog under the source row, where
-  both switches meet it, then down a gap between mirror units to its own track
-  of metal 2 between two vssa tracks.
-- ck_trim0 and ck_trim1 run the whole row on metal 2 between the channel and the
-  switches, and every switch gate drops to its line on metal 1. The switch row is
-  tapped on each section's vssa drop, which ties the screen to the top vssa track.
-- Each row end holds a dummy strip, a dummy mirror unit, a dummy source and a
-  dummy switch pair with its tap, all terminals on their own supply.
+- Each mirror input runs from the drain down to a jog just under the source
+  row, then down a gap between mirror units to its own track of metal 2 between
+  two vssa tracks.
+- Ck and its three 1 um trim units form one column over their own source: the
+  2.01 um fixed part at the foot, the two weight-2 units above it on one bottom
+  plate, and the weight-1 unit on top on its own. One metal-4 spine joins every
+  top plate and reaches the drain on a stack beside Ck. The column lies on a
+  vssa plate of metal 2 that screens it from the source.
+- The trim row lies above the source row, in its n-well: from the inside, the
+  inverters of bit 1 and bit 0, then the weight-1 and weight-2 switches. Each
+  inverter has its pfet in the row and its nfet above the well on one gate
+  poly, takes its trim line on metal 1 and drives its switch gate on local
+  interconnect. The weight-1 plate reaches its switch on metal 3, and the
+  weight-2 plate on metal 4 past the weight-1 unit, which turns its contact
+  inwards for that.
+- fp and fn stay on metal 3, away from every mirror input: from the bus to the
+  outer strips of both switches, and down the outer side of the units to the Ck
+  contact, with a metal-4 step over the nearer bus.
+- ck_trim0 and ck_trim1 run the whole row on metal 2 under the vdda track, so
+  vdda lies between them and vbp_sec. The screen plate ties to the top vssa
+  track and feeds the inverter nfets and a substrate tap beside them.
+- Each row end holds a dummy strip, a dummy mirror unit and a dummy source, all
+  terminals on their own supply. The switches and inverters have none, since
+  neither is matched: the switch sets a pole above 2 GHz and the inverters are
+  static.
 
 The sizes are one block of variables at the top of the script and must follow
 `ip/pecwin_section.spice` and `ip/pecwin_buffer.spice`. The connections of the
-fourteen sections (top, opposite phase, output, the trim lines of the weight-1
-and weight-2 switches, units) are one table, and rows 2k and 2k+1 form the group
-of comparator k. LVS reads `layout/pecwin_frontend.spice`, which includes the
-front end and its children. The drawing problems met on the way and their fixes
-are in doc/notes/frontend_layout_trim.md and the other frontend_layout notes.
+fourteen sections (top, opposite phase, output, the trim lines on the inputs of
+the inverters that drive the weight-1 and weight-2 switches, units) are one
+table, and rows 2k and 2k+1 form the group of comparator k. LVS reads
+`layout/pecwin_frontend.spice`, which includes the front end and its children.
+The drawing problems met on the way and their fixes are in
+doc/notes/frontend_layout_trim.md and the other frontend_layout notes.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
-| LVS | 172 devices and 22 ports match |
-| Size | 132.0 um by 62.0 um (8,181 um2) |
+| LVS | 228 devices and 22 ports match |
+| Size | 132.0 um by 63.2 um (8,342 um2) |
 
 Wiring capacitance of the extracted core (`signoff extract signoff/frontend.toml
-pecwin_frontend` on the script as committed; the previous core, before the trim,
-extracted the same way at commit a6cb772, in brackets):
+pecwin_frontend` on the script as committed). The first trim drawing, with nfet
+switches on the mirror input (commit 3cecf77), and the core before the trim
+(commit a6cb772), extracted the same way, are in brackets in that order:
 
 | Net | Total | Schematic estimate before the layout |
 |---|---|---|
-| fp, fn | 135 fF each (119 fF) | 45 fF (Cw_fp 30 fF, Cw_well 15 fF) |
-| sp0 to sp6, sn0 to sn6 | 8.6 to 9.4 fF (8.2 to 9.0 fF) | none inside the core |
-| Mirror inputs | 11.8 to 12.3 fF (11.4 to 11.8 fF) | none |
-| Opposite follower onto a mirror input | 0.74 fF (0.82 fF) | |
-| Same-phase follower onto a mirror input | 0.011 fF at most (under 0.01 fF) | |
-| Trim unit top plates, weight 1 and weight 2 | 1.0 and 1.9 fF | none |
-| Opposite follower onto a weight-1 and a weight-2 top plate | 0.31 and 0.73 fF | |
-| ck_trim0, ck_trim1 | 23 and 27 fF | |
+| fp, fn | 133 fF each (135 fF; 119 fF) | 45 fF (Cw_fp 30 fF, Cw_well 15 fF) |
+| sp0 to sp6, sn0 to sn6 | 8.8 to 9.6 fF (8.6 to 9.4 fF; 8.2 to 9.0 fF) | none inside the core |
+| Mirror inputs | 12.0 to 12.5 fF (11.8 to 12.3 fF; 11.4 to 11.8 fF) | none |
+| Opposite follower onto a mirror input | 0.70 fF at most (0.74 fF; 0.82 fF) | |
+| Same-phase follower onto a mirror input | 0.046 fF at most (0.011 fF; under 0.01 fF) | |
+| Unit bottom plates b0, b1 | 1.9 and 4.0 fF | none |
+| Opposite follower onto b0, b1 | 0.19 and 1.07 fF | |
+| b0, b1 onto the mirror input, beside the units | 0.27 and 0.70 fF | |
+| ck_trim0, ck_trim1 | 36 and 31 fF (23 and 27 fF) | |
 
 About 0.5 fF of the coupling from the opposite follower onto a mirror input lies
-between the plates of the kit's Ck cell itself, and the coupling onto the unit
-top plates adds about 12 and 14% to the two trim steps. The larger bottom plates
-of the four squares add 16 fF to each follower (doc/notes/frontend_layout_trim.md).
-The section-node and mirror-input loads are what moved the bandwidth most on
-extraction (doc/notes/frontend_extracted_bandwidth.md).
+between the plates of the kit's Ck cell itself. With a switch open, the
+opposite follower still reaches the mirror input through its coupling onto the
+open plate, in series with the unit, about 0.1 fF for weight 1 and 0.6 fF for
+weight 2 (doc/notes/frontend_layout_trim.md). The section-node and
+mirror-input loads are what moved the bandwidth most on extraction
+(doc/notes/frontend_extracted_bandwidth.md).
 
 ## Building and testing
 

@@ -12,10 +12,14 @@ set strip_end     0.247   ;# length that the kit adds to every strip
 set mirror_w      2.5
 set mirror_l      1.5
 set mirror_units  1       ;# input units; the output has twice as many
-set source_w      8.0
+set source_w      8.0     ;# pfet_01v8_lvt
 set source_l      4.0
-set ck_w          2.3 
-set ck_l          2.3 
+set ck_w          2.01    ;# fixed part of Ck, square
+set cu_w          1.0     ;# trim unit, square, at the capm.1 minimum
+set switch_w      {0.7 1.4}   ;# pfet_01v8_lvt trim switches of weight 1 and 2
+set switch_l      0.35
+set inverter_w    0.42
+set inverter_l    0.15
 set follower_w    120
 set follower_l    0.42
 set follower_nf   24
@@ -24,22 +28,24 @@ set load_l        0.35
 set load_nf       32
 
 # SECTIONS
-# Rows 2k and 2k+1 form the common-centroid group of comparator k.
+# Rows 2k and 2k+1 form the common-centroid group of comparator k. trim0 and
+# trim1 are the lines on the inputs of the inverters that drive the weight-1
+# and weight-2 switches.
 set sections {
-    sp0  fp fn  sp0  1
-    sn0  fn fp  sn0  7
-    sp1  fp fn  sp1  2
-    sn1  fn fp  sn1  6
-    sp2  fp fn  sp2  3
-    sn2  fn fp  sn2  5
-    sp3  fp fn  sp3  4
-    sn3  fn fp  sn3  4
-    sp4  fp fn  sp4  5
-    sn4  fn fp  sn4  3
-    sp5  fp fn  sp5  6
-    sn5  fn fp  sn5  2
-    sp6  fp fn  sp6  7
-    sn6  fn fp  sn6  1
+    sp0  fp fn  sp0  ck_trim0 ck_trim1  1
+    sn0  fn fp  sn0  ck_trim0 ck_trim1  7
+    sp1  fp fn  sp1  ck_trim0 ck_trim1  2
+    sn1  fn fp  sn1  ck_trim0 ck_trim1  6
+    sp2  fp fn  sp2  ck_trim0 ck_trim1  3
+    sn2  fn fp  sn2  ck_trim0 ck_trim1  5
+    sp3  fp fn  sp3  ck_trim0 ck_trim1  4
+    sn3  fn fp  sn3  ck_trim0 ck_trim1  4
+    sp4  fp fn  sp4  ck_trim0 ck_trim1  5
+    sn4  fn fp  sn4  ck_trim0 ck_trim1  3
+    sp5  fp fn  sp5  ck_trim0 ck_trim1  6
+    sn5  fn fp  sn5  ck_trim0 ck_trim1  2
+    sp6  fp fn  sp6  ck_trim0 ck_trim1  7
+    sn6  fn fp  sn6  ck_trim0 ck_trim1  1
 }
 
 # DRAWING HELPERS
@@ -75,13 +81,14 @@ proc via {kind x y} {
 }
 
 # Vias from one metal up to another, all at one point
-proc stack {x y from to} {
+proc stack {x y from to {pad 0.5}} {
     set levels {li m1 m2 m3 m4}
     set cuts {mcon via1 via2 via3}
     for {set i [lsearch $levels $from]} {$i < [lsearch $levels $to]} {incr i} {
         via [lindex $cuts $i] $x $y
         if {[lindex $levels $i] eq "m3"} {
-            rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+            set half [expr {$pad / 2}]
+            rect m3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
         }
     }
 }
@@ -126,21 +133,57 @@ lassign [probe metal1 [expr {$mirror_l / 2}] -20 20 20] unit_strip0 unit_bottom 
 set unit_strip [expr {($unit_strip0 + $unit_strip1) / 2}]
 lassign [probe metal1 -0.05 [expr {$unit_top + 0.01}] 0.05 [expr {$unit_top + 1}]] - unit_pad0 - unit_pad1
 
-device pecwin_source sky130_fd_pr__pfet_01v8 [list w $source_w l $source_l nf 1 botc 0]
+device pecwin_source sky130_fd_pr__pfet_01v8_lvt [list w $source_w l $source_l nf 1 botc 0]
 lassign [probe metal1 [expr {$source_l / 2}] -20 20 20] source_strip0 source_bottom source_strip1 source_top
 set source_strip [expr {($source_strip0 + $source_strip1) / 2}]
 lassign [probe metal1 -0.05 [expr {$source_top + 0.01}] 0.05 [expr {$source_top + 1}]] - source_pad0 - source_pad1
 lassign [probe nsubdiffcont -0.05 $source_pad1 0.05 20] - source_ring0 - source_ring1
 lassign [probe nwell -20 -20 20 20] source_well_left source_well_bottom - source_well_top
 
-device pecwin_ck sky130_fd_pr__cap_mim_m3_1 [list w $ck_w l $ck_l]
-lassign [probe mimcap -20 -20 20 20] cap0 cap1 cap2 cap3
-set ck_center [expr {($cap0 + $cap2) / 2}]
-lassign [probe metal3 -20 -20 20 20] - plate1 plate2 plate3
-lassign [probe metal4 $cap0 $cap1 $cap2 $cap3] - top_plate0 - -
+# Ck and its trim unit. The generator's _draw procedure takes the 1 um square,
+# which its dialog (wmin 2) would refuse. As drawn, the bottom-plate contact
+# lies to the right of the plate; tab is how far the bottom plate reaches past
+# capm on that side, and tab4 where the contact's metal 4 ends.
+foreach {cell w} [list pecwin_ck $ck_w pecwin_cu $cu_w] {
+    device $cell sky130_fd_pr__cap_mim_m3_1 [list w $w l $w]
+    lassign [probe mimcap -20 -20 20 20] left bottom right top
+    lassign [probe metal3 -20 -20 20 20] - - plate_right -
+    lassign [probe metal4 $left $bottom $right $top] plate4_left
+    lassign [probe metal4 [expr {$right + 0.01}] -20 20 20] - - tab4_right
+    dict set cap_cells $cell [dict create left $left right $right tab [expr {$plate_right - $right}] \
+        inset [expr {$plate4_left - $left}] tab4 [expr {$tab4_right - $right}]]
+}
+
+# Trim switches and inverters. Each transistor is placed by the bottom edge
+# of its diffusion; strip is the offset of its source and drain strips and
+# gate the height of its gate contact above that edge. The switches and the
+# nfets take their gate contact on top, and the inverter pfets take none:
+# their gate poly runs up into the nfet above.
+foreach {cell generator w l contact} [list \
+        pecwin_switch0 sky130_fd_pr__pfet_01v8_lvt [lindex $switch_w 0] $switch_l 1 \
+        pecwin_switch1 sky130_fd_pr__pfet_01v8_lvt [lindex $switch_w 1] $switch_l 1 \
+        pecwin_inverter_p sky130_fd_pr__pfet_01v8 $inverter_w $inverter_l 0 \
+        pecwin_inverter_n sky130_fd_pr__nfet_01v8 $inverter_w $inverter_l 1] {
+    device $cell $generator [list w $w l $l nf 1 guard 0 topc $contact botc 0]
+    set diff [expr {[string match *nfet* $generator] ? "ndiff" : "pdiff"}]
+    lassign [probe $diff -5 -5 5 5] diff_left diff_bottom - diff_top
+    set middle [expr {($diff_bottom + $diff_top) / 2}]
+    lassign [probe metal1 -5 [expr {$middle - 0.01}] 5 [expr {$middle + 0.01}]] strip0
+    lassign [probe poly -0.01 -5 0.01 5] - poly_bottom - poly_top
+    lassign [probe nwell -5 -5 5 5] - - - well
+    set data [dict create bottom $diff_bottom height [expr {$diff_top - $diff_bottom}] \
+        half [expr {-$diff_left}] strip [expr {-$strip0 - 0.115}] \
+        poly_bottom [expr {$poly_bottom - $diff_bottom}] poly_top [expr {$poly_top - $diff_bottom}] \
+        well [expr {[llength $well] ? $well - $diff_bottom : 0}]]
+    if {$contact} {
+        lassign [probe metal1 -0.01 [expr {$diff_top + 0.01}] 0.01 5] - pad0 - pad1
+        dict set data gate [expr {($pad0 + $pad1) / 2 - $diff_bottom}]
+    }
+    dict set transistor_cells $cell $data
+}
 
 set strip_cells {}
-foreach {name top opp out units} $sections {
+foreach {name top opp out trim0 trim1 units} $sections {
     dict set strip_cells $units {}
 }
 set dummy_units [lindex [lsort -integer [dict keys $strip_cells]] end]
@@ -177,12 +220,11 @@ load pecwin_frontend -silent
 # FLOORPLAN
 # Every group has the same width, so strips, mirror units and sources each
 # sit on one even pitch along the whole row, with their own rings apart.
-set group_count [expr {[llength $sections] / 10}]
+set group_count [expr {[llength $sections] / 14}]
 set lane_offset 0.55    ;# output lanes either side of the group centre
 set unit_count [expr {6 * $mirror_units}]
 set group_width [expr {max($unit_count * ($unit_diff2 - $unit_diff0 + 0.5), \
-    2 * (-2 * $source_well_left + 0.3), 4 * (-2 * $strip_well_left + 0.3), \
-    4 * (($cap2 - $cap0) / 2 + 1.34 + $lane_offset + 0.15))}]
+    2 * (-2 * $source_well_left + 0.3), 4 * (-2 * $strip_well_left + 0.3))}]
 set group_width [expr {ceil($group_width * 10) / 10.0}]
 set unit_pitch [expr {$group_width / $unit_count}]
 set strip_pitch [expr {$group_width / 4}]
@@ -194,8 +236,9 @@ proc group_x {g} {
 set row_left [expr {[group_x 0] - $group_width / 2}]
 set row_right [expr {-$row_left}]
 
-# Bands from the bottom: mirror row, mirror-input channel, sources with Ck
-# over them, supply tracks, buses, strips, followers.
+# Bands from the bottom: mirror row, mirror-input channel, sources with Ck and
+# its units over them, the trim row of switches and inverters, trim and supply
+# tracks, buses, strips, followers.
 set track 0.36
 set rail [expr {$unit_diff1 - 0.6}]
 set out_y [dict create A [expr {$unit_top - 0.4}] B [expr {$unit_bottom + 0.4}]]
@@ -204,10 +247,20 @@ for {set i 0} {$i < 5} {incr i} {
     lappend channel [expr {$unit_pad1 + 0.7 + $i * 0.9}]   ;# 0.54 um between tracks
 }
 set mi_y [dict create A [lindex $channel 1] B [lindex $channel 3]]
-# The mirror-input stack at the drain jog keeps its metal 3 1.34 um from capm.
 set drain_jog [expr {[lindex $channel 4] + 0.6}]
-set source_y [expr {max($drain_jog + 0.1 - $source_well_bottom, $drain_jog + 1.6 - $cap1)}]
-set vdda_y [expr {$source_y + $source_well_top + 0.6}]
+set source_y [expr {$drain_jog + 0.1 - $source_well_bottom}]
+set ring_y [expr {$source_y + ($source_ring0 + $source_ring1) / 2}]
+
+# The trim row starts 0.28 um over the tap of the source rings, in the same
+# n-well, and its nfets sit above the well, which covers the switches' own.
+set row_y [expr {$source_y + $source_well_top + 0.1}]
+set well_top [expr {$row_y + max([dict get $transistor_cells pecwin_switch0 well], \
+    [dict get $transistor_cells pecwin_switch1 well])}]
+set nfet_y [expr {$well_top + 0.42}]
+set vssa_y [expr {$nfet_y + $inverter_w / 2}]
+set trim_y [dict create ck_trim1 [expr {$nfet_y + $inverter_w + 0.38}]]
+dict set trim_y ck_trim0 [expr {[dict get $trim_y ck_trim1] + 0.7}]
+set vdda_y [expr {[dict get $trim_y ck_trim0] + 0.7}]   ;# between the trim lines and vbp_sec
 set vbp_y [expr {$vdda_y + 0.7}]
 set jog_y [expr {$vbp_y + 0.9}]
 set bus_width 0.6
@@ -306,9 +359,57 @@ for {set g 0} {$g < $group_count} {incr g} {
     }
 }
 
-# SOURCES AND CK
-# Ck sits over its own source, on a vssa plate of metal 2 that screens the
-# source drain (the mirror input) from the Ck bottom plate.
+# SOURCES, CK AND TRIM
+# x is measured from the group centre in the frame of section B, on the right;
+# section A is its mirror image. The source has its drain, the mirror input, on
+# the inner side, and the drain steps aside to a gap between mirror units on
+# its way down to the channel. Ck and its units form one column over the
+# source, Ck at the bottom, every top plate on one metal-4 spine that reaches
+# the drain beside Ck. The trim row above the source holds both inverters on
+# the inner side and both switches on the outer side, so the unit bottom
+# plates reach their switches from below and fp or fn from above.
+set drain_x [expr {$source_offset - $source_strip}]
+set limit [expr {$group_width / 2 / $unit_pitch - 1}]
+set gap_x [expr {$unit_pitch * max(-$limit, min($limit, round($drain_x / $unit_pitch)))}]
+
+# Plates of different nets keep capm 1.55 um apart, for capm.11 (1.34 um from
+# the other plate's metal 3, which reaches 0.2 um past its capm) and capm.2b.
+set column_x [expr {$drain_x + 0.25 + 1.4}]   ;# inner capm edge, clear of the drain stack
+set plate_gap 0.84                             ;# capm.2a, one bottom plate
+set net_gap 1.55
+set column_top [expr {$row_y - 1.1}]
+set column_y [expr {$column_top - $ck_w - 3 * $cu_w - 2 * $net_gap - $plate_gap}]
+set ck_y [expr {$column_y + $ck_w / 2}]
+set unit_y [dict create u1b [expr {$column_y + $ck_w + $net_gap + $cu_w / 2}]]
+dict set unit_y u1a [expr {[dict get $unit_y u1b] + $cu_w + $plate_gap}]
+dict set unit_y u0 [expr {[dict get $unit_y u1a] + $cu_w + $net_gap}]
+set u0_x [expr {$column_x - 0.2}]   ;# capm.11 to the weight-2 stack above
+set shield_x [expr {$source_offset + $source_strip - 0.3}]
+if {$ck_y < $source_y + $source_bottom + 0.15} {
+    error "the drain stack beside Ck falls below the source"
+}
+
+# Trim row: inverters 1 and 0 from the inside, then switches 0 and 1. The
+# weight-1 unit turns its contact inwards, so the weight-2 contact runs
+# straight up past it on metal 4 to switch 1, and fp or fn comes down the
+# outer side of the units to the Ck contact on metal 3, 1.8 um from the
+# other follower's in the next group.
+set inverter_x {3.2 2.2}
+set plate_y [expr {$row_y - 0.3}]   ;# stacks down to the unit bottom plates
+set weight2_x [expr {$column_x + $cu_w + [dict get $cap_cells pecwin_cu tab4] - 0.23}]
+set switch1 [dict get $transistor_cells pecwin_switch1]
+set switch0 [dict get $transistor_cells pecwin_switch0]
+set switch_x [list [expr {$weight2_x + [dict get $switch1 strip] - [dict get $switch1 half] - 0.27 \
+    - [dict get $switch0 half]}] [expr {$weight2_x + [dict get $switch1 strip]}]]
+set drop_x [expr {$column_x + $cu_w + [dict get $cap_cells pecwin_cu tab] + 0.55}]
+set feed_x [expr {[lindex $switch_x 0] + [dict get $switch0 strip]}]
+set supply_x [expr {$group_width / 2 - 0.45}]   ;# vdda of the source, on metal 1
+set tap_x [expr {[lindex $inverter_x 1] - 1.0}]
+if {$drop_x - 0.25 < $weight2_x + 0.55
+        || [lindex $switch_x 1] + [dict get $switch1 half] > $supply_x - 0.5} {
+    error "the trim switches do not fit the group"
+}
+
 proc bus_feed {x y_from net} {
     global bus_y bus_width jumper_y
     set y [dict get $bus_y $net]
@@ -322,70 +423,159 @@ proc bus_feed {x y_from net} {
     }
 }
 
-# Source with its ring, source and gate wired up; returns the drain x
+# Source with its ring, source and gate wired up; returns the drain x. The
+# source strip and the ring reach the vdda track on metal 1 past the outer
+# side of the trim row.
 proc source_unit {xc s gate_y} {
-    global source_y source_strip source_top source_pad0 source_ring0 source_ring1 vdda_y
+    global source_y source_strip source_top source_pad0 ring_y vdda_y source_offset supply_x
     place pecwin_source $xc $source_y
     set source [expr {$xc - $s * $source_strip}]
-    set ring [expr {$xc - $s * 0.6 * $source_strip}]
-    set ring_y [expr {$source_y + ($source_ring0 + $source_ring1) / 2}]
+    set supply [expr {$xc - $s * ($supply_x - $source_offset)}]
+    set top [expr {$source_y + $source_top}]
+    rect m1 [expr {$source + $s * 0.115}] [expr {$top - 0.23}] [expr {$supply - $s * 0.13}] $top
+    wire m1 0.26 $supply [expr {$top - 0.23}] $supply $vdda_y
+    via via1 $supply $vdda_y
+    set ring [expr {$source - $s * 0.4}]
     via mcon $ring $ring_y
-    wire m1 0.26 $ring $ring_y $ring $vdda_y
-    via via1 $ring $vdda_y
-    via via1 $source [expr {$source_y + $source_top - 0.25}]
-    wire m2 0.26 $source [expr {$source_y + $source_top - 0.25}] $source $vdda_y
+    rect m1 $ring [expr {$ring_y - 0.115}] $supply [expr {$ring_y + 0.115}]
     wire m1 0.26 $xc [expr {$source_y + $source_pad0}] $xc $gate_y
     via via1 $xc $gate_y
     expr {$xc + $s * $source_strip}
 }
 
-proc section_source {xg side opp} {
-    global source_y source_offset source_top source_bottom drain_jog vbp_y mi_y unit_pitch
-    global group_width channel ck_center plate1 plate2 plate3 top_plate0 source_strip
-    set s [expr {$side eq "A" ? -1 : 1}]
-    set xc [expr {$xg + $s * $source_offset}]
-    set drain [source_unit $xc $s $vbp_y]
+proc transistor {cell x y orient} {
+    global transistor_cells
+    place $cell $x [expr {$y - [dict get $transistor_cells $cell bottom]}] $orient
+    dict get $transistor_cells $cell
+}
 
-    # Drain to the mirror-input track, stepping aside to a gap between units
-    set limit [expr {$group_width / 2 / $unit_pitch - 1}]
-    set gap [expr {$xg + $unit_pitch * max(-$limit, min($limit, round(($drain - $xg) / $unit_pitch)))}]
-    set mi [dict get $mi_y $side]
+proc section {xg side opp trims} {
+    global source_offset source_y source_bottom vbp_y mi_y drain_jog gap_x
+    global cap_cells column_x column_top ck_w cu_w ck_y unit_y u0_x shield_x channel
+    global transistor_cells inverter_x switch_x row_y plate_y nfet_y vssa_y ring_y trim_y
+    global drop_x feed_x tap_x
+    set s [expr {$side eq "A" ? -1 : 1}]
+    set orient [expr {$s > 0 ? 0 : "h"}]
+    set drain [source_unit [expr {$xg + $s * $source_offset}] [expr {-$s}] $vbp_y]
+
+    # Mirror input: drain, jog, gap, channel track
+    set gap [expr {$xg + $s * $gap_x}]
     wire m1 0.23 $drain [expr {$source_y + $source_bottom + 0.1}] $drain $drain_jog
     wire m1 0.26 $drain $drain_jog $gap $drain_jog
-    wire m1 0.26 $gap $drain_jog $gap $mi
-    via via1 $gap $mi
+    wire m1 0.26 $gap $drain_jog $gap [dict get $mi_y $side]
+    via via1 $gap [dict get $mi_y $side]
 
-    # Ck, shield and mirror-input stack
-    place pecwin_ck [expr {$xc - $s * $ck_center}] $source_y [expr {$s > 0 ? 0 : "h"}]
-    set outer [expr {$xc + $s * ($plate2 - $ck_center + 0.2)}]
-    set inner [expr {$xc - $s * ($source_strip - 0.33)}]
-    rect m2 $outer [expr {$source_y + $plate1 - 0.2}] $inner [expr {$source_y + $plate3 + 0.2}]
-    wire m2 0.3 $xc [expr {$source_y + $plate1 - 0.2}] $xc [lindex $channel 4]
-    stack $drain $drain_jog m1 m4
-    rect m4 $drain [expr {$drain_jog - 0.2}] [expr {$xc + $s * 0.2}] [expr {$drain_jog + 0.2}]
-    rect m4 [expr {$xc - 0.2}] [expr {$drain_jog - 0.2}] [expr {$xc + 0.2}] \
-        [expr {$source_y + $top_plate0 + 0.3}]
-    bus_feed $xc [expr {$source_y + $plate3 - 0.1}] $opp
+    # Ck and the weight-2 pair with their bottom-plate contacts outwards, on
+    # separate plates, and the weight-1 unit with its contact inwards
+    foreach {cell y} [list pecwin_ck $ck_y pecwin_cu [dict get $unit_y u1b] \
+            pecwin_cu [dict get $unit_y u1a]] {
+        place $cell [expr {$xg + $s * ($column_x - [dict get $cap_cells $cell left])}] $y $orient
+    }
+    place pecwin_cu [expr {$xg + $s * ($u0_x + [dict get $cap_cells pecwin_cu right])}] \
+        [dict get $unit_y u0] [expr {$s > 0 ? "h" : 0}]
+    rect m3 [expr {$xg + $s * ($column_x - 0.2)}] [dict get $unit_y u1b] \
+        [expr {$xg + $s * ($column_x + $cu_w + [dict get $cap_cells pecwin_cu tab])}] [dict get $unit_y u1a]
+
+    # Top plates: one spine from Ck to the weight-1 unit, Ck to the drain
+    set inset [dict get $cap_cells pecwin_cu inset]
+    wire m4 0.3 [expr {$xg + $s * ($column_x + $inset + 0.15)}] $ck_y \
+        [expr {$xg + $s * ($column_x + $inset + 0.15)}] [dict get $unit_y u0]
+    rect m4 $drain [expr {$ck_y - 0.2}] [expr {$xg + $s * ($column_x + $ck_w / 2)}] [expr {$ck_y + 0.2}]
+    stack $drain $ck_y m1 m4
+
+    # vssa plate of metal 2 under the column, screening it from the source,
+    # down onto the top channel track and up to the inverter nfets
+    set inner [expr {$xg + $s * ($column_x - 0.4)}]
+    rect m2 $inner [lindex $channel 4] [expr {$xg + $s * $shield_x}] [expr {$column_top + 0.4}]
+    rect m2 $inner [expr {$column_top + 0.4}] [expr {$xg + $s * $column_x}] [expr {$nfet_y + 0.4}]
+
+    # Switches: bottom plate on the inner strip from below, fp or fn on the
+    # outer strip from above
+    foreach bit {0 1} {
+        set x [expr {$xg + $s * [lindex $switch_x $bit]}]
+        set cell [transistor pecwin_switch$bit $x $row_y $orient]
+        set plate [expr {$x - $s * [dict get $cell strip]}]
+        set outer [expr {$x + $s * [dict get $cell strip]}]
+        wire m1 0.23 $plate [expr {$plate_y - 0.13}] $plate [expr {$row_y + 0.1}]
+        lappend plates $plate
+        lappend opps [list $outer [expr {$row_y + [dict get $cell height] - 0.13}]]
+        set gate [expr {$row_y + [dict get $cell gate]}]
+        rect m1 [expr {$x - 0.155}] [expr {$gate - 0.115}] [expr {$x + 0.155}] [expr {$gate + 0.3}]
+        lappend gates [list $x $gate]
+    }
+    set x [lindex $plates 0]
+    rect m3 [expr {$xg + $s * ($u0_x + $cu_w)}] [dict get $unit_y u0] [expr {$x + $s * 0.25}] $plate_y
+    stack $x $plate_y m1 m3
+    set x [lindex $plates 1]
+    wire m4 0.46 $x [dict get $unit_y u1a] $x $plate_y
+    stack $x $plate_y m1 m4
+
+    lassign [lindex $opps 0] x0 y0
+    lassign [lindex $opps 1] x1 y1
+    stack $x0 $y0 m1 m3
+    stack $x1 $y1 m1 m3
+    set drop [expr {$xg + $s * $drop_x}]
+    wire m3 0.5 $drop $ck_y $drop [expr {$y1 + 0.25}]
+    rect m3 $x0 [expr {$y0 - 0.25}] [expr {$drop + $s * 0.25}] [expr {$y0 + 0.25}]
+    rect m3 [expr {$x1 - $s * 0.25}] $y0 [expr {$drop + $s * 0.25}] $y1
+    bus_feed [expr {$xg + $s * $feed_x}] $y0 $opp
+
+    # Inverters: pfet on the row, nfet above the well, one gate poly; the
+    # output reaches its switch gate on local interconnect
+    foreach bit {0 1} net $trims {
+        set x [expr {$xg + $s * [lindex $inverter_x $bit]}]
+        set p [transistor pecwin_inverter_p $x $row_y $orient]
+        set n [transistor pecwin_inverter_n $x $nfet_y $orient]
+        rect poly [expr {$x - 0.075}] [expr {$row_y + [dict get $p poly_top] - 0.01}] \
+            [expr {$x + 0.075}] [expr {$nfet_y + [dict get $n poly_bottom] + 0.01}]
+        set supply [expr {$x - $s * [dict get $p strip]}]
+        set output [expr {$x + $s * [dict get $p strip]}]
+        wire m1 0.23 $supply $ring_y $supply [expr {$row_y + 0.2}]
+        via mcon $supply $ring_y
+        via via1 $supply $vssa_y
+        wire m1 0.23 $output [expr {$row_y + 0.2}] $output [expr {$nfet_y + 0.2}]
+        lassign [lindex $gates $bit] gate gate_y
+        via mcon $output $gate_y
+        wire li 0.17 $output $gate_y $gate $gate_y
+        wire m1 0.26 $x [expr {$nfet_y + [dict get $n gate]}] $x [dict get $trim_y $net]
+        via via1 $x [dict get $trim_y $net]
+    }
+
+    # vssa to both nfet sources and a substrate tap beside them
+    set tap [expr {$xg + $s * $tap_x}]
+    wire m2 0.26 $tap $vssa_y [expr {$xg + $s * $column_x}] $vssa_y
+    area [expr {$tap - 0.085}] [expr {$vssa_y - 0.21}] [expr {$tap + 0.085}] [expr {$vssa_y + 0.21}]
+    sky130::subconn_draw
+    sky130::mcon_draw
+    via via1 $tap $vssa_y
 }
 
 set group 0
-foreach {name top opp out units} $sections {
-    section_source [group_x [expr {$group / 2}]] [expr {$group % 2 ? "B" : "A"}] $opp
+foreach {name top opp out trim0 trim1 units} $sections {
+    section [group_x [expr {$group / 2}]] [expr {$group % 2 ? "B" : "A"}] $opp [list $trim0 $trim1]
     incr group
 }
 
-# Dummy sources, all terminals on vdda
-foreach {xc s} [list [expr {$row_left - $source_offset}] 1 [expr {$row_right + $source_offset}] -1] {
-    set drain [source_unit $xc $s $vdda_y]
-    via via1 $drain [expr {$source_y + $source_top - 0.25}]
-    wire m2 0.26 $drain [expr {$source_y + $source_top - 0.25}] $drain $vdda_y
+# Row ends: a dummy source with all terminals on vdda, where the B section of
+# the group beyond the left end and the A section beyond the right end would be
+foreach {xg s} [list [group_x -1] 1 [group_x $group_count] -1] {
+    set xc [expr {$xg + $s * $source_offset}]
+    set drain [source_unit $xc [expr {-$s}] $vdda_y]
+    set top [expr {$source_y + $source_top}]
+    set up [expr {$drain - $s * 0.6}]
+    rect m1 [expr {$drain + $s * 0.115}] [expr {$top - 0.23}] [expr {$up + $s * 0.13}] $top
+    wire m1 0.26 $up [expr {$top - 0.23}] $up $vdda_y
+    via via1 $up $vdda_y
 }
 rect nwell [expr {$row_left - $source_offset}] [expr {$source_y + $source_well_bottom}] \
-    [expr {$row_right + $source_offset}] [expr {$source_y + $source_well_top}]
+    [expr {$row_right + $source_offset}] $well_top
 
 # SUPPLY TRACKS AND BUSES
 wire m2 $track $vdda_left $vdda_y [expr {-$vdda_left}] $vdda_y
 wire m2 $track $strap_left $vbp_y [expr {-$strap_left}] $vbp_y
+dict for {net y} $trim_y {
+    wire m2 $track $strap_left $y [expr {-$strap_left}] $y
+}
 foreach net {fp fn} {
     wire m3 $bus_width [expr {$row_left - $strip_pitch}] [dict get $bus_y $net] \
         [expr {$row_right + $strip_pitch}] [dict get $bus_y $net]
@@ -404,7 +594,7 @@ proc strip {x units} {
 }
 
 set group 0
-foreach {name top opp out units} $sections {
+foreach {name top opp out trim0 trim1 units} $sections {
     set g [expr {$group / 2}]
     set side [expr {$group % 2 ? "B" : "A"}]
     set xg [group_x $g]
@@ -525,6 +715,9 @@ foreach s {-1 1} {
 net_label vssa m2 [expr {$strap_left + 1.0}] [lindex $channel 0]
 net_label vdda m2 [expr {$vdda_left + 1.0}] $vdda_y
 net_label vbp_sec m2 $strap_left $vbp_y
+dict for {net y} $trim_y {
+    net_label $net m2 $strap_left $y
+}
 
 select top cell
 puts "pecwin_frontend: group pitch $group_width um, [expr {[box width] / 200.0}] um by [expr {[box height] / 200.0}] um"

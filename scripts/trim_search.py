@@ -9,9 +9,11 @@ import numpy as np
 import frontend_ac as ac
 from ngspice_batch import TRIM_CODES, MeasureError, signoff_paths
 
-# One target for every corner. Each code adds one MIM unit, so the g step is 0.08
-# at ff_cold and 0.18 at ss_hot, and 0.58 lies within 0.08 of a code at both ends.
-G_TARGET = 0.51
+# One target for every corner. Each code adds one MIM unit, a g step of 0.11 at
+# ff_cold to 0.20 at ss_cold on the drawn core, so only targets from 0.48 to 0.57
+# lie within 0.08 of a code at every corner. A target near 0.65 would take code 3
+# at ff_cold, which peaks 0.82 dB.
+G_TARGET = 0.52
 G_TOLERANCE = 0.08
 
 

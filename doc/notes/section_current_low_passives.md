@@ -2,39 +2,37 @@
 
 ## What failed
 
-At ss, 1.62 V, -40 C with low passives (a crossing outside CI, doc/crossings.rst) every section current falls short, so the LSB shrinks. In the first cut the outer transitions of adc_ramp fell at ±65.0 mV.
+At ss, 1.62 V, -40 C with low passives (a crossing outside CI, doc/crossings.rst) every section current fell short, so the LSB shrank. In the first cut the outer transitions of adc_ramp fell at ±65.0 mV, and after the bias nfets were widened from 4 to 16 um they still fell at ±70.4 mV. At the locked ss_cold corner they fell at ±73.1 mV.
 
 ## Cause
 
-The tracking reference gives its largest current there, 12.2 uA, and the section-source diode XMpsec (w 8 um, l 4 um) drops about 1.5 V, so vbp_sec sits near 0.11 V. The nfet XMnsec that sinks the diode current copies the reference diode XMnref. In the first cut (w 4 um, l 2 um) it left saturation at vbp_sec = 0.127 V and the section current was 11.5% short.
-
-## What was done
-
-XMnref, XMnsec and XMnbuf were widened to 16 um at l 2 um, which lowers the Vdsat of XMnsec to 0.087 V there. buffer_dc now prints sec_bias_margin_v, vbp_sec less that Vdsat. `make crossings` at commit 889e0a8 reads:
-
-| Corner | sec_bias_v | sec_bias_margin_v | Outer transitions, adc_ramp | Source trip of comparator 0, comparator_delay |
-|---|---|---|---|---|
-| ss, 1.62 V, -40 C, low passives | 0.114 V | 0.028 V | -70.39, +70.44 mV | -70.28 mV |
-| tt, 1.8 V, 27 C, high passives | 0.412 V | 0.315 V | -75.81, +75.86 mV | -75.94 mV |
-
-buffer_dc is on the schematic, and adc_ramp and comparator_delay on the extracted front end with the schematic bias. The margin is positive, so XMnsec is saturated, but the section current is still short.
-
-## Why it is still short
-
-A transient operating point by hand (buffer_dc's schematic deck at zero input, 300 ns, read at the end) splits the loss along the bias chain. The section current is the two output units of sn0.
-
-| Corner | ibias | XMnsec | XMnsec Vds (reference diode) | XMnsec Vdsat | Section current | Short of twice ibias | One unit at the section nodes |
-|---|---|---|---|---|---|---|---|
-| tt | 10.00 uA | 9.75 uA | 0.388 V (0.641 V) | 0.102 V | 19.71 uA | 1.4% | 11.52 mV |
-| ss_cold (locked) | 9.11 uA | 8.40 uA | 0.158 V (0.692 V) | 0.077 V | 17.15 uA | 5.9% | 11.00 mV |
-| ss, 1.62 V, -40 C, low passives | 12.17 uA | 10.86 uA | 0.114 V (0.707 V) | 0.087 V | 22.11 uA | 9.2% | 10.62 mV |
-
-XMnsec is saturated but works 0.59 V below the drain of the reference diode, and just above its Vdsat its current still falls steeply with Vds, so it sinks 10.7% less than the reference. The section source then copies XMpsec within 0.5%, and the 1:2 mirror adds back 2.3% because its outputs sit higher than its input. The same loss, smaller, moves the locked ss_cold thresholds to ±73.1 mV in adc_ramp.
-
-## Effect
-
-The converter keeps all eight codes in order and no judged row fails. The thresholds shrink by 7 to 8% at this crossing (one LSB of about 23.5 mV) and by about 5% at ss_cold, where comparator 0 trips at -72.2 mV at the source against -75.9 mV at tt (comparator_offset, nominal, doc/crossings.rst under R4). This is a gain error of the LSB, not a DNL error.
+The nfet XMnsec that sinks the section-source diode current copied the reference diode XMnref, but its drain was vbp_sec, the gate of the pfet diode above it. That diode (pfet_01v8, w 8 um, l 4 um) needed 1.52 V of Vsg at 12 uA with slow transistors at -40 C, so vbp_sec sat near 0.11 V while the reference diode's drain was at 0.71 V. Just above its Vdsat the copy's current still fell steeply with Vds, and it sank 10.7% less than the reference. The 1:2 mirror gave back 2.3% because its outputs sit higher than its input.
 
 ## Fix
 
-Not mended yet. XMnsec must sink the reference current at its own drain voltage, for example with the reference diode and XMnsec both cascoded, or with vbp_sec raised by a wider XMpsec and every section source widened alike. The case stays in signoff/pending as crossing_section_current.
+- Every nfet copy of ibias (XMnsec, XMnbuf) and the reference itself are self-cascoded pairs: the lower device (w 16 l 2) under one four times as wide (w 64 l 2), gates together. The lower device of the reference works at 60 to 90 mV, and so does the lower device of each copy whatever its output does, as long as the upper one stays saturated (vbp_sec above about 0.2 V).
+- The section-source diode, every section source and the preamplifier tail copy became pfet_01v8_lvt at the same size. The diode then needs 1.08 V at ss and -40 C, so vbp_sec sits at 0.54 V at the worst crossing, and 0.88 V at tt.
+- The section current at tt rose from 19.7 to 20.45 uA (ratio to twice ibias 1.021 to 1.024 against 0.986 to 0.989), so Ru went from 585 to 564 Ohm to keep Ru I at 12.5 mV times Af.
+
+buffer_dc prints the ratio of each section's current (both mirror outputs) to twice ibias at zero input and the drift of the worst of the fourteen sections from its tt ratio (section_current_drift_pct), which the project row section_current_drift holds at 2% at every locked corner. The tt ratios, one for each unit count, are written in the bench.
+
+## Figures
+
+buffer_dc on the schematic, before the fix at commit a6cb772 with the drift print added (its tt ratios 0.98914 to 0.98557), and after it (tt ratios 1.0243 to 1.0206). The crossings come from `make crossings`, the locked corners from `signoff sim signoff/pecwin.toml buffer_dc`.
+
+| Corner | Lowest ratio before | Drift before | Lowest ratio after | Drift after |
+|---|---|---|---|---|
+| tt | 0.9856 | 0.00% | 1.0206 | 0.00% |
+| ss_cold | 0.9408 | 4.54% | 1.0139 | 0.66% |
+| ss_hot | 0.9793 | 0.63% | 1.0144 | 0.63% |
+| ff_cold | 0.9923 | 0.68% | 1.0277 | 0.72% |
+| ff_hot_low | 0.9683 | 1.75% | 1.0103 | 1.01% |
+| ff_hot_high | 0.9787 | 0.70% | 1.0157 | 0.48% |
+| tt_hot_high | 0.9792 | 0.65% | 1.0151 | 0.54% |
+| tt_high | 0.9890 | 0.37% | 1.0230 | 0.25% |
+| ss_cold_low | 0.9085 | 7.84% | 1.0084 | 1.21% |
+| ss_hot_low | 0.9668 | 1.95% | 1.0088 | 1.20% |
+
+What remains is mostly the 1:2 mirror, whose outputs sit 0.2 to 0.55 V above its input depending on the corner, and the pfet copy of the diode, within 0.6%.
+
+The outer transitions of adc_ramp before the fix, extracted front end, 200 MS/s: ±73.1 mV at ss_cold and ±70.4 mV at the ss, -40 C, low-passives crossing (the ramp reads them to one 2.7 mV step).

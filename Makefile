@@ -11,7 +11,7 @@ CORES ?= 2
 # job for every 5 GB of free memory and never more than the cores.
 SIGNOFF_JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ { jobs = int($$2 / 5e6); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
-.PHONY: all encoder layout layout-png ramp fixed-ibias crossings linearity plots unit test clean
+.PHONY: all encoder layout layout-png ramp fixed-ibias crossings trim-map linearity plots unit test clean
 
 all: layout ramp
 
@@ -118,6 +118,90 @@ crossings: $(ENCODER)
 	signoff sim $(CROSSINGS) buffer_dc frontend_ac trim_search comparator_delay --corner $(CROSSING_CORNERS) -j $(CORES) --out build/crossings/blocks || status=1; \
 	signoff sim $(CROSSINGS) adc_ramp --corner $(CROSSING_CORNERS) --at fs_mhz=200 -j $(CORES) --out build/crossings/converter || status=1; \
 	exit $$status
+
+# TRIM CODE FOR EACH MIM CORNER, OUTSIDE CI
+# trim_search at 1.8 V and 27 C for each transistor corner with low, typical and
+# high passives, for the datasheet's table of codes. The kit ties the MIM corner
+# to the resistor corner.
+TRIM_MAP := build/trim_map/trim_map.toml
+TRIM_MAP_CORNERS := tt_low_mim,tt_typical_mim,tt_high_mim,ss_low_mim,ss_typical_mim,ss_high_mim,ff_low_mim,ff_typical_mim,ff_high_mim
+
+define TRIM_MAP_TOML
+include = "signoff/pecwin.toml"
+
+[[corner]]
+name = "tt_low_mim"
+process = "tt"
+vdd = 1.8
+temp = 27
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "tt_typical_mim"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "tt_high_mim"
+process = "tt"
+vdd = 1.8
+temp = 27
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "ss_low_mim"
+process = "ss"
+vdd = 1.8
+temp = 27
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "ss_typical_mim"
+process = "ss"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ss_high_mim"
+process = "ss"
+vdd = 1.8
+temp = 27
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "ff_low_mim"
+process = "ff"
+vdd = 1.8
+temp = 27
+res = "low"
+cap = "low"
+
+[[corner]]
+name = "ff_typical_mim"
+process = "ff"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ff_high_mim"
+process = "ff"
+vdd = 1.8
+temp = 27
+res = "high"
+cap = "high"
+endef
+export TRIM_MAP_TOML
+
+trim-map: $(FRONTEND_GDS)
+	mkdir -p build/trim_map
+	printf '%s\n' "$$TRIM_MAP_TOML" > $(TRIM_MAP)
+	signoff validate $(TRIM_MAP)
+	signoff sim $(TRIM_MAP) trim_search --corner $(TRIM_MAP_CORNERS) -j $(CORES) --out build/trim_map/runs
 
 # LINEARITY ON THE MODEL, OUTSIDE CI
 # The yield bench leaves its block figures and sigmas in yield.params. One converter

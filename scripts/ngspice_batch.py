@@ -11,6 +11,7 @@ import numpy as np
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
 TRIM_CODES = 4
 DEFAULT_TRIM = 1
+SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
 class MeasureError(Exception):
@@ -48,9 +49,33 @@ def trim_lines(code):
     ]
 
 
+def subcircuits(path):
+    """Names of the subcircuits that a file defines in its own text, or None if it can't be read."""
+    try:
+        with open(path) as handle:
+            return {name.lower() for name in SUBCIRCUIT.findall(handle.read())}
+    except OSError:
+        return None
+
+
+def include_lines(includes):
+    """.include lines for the files in order. ngspice 45 loses the parameters of a subcircuit
+    that is defined twice (pecwin_section's ru and lstrip), so a file whose subcircuits an
+    earlier file already defines, as the cell netlist does under --schematic, is left out."""
+    lines, defined = [], set()
+    for path in includes:
+        names = subcircuits(path)
+        if names and names <= defined:
+            lines.append(f"* {path} left out, its subcircuits are defined above")
+            continue
+        lines.append(f".include {path}")
+        defined |= names or set()
+    return lines
+
+
 def deck_head(title, includes, code=DEFAULT_TRIM):
     """Title, includes, supply, bias tree and trim inputs that the command benches share."""
-    return [title] + [f".include {path}" for path in includes] + [
+    return [title] + include_lines(includes) + [
         "",
         "* SUPPLY AND BIAS",
         "Vdda vdda 0 {vdd}",

@@ -3,6 +3,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -16,6 +17,12 @@ MIN_COPIES = 100
 WIRE_LOAD = "8f"  # section node to comparator, as in pecwin_adc
 AF_STEP = 0.01
 NO_MISMATCH_V = 1e-6
+# Every section device carries its own mismatch model, about 4.3 MB a section, so the
+# 1,498 sections in one deck held 6.4 GB. Each unit count now has a deck of its own
+# (about 1 GB) on a seed of its own, and two decks whose drops correlate above this
+# repeat one draw.
+REPEATED_DRAW = 0.9
+SEED_LINE = re.compile(r"^(\s*\.options?\s+seed\s*=\s*)(\d+)\s*$", re.IGNORECASE | re.MULTILINE)
 
 
 def pair_units(k):
@@ -98,6 +105,59 @@ def worst(pairs):
     return k, pairs[k]
 
 
+def draw_correlation(groups):
+    """Largest correlation between the deviations of two decks' values, taken copy by
+    copy over the shorter deck. A deck that repeats another's draw shows near 1."""
+    largest = 0.0
+    for a in range(len(groups)):
+        for b in range(a + 1, len(groups)):
+            count = min(len(groups[a]), len(groups[b]))
+            if count < 3:
+                raise MeasureError("too few values to compare two decks' draws")
+            x = np.asarray(groups[a][:count], dtype=float)
+            y = np.asarray(groups[b][:count], dtype=float)
+            if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+                raise MeasureError("values that are not finite in a deck's draw")
+            for deck, values in ((a, x), (b, y)):
+                if np.std(values) < NO_MISMATCH_V:
+                    raise MeasureError(f"deck {deck} shows no mismatch")
+            x, y = x - x.mean(), y - y.mean()
+            scale = math.sqrt(float(np.sum(x * x) * np.sum(y * y)))
+            correlation = abs(float(np.sum(x * y)) / scale)
+            if correlation > REPEATED_DRAW:
+                raise MeasureError(f"decks {a} and {b} repeat one mismatch draw (correlation {correlation:.3f})")
+            largest = max(largest, correlation)
+    return largest
+
+
+def run_seed(header):
+    """The mismatch seed of a run, from the header that signoff gives."""
+    with open(header) as handle:
+        found = SEED_LINE.findall(handle.read())
+    if len(found) != 1:
+        raise MeasureError(f"{header} has {len(found)} seed lines where one is expected")
+    return int(found[0][1])
+
+
+def deck_seed(seed, deck, decks):
+    """Seed of one of the decks of a draw. No two decks of one run or of two runs share it."""
+    if not 0 <= deck < decks:
+        raise MeasureError(f"no deck {deck} of {decks}")
+    return seed * decks + deck
+
+
+def seeded_header(header, path, seed):
+    """A copy of the header on another mismatch seed."""
+    with open(header) as handle:
+        text = handle.read()
+    text, count = SEED_LINE.subn(lambda match: f"{match.group(1)}{seed}", text)
+    if count != 1:
+        raise MeasureError(f"{header} has {count} seed lines where one is expected")
+    with open(path, "w") as handle:
+        handle.write(text + ("" if text.endswith("\n") else "\n"))
+    return path
+
+
 def measure(voltages, af, copies):
     """Pools, unit sigmas and pair sigmas of one operating point."""
     if "top" not in voltages:
@@ -139,8 +199,9 @@ def follower_deck(header, netlist, reference, table):
     ]) + "\n"
 
 
-def sections_deck(header, netlist, section, reference, level, copies, raw):
-    lines = deck_head("section_mismatch sections", [header, netlist, section, reference]) + [
+def sections_deck(header, netlist, section, reference, level, units, copies, raw):
+    """copies sections of one unit count on the follower level."""
+    lines = deck_head(f"section_mismatch sections of {units} units", [header, netlist, section, reference]) + [
         "* FOLLOWER OUTPUT LEVEL",
         f"Vtop top 0 {level:.6f}",
         "",
@@ -149,12 +210,11 @@ def sections_deck(header, netlist, section, reference, level, copies, raw):
         "* draws no current at DC.",
     ]
     names = []
-    for units in UNIT_COUNTS:
-        for copy in range(copies[units]):
-            name = node_name(units, copy)
-            names.append(name)
-            lines.append(f"X{name} top top {name} vbp_sec ck_trim0 ck_trim1 vdda 0 pecwin_section units={units}")
-            lines.append(f"C{name} {name} 0 {WIRE_LOAD}")
+    for copy in range(copies):
+        name = node_name(units, copy)
+        names.append(name)
+        lines.append(f"X{name} top top {name} vbp_sec ck_trim0 ck_trim1 vdda 0 pecwin_section units={units}")
+        lines.append(f"C{name} {name} 0 {WIRE_LOAD}")
 
     lines += ["", "* SAVED NODES", ".save v(top)"]
     for start in range(0, len(names), 16):
@@ -172,6 +232,32 @@ def sections_deck(header, netlist, section, reference, level, copies, raw):
     return "\n".join(lines) + "\n"
 
 
+# RUNS
+
+
+def draw(header, netlist, folder, copies):
+    """Af, follower level, pools, unit sigmas, pair sigmas and the largest correlation
+    between two decks, from the follower run and one deck for each unit count."""
+    section = os.path.abspath(os.path.join("ip", "pecwin_section.spice"))
+    reference = os.path.abspath(os.path.join("benches", "ibias_reference.spice"))
+    table = fresh(os.path.join(folder, "follower.txt"))
+    run_deck(folder, "follower", follower_deck(header, netlist, reference, table))
+    af, level = follower(read_table(table, ["vdiff", "fp", "fn"]))
+
+    seed = run_seed(header)
+    voltages = {}
+    for deck, units in enumerate(UNIT_COUNTS):
+        name = f"sections_units{units}"
+        own_header = seeded_header(header, os.path.join(folder, f"header_{name}.spice"),
+                                   deck_seed(seed, deck, len(UNIT_COUNTS)))
+        raw = fresh(os.path.join(folder, f"{name}.raw"))
+        run_deck(folder, name, sections_deck(own_header, netlist, section, reference, level, units, copies[units], raw))
+        voltages.update(read_operating_point(raw))
+    pools, sigmas, pairs = measure(voltages, af, copies)
+    correlation = draw_correlation([pools[units] for units in UNIT_COUNTS])
+    return af, level, pools, sigmas, pairs, correlation
+
+
 # COMMAND
 
 
@@ -184,17 +270,9 @@ def main():
 
     # Af comes from the front end as simulated in the converter, and the
     # section spread from the section schematic, as the yield budget asks.
-    section = os.path.abspath(os.path.join("ip", "pecwin_section.spice"))
-    reference = os.path.abspath(os.path.join("benches", "ibias_reference.spice"))
     copies = {units: COPIES for units in UNIT_COUNTS}
     try:
-        table = fresh(os.path.join(folder, "follower.txt"))
-        run_deck(folder, "follower", follower_deck(header, netlist, reference, table))
-        af, level = follower(read_table(table, ["vdiff", "fp", "fn"]))
-
-        raw = fresh(os.path.join(folder, "sections.raw"))
-        run_deck(folder, "sections", sections_deck(header, netlist, section, reference, level, copies, raw))
-        pools, sigmas, pairs = measure(read_operating_point(raw), af, copies)
+        af, level, pools, sigmas, pairs, correlation = draw(header, netlist, folder, copies)
         worst_k, worst_pair = worst(pairs)
         write_drops(os.path.join(folder, "section_drops.txt"), pools)
     except (MeasureError, OSError) as error:
@@ -202,6 +280,7 @@ def main():
         return 1
 
     print(f"* tops at {level:.4f} V, section sigmas at the section node, pairs referred to the input")
+    print(f"* one deck for each unit count, largest correlation between two decks' drops {correlation:.3f}")
     print(f"af = {af:.4f}")
     for units in UNIT_COUNTS:
         drops = pools[units]

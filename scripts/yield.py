@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model yield from the comparator and section sigmas of one mismatch draw, around the transistor thresholds."""
 
+import math
 import os
 import sys
 
@@ -11,6 +12,9 @@ import section_mismatch as sections
 from ngspice_batch import MeasureError, fresh, read_wrdata, run_deck, signoff_paths
 
 COMPARATORS = 100
+# 100 comparators in one deck held 2.4 GB at ss_cold, so they are drawn in two decks
+# of 50, each on a seed of its own.
+COMPARATOR_DECKS = 2
 # Each comparator's pin offset is found by successive approximation over about five
 # sigma each way. The first step is half the span and every later one half the one
 # before, so eight decisions close to 0.08 mV.
@@ -60,6 +64,26 @@ def search_trips(pins):
     return pins
 
 
+def worst_section_pair(pairs):
+    """Comparator and sigma of the worst section pair, referred to the input."""
+    pairs = list(pairs)
+    if len(pairs) != 7:
+        raise MeasureError(f"{len(pairs)} section pairs read, 7 needed")
+    for k, pair in enumerate(pairs):
+        if not isinstance(pair, (int, float, np.floating)) or not math.isfinite(pair) or pair <= 0:
+            raise MeasureError(f"section pair {k} has no positive sigma ({pair})")
+    return sections.worst(pairs)
+
+
+def section_lines(pairs):
+    """The printed section figures in mV: each pair, then the worst and its comparator."""
+    worst_k, worst_pair = worst_section_pair(pairs)
+    lines = [f"sigma_section_{k}_mv = {pair * 1e3:.4f}" for k, pair in enumerate(pairs)]
+    return lines + [f"* worst section pair at comparator {worst_k}, referred to the input",
+                    f"worst_section_pair_comparator = {worst_k}",
+                    f"worst_section_pair_mv = {worst_pair * 1e3:.4f}"]
+
+
 def yield_figures(block, thresholds, sigma_comparator, pairs):
     figures = dict(block)
     figures.update({f"threshold_{k}": thresholds[k] for k in range(7)})
@@ -72,24 +96,18 @@ def yield_figures(block, thresholds, sigma_comparator, pairs):
 
 
 def section_draw(header, netlist, folder):
-    """Af, copies and pair sigmas from the section mismatch run, as section_mismatch makes them."""
-    section = model.project_file("ip", "pecwin_section.spice")
-    reference = model.project_file("benches", "ibias_reference.spice")
+    """Af, copies, pair sigmas and the largest correlation between two section decks,
+    from the draw that section_mismatch makes."""
     copies = {units: sections.COPIES for units in sections.UNIT_COUNTS}
-    table = fresh(os.path.join(folder, "follower.txt"))
-    run_deck(folder, "follower", sections.follower_deck(header, netlist, reference, table))
-    af, level = sections.follower(sections.read_table(table, ["vdiff", "fp", "fn"]))
-    raw = fresh(os.path.join(folder, "sections.raw"))
-    run_deck(folder, "sections", sections.sections_deck(header, netlist, section, reference, level, copies, raw))
-    pools, _, pairs = sections.measure(sections.read_operating_point(raw), af, copies)
-    return af, {units: len(pool) for units, pool in pools.items()}, pairs
+    af, _, pools, _, pairs, correlation = sections.draw(header, netlist, folder, copies)
+    return af, {units: len(pool) for units, pool in pools.items()}, pairs, correlation
 
 
-def search_deck(header, netlist, count, common, resistance, vbn, table):
-    """count comparators on one clock, each with its own pin offset held on an ideal
-    integrator. After each decision the integrator takes the next step of the search,
-    up while the comparator decides low and down while it decides high. The tails hang
-    on an ideal source at the nominal vbn_pre."""
+def search_deck(header, netlist, first, count, common, resistance, vbn, table):
+    """count comparators from number first on one clock, each with its own pin offset
+    held on an ideal integrator. After each decision the integrator takes the next step
+    of the search, up while the comparator decides low and down while it decides high.
+    The tails hang on an ideal source at the nominal vbn_pre."""
     edges = model.FIRST_EDGE + model.PERIOD * np.arange(SEARCH_LEAD_EDGES + SEARCH_DECISIONS)
     points = ["0 0"]
     for edge, step in zip(edges[SEARCH_LEAD_EDGES:], search_steps()):
@@ -98,7 +116,8 @@ def search_deck(header, netlist, count, common, resistance, vbn, table):
                             (STEP_STOP, current), (STEP_STOP + STEP_EDGE, 0)):
             points.append(f"{edge + time:.6g} {value:.6g}")
     stop_time = edges[-1] + model.PERIOD
-    lines = ["yield comparators", f".include {header}", f".include {netlist}", "",
+    numbers = range(first, first + count)
+    lines = [f"yield comparators {first} to {first + count - 1}", f".include {header}", f".include {netlist}", "",
              "* SUPPLY AND BIAS",
              "Vdda vdda 0 {vdd}",
              f"Vhold vbn_hold 0 {vbn:.6f}",
@@ -108,7 +127,7 @@ def search_deck(header, netlist, count, common, resistance, vbn, table):
              f"Vstep step 0 PWL({' '.join(points)})",
              "",
              "* COMPARATORS"]
-    for i in range(count):
+    for i in numbers:
         lines += [
             f"Co{i} o{i} 0 {STEP_CAPACITANCE:g}",
             f"Ro{i} o{i} 0 1e12",
@@ -122,24 +141,35 @@ def search_deck(header, netlist, count, common, resistance, vbn, table):
             f"X{i} p{i} n{i} clk vbn_hold q{i} qb{i} vdda 0 pecwin_comparator",
             f".nodeset v(q{i})=0",
         ]
-    columns = [f"pin{i}" for i in range(count)]
+    columns = [f"pin{i}" for i in numbers]
     lines += [
         "",
         ".control",
         "set num_threads=1",
-        "save " + " ".join(f"v(p{i}) v(n{i})" for i in range(count)),
+        "save " + " ".join(f"v(p{i}) v(n{i})" for i in numbers),
         f"tran {SEARCH_MAX_STEP:g} {stop_time:.6g}",
     ]
-    lines += [f"let pin{i} = v(p{i}) - v(n{i})" for i in range(count)]
+    lines += [f"let pin{i} = v(p{i}) - v(n{i})" for i in numbers]
     lines += model.table_lines(table, columns, 9) + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def comparator_bank(header, netlist, folder, common, resistance, vbn):
-    table = fresh(os.path.join(folder, "comparator_bank.txt"))
-    run_deck(folder, "comparator_bank", search_deck(header, netlist, COMPARATORS, common, resistance, vbn, table))
-    columns = read_wrdata(table, [f"pin{i}" for i in range(COMPARATORS)], min_rows=10)[1]
-    return search_trips([columns[f"pin{i}"][-1] for i in range(COMPARATORS)])
+    """Trip points of every comparator and the largest correlation between two decks."""
+    seed = sections.run_seed(header)
+    size = COMPARATORS // COMPARATOR_DECKS
+    groups = []
+    for deck in range(COMPARATOR_DECKS):
+        name = f"comparator_bank{deck}"
+        own_header = sections.seeded_header(header, os.path.join(folder, f"header_{name}.spice"),
+                                            sections.deck_seed(seed, deck, COMPARATOR_DECKS))
+        table = fresh(os.path.join(folder, f"{name}.txt"))
+        run_deck(folder, name, search_deck(own_header, netlist, deck * size, size, common, resistance, vbn, table))
+        names = [f"pin{i}" for i in range(deck * size, (deck + 1) * size)]
+        columns = read_wrdata(table, names, min_rows=10)[1]
+        groups.append([columns[name][-1] for name in names])
+    trips = search_trips(np.concatenate(groups))
+    return trips, sections.draw_correlation(groups)
 
 
 def run_yield(folder, params):
@@ -167,9 +197,11 @@ def main():
                            f"block figures at {corner}, yield")
         thresholds, _, _ = model.transistor_thresholds(nominal, netlist, folder)
 
-        af, copies, pairs = section_draw(header, netlist, folder)
-        trips = comparator_bank(header, netlist, folder, extra["common"], extra["resistance"], extra["vbn"])
+        af, copies, pairs, section_correlation = section_draw(header, netlist, folder)
+        trips, comparator_correlation = comparator_bank(header, netlist, folder, extra["common"],
+                                                        extra["resistance"], extra["vbn"])
         sigma_comparator = comparator_sigma(trips, af)
+        worst_k, worst_pair = worst_section_pair(pairs)
 
         figures = yield_figures(block, thresholds, sigma_comparator, pairs)
         params = model.write_params(os.path.join(folder, "yield.params"), figures,
@@ -184,16 +216,17 @@ def main():
           f"{CONVERTERS} converters drawn with seed {SEED}")
     print(f"* comparators at {extra['common']:.4f} V common mode through {extra['resistance']:.0f} Ohm, "
           f"mean trip {np.mean(trips) * 1e3:.3f} mV at the pins")
+    print(f"* {COMPARATOR_DECKS} comparator decks and {len(copies)} section decks, each on a seed of its own")
+    print(f"comparator_deck_correlation = {comparator_correlation:.3f}")
+    print(f"section_deck_correlation = {section_correlation:.3f}")
     print(f"comparators = {len(trips)}")
     for units, count in copies.items():
         print(f"copies_units{units} = {count}")
     for k in range(7):
         print(f"threshold_{k}_mv = {thresholds[k] * 1e3:.3f}")
-        print(f"sigma_section_{k}_mv = {pairs[k] * 1e3:.4f}")
-    worst_k, worst_pair = sections.worst(pairs)
-    print(f"* worst section pair at comparator {worst_k}")
+    for line in section_lines(pairs):
+        print(line)
     print(f"sigma_comparator_mv = {sigma_comparator * 1e3:.4f}")
-    print(f"sigma_section_mv = {worst_pair * 1e3:.4f}")
     print(f"sigma_total_mv = {np.hypot(sigma_comparator, worst_pair) * 1e3:.4f}")
     print(f"converters = {int(found['converters'])}")
     print(f"monotonic = {int(found['monotonic'])}")

@@ -3,6 +3,7 @@ import importlib.util
 import io
 import math
 import os
+import re
 import sys
 import tempfile
 import unittest
@@ -28,6 +29,16 @@ def unit_spread(count):
     values = np.sin(np.arange(count) * 2.399963)
     values -= values.mean()
     return values / np.std(values, ddof=1)
+
+
+def independent_spreads(count):
+    """Two fixed spreads of zero mean and unit sample sigma that do not correlate at all."""
+    a = np.random.default_rng(1).standard_normal(count)
+    b = np.random.default_rng(2).standard_normal(count)
+    a -= a.mean()
+    b -= b.mean()
+    b -= a * np.dot(a, b) / np.dot(a, a)
+    return a / np.std(a, ddof=1), b / np.std(b, ddof=1)
 
 
 def operating_point(sigmas, copies, top=1.2, drop_per_unit=0.0116):
@@ -158,16 +169,136 @@ class WorstTest(unittest.TestCase):
 
 class DeckTest(unittest.TestCase):
     def test_sections_are_separate_instances_at_the_follower_level(self):
-        copies = {units: section_mismatch.COPIES for units in section_mismatch.UNIT_COUNTS}
-        deck = section_mismatch.sections_deck("h.spice", "n.spice", "s.spice", "r.spice", 1.2345, copies, "out.raw")
+        deck = section_mismatch.sections_deck("h.spice", "n.spice", "s.spice", "r.spice", 1.2345, 7,
+                                              section_mismatch.COPIES, "out.raw")
         self.assertIn(".include s.spice\n", deck)
         self.assertGreaterEqual(section_mismatch.COPIES, section_mismatch.MIN_COPIES)
         self.assertIn("Vtop top 0 1.234500\n", deck)
         self.assertIn("Xs7_000 top top s7_000 vbp_sec ck_trim0 ck_trim1 vdda 0 pecwin_section units=7\n", deck)
+        self.assertIn(f"v(s7_{section_mismatch.COPIES - 1:03d})", deck)
         self.assertEqual(deck.count(" pecwin_section units=7\n"), section_mismatch.COPIES)
-        self.assertEqual(deck.count(" pecwin_section units="), 7 * section_mismatch.COPIES)
-        self.assertEqual(deck.count(" 0 8f\n"), 7 * section_mismatch.COPIES)
+        self.assertEqual(deck.count(" pecwin_section units="), section_mismatch.COPIES)
+        self.assertEqual(deck.count(" 0 8f\n"), section_mismatch.COPIES)
         self.assertNotIn(" m=", deck)
+
+    def test_one_unit_count_a_deck(self):
+        deck = section_mismatch.sections_deck("h.spice", "n.spice", "s.spice", "r.spice", 1.2, 3, 5, "out.raw")
+        self.assertEqual(deck.count(" pecwin_section units=3\n"), 5)
+        self.assertEqual(deck.count(" pecwin_section units="), 5)
+        self.assertIn("Xs3_004 ", deck)
+        self.assertNotIn("Xs3_005 ", deck)
+
+
+class SeedTest(unittest.TestCase):
+    HEADER = os.path.join(CASES, "header_mismatch.spice")
+
+    def test_seed_of_the_run(self):
+        self.assertEqual(section_mismatch.run_seed(self.HEADER), 1)
+
+    def test_header_on_another_seed(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = section_mismatch.seeded_header(self.HEADER, os.path.join(folder, "h.spice"), 13)
+            with open(path) as handle:
+                text = handle.read()
+            self.assertEqual(section_mismatch.run_seed(path), 13)
+        with open(self.HEADER) as handle:
+            original = handle.read()
+        self.assertEqual(text.replace("seed=13", "seed=1"), original)
+
+    def test_header_without_one_seed_fails(self):
+        with open(self.HEADER) as handle:
+            text = handle.read()
+        for garbled in (text.replace(".option seed=1\n", ""), text + ".option seed=2\n",
+                        text.replace("seed=1", "seed=one")):
+            with tempfile.TemporaryDirectory() as folder:
+                header = os.path.join(folder, "header.spice")
+                with open(header, "w") as handle:
+                    handle.write(garbled)
+                with self.assertRaises(MeasureError):
+                    section_mismatch.run_seed(header)
+                with self.assertRaises(MeasureError):
+                    section_mismatch.seeded_header(header, os.path.join(folder, "h.spice"), 9)
+
+    def test_no_two_decks_share_a_seed(self):
+        decks = len(section_mismatch.UNIT_COUNTS)
+        seeds = [section_mismatch.deck_seed(seed, deck, decks) for seed in range(1, 301) for deck in range(decks)]
+        self.assertEqual(len(set(seeds)), len(seeds))
+        self.assertEqual(section_mismatch.deck_seed(2, 3, decks), 17)
+        with self.assertRaises(MeasureError):
+            section_mismatch.deck_seed(1, decks, decks)
+
+
+class DrawCorrelationTest(unittest.TestCase):
+    def test_independent_decks_pass_with_their_largest_correlation(self):
+        a, b = independent_spreads(214)
+        self.assertAlmostEqual(section_mismatch.draw_correlation([a, b]), 0.0, places=9)
+        c = 0.02 + 1e-3 * (0.6 * a - 0.8 * b)  # correlates 0.6 with a and 0.8 with b
+        for groups in ([a, b, c], [c, b, a], [b, c, a]):
+            self.assertAlmostEqual(section_mismatch.draw_correlation(groups), 0.8, places=9)
+
+    def test_repeated_draw_fails_in_either_place(self):
+        spread, other = independent_spreads(214)
+        # a second unit count on the same seed draws the same devices, scaled and shifted
+        for groups in ([spread, other, 0.0116 + 1.4 * spread], [0.0116 + 1.4 * spread, other, spread],
+                       [other, spread, 2 * spread]):
+            with self.assertRaises(MeasureError):
+                section_mismatch.draw_correlation(groups)
+
+    def test_garbled_draws_fail(self):
+        spread = unit_spread(214)
+        broken = spread.copy()
+        broken[17] = float("nan")
+        for groups in ([spread, broken], [broken, spread], [spread, np.full(214, 0.02)], [spread[:2], spread[:2]]):
+            with self.assertRaises(MeasureError):
+                section_mismatch.draw_correlation(groups)
+
+
+class DrawTest(unittest.TestCase):
+    SIGMAS = {1: 0.6e-3, 2: 0.9e-3, 3: 1.2e-3, 4: 1.5e-3, 5: 1.8e-3, 6: 2.1e-3, 7: 2.4e-3}
+
+    def run_draw(self, repeat):
+        seeds = {}
+
+        def run(folder, name, text):
+            include = re.search(r"^\.include (\S+)$", text, re.MULTILINE).group(1)
+            with open(include) as handle:
+                seeds[name] = int(re.search(r"seed=(\d+)", handle.read()).group(1))
+            if name == "follower":
+                path = re.search(r"wrdata (\S+)", text).group(1)
+                with open(path, "w") as handle:
+                    handle.write("vdiff fp fn\n-0.01 1.24535 1.25465\n0 1.25 1.25\n0.01 1.25465 1.24535\n")
+                return
+            units = int(re.search(r"units=(\d)", text).group(1))
+            spread = unit_spread(120) if repeat else np.random.default_rng(units).standard_normal(120)
+            drops = units * 0.0116 + self.SIGMAS[units] * spread / np.std(spread, ddof=1)
+            names = ["top"] + [section_mismatch.node_name(units, copy) for copy in range(120)]
+            values = [1.25] + list(1.25 - drops)
+            path = re.search(r"^write (\S+)$", text, re.MULTILINE).group(1)
+            with open(path, "w") as handle:
+                handle.write(f"Title: x\nPlotname: Operating Point\nNo. Variables: {len(names)}\nNo. Points: 1\n"
+                             "Variables:\n")
+                handle.write("".join(f"\t{i}\tv({n})\tvoltage\n" for i, n in enumerate(names)))
+                handle.write("Values:\n 0" + "".join(f"\t{v:.12e}\n" for v in values))
+
+        copies = {units: 120 for units in section_mismatch.UNIT_COUNTS}
+        with tempfile.TemporaryDirectory() as folder, mock.patch.object(section_mismatch, "run_deck", side_effect=run):
+            header = os.path.join(folder, "header.spice")
+            with open(os.path.join(CASES, "header_mismatch.spice")) as source, open(header, "w") as target:
+                target.write(source.read().replace("seed=1", "seed=2"))
+            return seeds, section_mismatch.draw(header, "n.spice", folder, copies)
+
+    def test_one_deck_a_unit_count_on_its_own_seed(self):
+        seeds, (af, level, pools, sigmas, pairs, correlation) = self.run_draw(repeat=False)
+        self.assertEqual(seeds, {"follower": 2, **{f"sections_units{units}": 13 + units
+                                                   for units in section_mismatch.UNIT_COUNTS}})
+        self.assertAlmostEqual(af, 0.93, places=6)
+        self.assertAlmostEqual(sigmas[7], 2.4e-3, delta=1e-9)
+        self.assertAlmostEqual(pairs[0], math.hypot(0.6e-3, 2.4e-3) / 0.93, delta=1e-9)
+        self.assertLess(correlation, section_mismatch.REPEATED_DRAW)
+
+    def test_decks_that_repeat_one_draw_fail(self):
+        with self.assertRaises(MeasureError):
+            self.run_draw(repeat=True)
 
 
 class CommandTest(unittest.TestCase):

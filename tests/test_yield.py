@@ -1,6 +1,7 @@
 import contextlib
 import importlib.util
 import io
+import math
 import os
 import re
 import sys
@@ -66,10 +67,13 @@ class SearchTest(unittest.TestCase):
             yield_bench.search_trips(4.3e-3 * unit_spread(99))
 
     def test_deck_of_separate_comparators_with_their_own_steps(self):
-        deck = yield_bench.search_deck("h.spice", "n.spice", 100, 1.2241, 3062, 0.8023, "t.txt")
-        self.assertEqual(deck.count(" pecwin_comparator\n"), 100)
+        deck = yield_bench.search_deck("h.spice", "n.spice", 50, 50, 1.2241, 3062, 0.8023, "t.txt")
+        self.assertEqual(deck.count(" pecwin_comparator\n"), 50)
+        self.assertTrue("X50 p50 n50 clk vbn_hold q50 qb50 vdda 0 pecwin_comparator\n" in deck)
         self.assertTrue("X99 p99 n99 clk vbn_hold q99 qb99 vdda 0 pecwin_comparator\n" in deck)
+        self.assertFalse("X49 " in deck or "X100 " in deck)
         self.assertTrue("Bo99 0 o99 I = v(step) * (1 - 2*v(q99)/v(vdda))\n" in deck)
+        self.assertIn(" pin50 ", deck)
         self.assertTrue("Vhold vbn_hold 0 0.802300\n" in deck)
         self.assertFalse(" m=" in deck)
         points = re.search(r"^Vstep step 0 PWL\((.*)\)$", deck, re.MULTILINE).group(1).split()
@@ -79,6 +83,101 @@ class SearchTest(unittest.TestCase):
         self.assertAlmostEqual(values[2] * (yield_bench.STEP_STOP - yield_bench.STEP_START)
                                / yield_bench.STEP_CAPACITANCE, yield_bench.SEARCH_SPAN / 2)
         self.assertAlmostEqual(values[6], values[2] / 2)
+
+
+class BankTest(unittest.TestCase):
+    def test_decks_cover_every_comparator_once(self):
+        size = yield_bench.COMPARATORS // yield_bench.COMPARATOR_DECKS
+        self.assertEqual(size * yield_bench.COMPARATOR_DECKS, yield_bench.COMPARATORS)
+        names = []
+        for deck in range(yield_bench.COMPARATOR_DECKS):
+            text = yield_bench.search_deck("h.spice", "n.spice", deck * size, size, 1.2, 3000, 0.8, "t.txt")
+            names += re.findall(r"^X(\d+) ", text, re.MULTILINE)
+        self.assertEqual(sorted(int(name) for name in names), list(range(yield_bench.COMPARATORS)))
+
+    def test_each_deck_on_its_own_seed(self):
+        with tempfile.TemporaryDirectory() as folder:
+            header = os.path.join(folder, "header.spice")
+            with open(os.path.join(CASES, "header_mismatch.spice")) as source, open(header, "w") as target:
+                target.write(source.read())
+            table = {}
+
+            def run(run_folder, name, text):
+                include = re.search(r"^\.include (\S+)$", text, re.MULTILINE).group(1)
+                with open(include) as handle:
+                    table[name] = re.search(r"seed=(\d+)", handle.read()).group(1)
+                numbers = [int(number) for number in re.findall(r"^X(\d+) ", text, re.MULTILINE)]
+                path = re.search(r"wrdata (\S+)", text).group(1)
+                draw = np.random.default_rng(7).standard_normal(100)
+                spread = 4.3e-3 * draw[numbers[0]:numbers[0] + len(numbers)]
+                with open(path, "w") as handle:
+                    handle.write(" ".join(f"pin{i}" for i in numbers) + "\n")
+                    for row in range(12):
+                        handle.write(" ".join(f"{value * min(row, 8) / 8:.9g}" for value in spread) + "\n")
+
+            with mock.patch.object(yield_bench, "run_deck", side_effect=run):
+                trips, correlation = yield_bench.comparator_bank(header, "n.spice", folder, 1.2, 3000, 0.8)
+        self.assertEqual(table, {"comparator_bank0": "2", "comparator_bank1": "3"})
+        self.assertEqual(len(trips), 100)
+        self.assertLess(correlation, yield_bench.sections.REPEATED_DRAW)
+
+    def test_decks_that_repeat_one_draw_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            header = os.path.join(folder, "header.spice")
+            with open(os.path.join(CASES, "header_mismatch.spice")) as source, open(header, "w") as target:
+                target.write(source.read())
+
+            def run(run_folder, name, text):
+                numbers = [int(number) for number in re.findall(r"^X(\d+) ", text, re.MULTILINE)]
+                path = re.search(r"wrdata (\S+)", text).group(1)
+                spread = 4.3e-3 * unit_spread(50)
+                with open(path, "w") as handle:
+                    handle.write(" ".join(f"pin{i}" for i in numbers) + "\n")
+                    for _ in range(12):
+                        handle.write(" ".join(f"{value:.9g}" for value in spread) + "\n")
+
+            with mock.patch.object(yield_bench, "run_deck", side_effect=run), self.assertRaises(MeasureError):
+                yield_bench.comparator_bank(header, "n.spice", folder, 1.2, 3000, 0.8)
+
+
+class SectionPairTest(unittest.TestCase):
+    SIGMAS = {1: 0.6e-3, 2: 0.9e-3, 3: 1.2e-3, 4: 1.5e-3, 5: 1.8e-3, 6: 2.1e-3, 7: 2.4e-3}
+
+    def test_known_worst_pair_from_the_section_draw(self):
+        copies = {units: 120 for units in yield_bench.sections.UNIT_COUNTS}
+        voltages = {"top": 1.2}
+        for units in yield_bench.sections.UNIT_COUNTS:
+            for copy, drop in enumerate(units * 0.0116 + self.SIGMAS[units] * unit_spread(120)):
+                voltages[yield_bench.sections.node_name(units, copy)] = 1.2 - drop
+        pairs = yield_bench.sections.measure(voltages, 0.9, copies)[2]
+        k, worst = yield_bench.worst_section_pair(pairs)
+        # comparators 0 and 6 pair the 1- and 7-unit sections, and the first is named
+        self.assertEqual(k, 0)
+        self.assertAlmostEqual(worst, math.hypot(0.6e-3, 2.4e-3) / 0.9, delta=1e-9)
+        lines = yield_bench.section_lines(pairs)
+        self.assertIn("worst_section_pair_comparator = 0", lines)
+        self.assertIn(f"worst_section_pair_mv = {math.hypot(0.6, 2.4) / 0.9:.4f}", lines)
+        self.assertIn(f"sigma_section_3_mv = {math.hypot(1.5, 1.5) / 0.9:.4f}", lines)
+
+    def test_worst_in_both_orders(self):
+        pairs = [2.1e-3, 2.6e-3, 2.3e-3, 2.2e-3, 2.3e-3, 2.5e-3, 2.4e-3]
+        self.assertEqual(yield_bench.worst_section_pair(pairs), (1, 2.6e-3))
+        self.assertEqual(yield_bench.worst_section_pair(pairs[::-1]), (5, 2.6e-3))
+        self.assertIn("worst_section_pair_mv = 2.6000", yield_bench.section_lines(pairs[::-1]))
+        self.assertIn("worst_section_pair_comparator = 5", yield_bench.section_lines(pairs[::-1]))
+
+    def test_garbled_pairs_fail(self):
+        good = [2.1e-3, 2.6e-3, 2.3e-3, 2.2e-3, 2.3e-3, 2.5e-3, 2.4e-3]
+        for pairs in (good[:6], good + [2.0e-3], good[:3] + [float("nan")] + good[4:],
+                      good[:3] + [0.0] + good[4:], good[:3] + [-2.2e-3] + good[4:], good[:3] + ["2.2"] + good[4:]):
+            with self.assertRaises(MeasureError, msg=str(pairs)):
+                yield_bench.worst_section_pair(pairs)
+            with self.assertRaises(MeasureError, msg=str(pairs)):
+                yield_bench.section_lines(pairs)
+
+    def test_garbled_operating_point_fails(self):
+        with self.assertRaises(MeasureError):
+            yield_bench.sections.read_operating_point(os.path.join(CASES, "section_mismatch_garbled_raw.txt"))
 
 
 class SigmaTest(unittest.TestCase):

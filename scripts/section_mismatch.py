@@ -19,9 +19,10 @@ AF_STEP = 0.01
 NO_MISMATCH_V = 1e-6
 # Every section device carries its own mismatch model, about 4.3 MB a section, so the
 # 1,498 sections in one deck held 6.4 GB. Each unit count now has a deck of its own
-# (about 1 GB) on a seed of its own, and two decks whose drops correlate above this
-# repeat one draw.
-REPEATED_DRAW = 0.9
+# (about 0.94 GB) on a seed of its own.
+# On one seed the 1- and 7-unit decks correlate 0.89 (ss_cold). Independent decks of 50
+# pass 0.6 with odds under 1e-5, so a higher correlation is taken for a repeated draw.
+REPEATED_DRAW = 0.6
 SEED_LINE = re.compile(r"^(\s*\.options?\s+seed\s*=\s*)(\d+)\s*$", re.IGNORECASE | re.MULTILINE)
 
 

@@ -31,14 +31,16 @@ def unit_spread(count):
     return values / np.std(values, ddof=1)
 
 
-def independent_spreads(count):
-    """Two fixed spreads of zero mean and unit sample sigma that do not correlate at all."""
-    a = np.random.default_rng(1).standard_normal(count)
-    b = np.random.default_rng(2).standard_normal(count)
-    a -= a.mean()
-    b -= b.mean()
-    b -= a * np.dot(a, b) / np.dot(a, a)
-    return a / np.std(a, ddof=1), b / np.std(b, ddof=1)
+def independent_spreads(count, number=2):
+    """Fixed spreads of zero mean and unit sample sigma that do not correlate at all."""
+    spreads = []
+    for seed in range(1, number + 1):
+        values = np.random.default_rng(seed).standard_normal(count)
+        values -= values.mean()
+        for other in spreads:
+            values -= other * np.dot(other, values) / np.dot(other, other)
+        spreads.append(values / np.std(values, ddof=1))
+    return spreads
 
 
 def operating_point(sigmas, copies, top=1.2, drop_per_unit=0.0116):
@@ -230,17 +232,22 @@ class SeedTest(unittest.TestCase):
 
 class DrawCorrelationTest(unittest.TestCase):
     def test_independent_decks_pass_with_their_largest_correlation(self):
-        a, b = independent_spreads(214)
+        a, b, d = independent_spreads(214, 3)
         self.assertAlmostEqual(section_mismatch.draw_correlation([a, b]), 0.0, places=9)
-        c = 0.02 + 1e-3 * (0.6 * a - 0.8 * b)  # correlates 0.6 with a and 0.8 with b
+        c = 0.02 + 1e-3 * (0.3 * a - 0.5 * b + math.sqrt(0.66) * d)  # correlates 0.3 with a, 0.5 with b
         for groups in ([a, b, c], [c, b, a], [b, c, a]):
-            self.assertAlmostEqual(section_mismatch.draw_correlation(groups), 0.8, places=9)
+            self.assertAlmostEqual(section_mismatch.draw_correlation(groups), 0.5, places=9)
+        # c correlates 0.81 with d, which is taken for a repeated draw
+        with self.assertRaises(MeasureError):
+            section_mismatch.draw_correlation([a, c, d])
 
     def test_repeated_draw_fails_in_either_place(self):
         spread, other = independent_spreads(214)
-        # a second unit count on the same seed draws the same devices, scaled and shifted
+        # a second unit count on the same seed draws the same devices, scaled and shifted,
+        # and the 1- and 7-unit decks on one seed correlated 0.89 at ss_cold
         for groups in ([spread, other, 0.0116 + 1.4 * spread], [0.0116 + 1.4 * spread, other, spread],
-                       [other, spread, 2 * spread]):
+                       [other, spread, 2 * spread],
+                       [spread, other, 0.89 * spread + math.sqrt(1 - 0.89 ** 2) * other]):
             with self.assertRaises(MeasureError):
                 section_mismatch.draw_correlation(groups)
 

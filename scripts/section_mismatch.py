@@ -18,11 +18,13 @@ WIRE_LOAD = "8f"  # section node to comparator, as in pecwin_adc
 AF_STEP = 0.01
 NO_MISMATCH_V = 1e-6
 # Every section device carries its own mismatch model, about 4.3 MB a section, so the
-# 1,498 sections in one deck held 6.4 GB. Each unit count now has a deck of its own
-# (about 0.94 GB) on a seed of its own.
-# On one seed the 1- and 7-unit decks correlate 0.89 (ss_cold). Independent decks of 50
-# pass 0.6 with odds under 1e-5, so a higher correlation is taken for a repeated draw.
+# 1,498 sections in one deck held 6.4 GB and took 150 to 200 s. Each unit count has a
+# deck of its own (0.94 GB, about 5 s) on a seed of its own.
+# On one seed the 1- and 7-unit decks correlate 0.89 (ss_cold), while independent decks
+# of 214 sections pass 0.6 with odds far under 1e-9, so a higher correlation is taken
+# for a repeated draw.
 REPEATED_DRAW = 0.6
+SEEDS_PER_RUN = 100  # deck seeds of a run, seed * 100 + deck, sections from deck 0
 SEED_LINE = re.compile(r"^(\s*\.options?\s+seed\s*=\s*)(\d+)\s*$", re.IGNORECASE | re.MULTILINE)
 
 
@@ -140,11 +142,11 @@ def run_seed(header):
     return int(found[0][1])
 
 
-def deck_seed(seed, deck, decks):
-    """Seed of one of the decks of a draw. No two decks of one run or of two runs share it."""
-    if not 0 <= deck < decks:
-        raise MeasureError(f"no deck {deck} of {decks}")
-    return seed * decks + deck
+def deck_seed(seed, deck):
+    """Seed of deck number deck of a run. No two decks of one run or of two runs share it."""
+    if not 0 <= deck < SEEDS_PER_RUN:
+        raise MeasureError(f"no deck {deck} among the {SEEDS_PER_RUN} of a run")
+    return seed * SEEDS_PER_RUN + deck
 
 
 def seeded_header(header, path, seed):
@@ -250,7 +252,7 @@ def draw(header, netlist, folder, copies):
     for deck, units in enumerate(UNIT_COUNTS):
         name = f"sections_units{units}"
         own_header = seeded_header(header, os.path.join(folder, f"header_{name}.spice"),
-                                   deck_seed(seed, deck, len(UNIT_COUNTS)))
+                                   deck_seed(seed, deck))
         raw = fresh(os.path.join(folder, f"{name}.raw"))
         run_deck(folder, name, sections_deck(own_header, netlist, section, reference, level, units, copies[units], raw))
         voltages.update(read_operating_point(raw))

@@ -12,9 +12,14 @@ import section_mismatch as sections
 from ngspice_batch import MeasureError, fresh, read_wrdata, run_deck, signoff_paths
 
 COMPARATORS = 100
-# 100 comparators in one deck held 2.4 GB at ss_cold, so they are drawn in two decks
-# of 50, each on a seed of its own.
-COMPARATOR_DECKS = 2
+# 100 comparators in one deck held 2.4 GB at ss_cold and took 204 s, since every
+# comparator's regeneration sets the time step of all. Ten decks of ten, each on a seed
+# of its own after those of the section decks, hold 0.26 GB and take about 55 s in all.
+COMPARATOR_DECKS = 10
+# Two decks on one seed give the same trips to the last bit, while two independent
+# comparators agree within 0.5 mV about one time in 16. Decks whose comparators all
+# agree that closely repeat one draw.
+REPEAT_AGREEMENT = 0.5e-3
 # Each comparator's pin offset is found by successive approximation over about five
 # sigma each way. The first step is half the span and every later one half the one
 # before, so eight decisions close to 0.08 mV.
@@ -45,6 +50,28 @@ def comparator_sigma(trips, af):
     if sigma < NO_MISMATCH_V:
         raise MeasureError("the comparators show no mismatch, so the draw is nominal")
     return sigma / af
+
+
+def closest_decks(groups):
+    """Smallest, over every two decks, of the largest difference between their trips,
+    comparator by comparator in order. A deck that repeats another's draw shows near 0."""
+    closest = math.inf
+    for a in range(len(groups)):
+        for b in range(a + 1, len(groups)):
+            x = np.asarray(groups[a], dtype=float)
+            y = np.asarray(groups[b], dtype=float)
+            if len(x) != len(y) or len(x) == 0:
+                raise MeasureError(f"comparator decks {a} and {b} hold {len(x)} and {len(y)} trips")
+            if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+                raise MeasureError("trips that are not finite in a comparator deck")
+            distance = float(np.max(np.abs(x - y)))
+            if distance < REPEAT_AGREEMENT:
+                raise MeasureError(f"comparator decks {a} and {b} repeat one mismatch draw "
+                                   f"(every trip within {distance * 1e3:.3f} mV)")
+            closest = min(closest, distance)
+    if not math.isfinite(closest):
+        raise MeasureError("fewer than two comparator decks to compare")
+    return closest
 
 
 def search_steps():
@@ -155,21 +182,21 @@ def search_deck(header, netlist, first, count, common, resistance, vbn, table):
 
 
 def comparator_bank(header, netlist, folder, common, resistance, vbn):
-    """Trip points of every comparator and the largest correlation between two decks."""
+    """Trip points of every comparator, and how close the two closest decks come."""
     seed = sections.run_seed(header)
     size = COMPARATORS // COMPARATOR_DECKS
     groups = []
     for deck in range(COMPARATOR_DECKS):
         name = f"comparator_bank{deck}"
         own_header = sections.seeded_header(header, os.path.join(folder, f"header_{name}.spice"),
-                                            sections.deck_seed(seed, deck, COMPARATOR_DECKS))
+                                            sections.deck_seed(seed, len(sections.UNIT_COUNTS) + deck))
         table = fresh(os.path.join(folder, f"{name}.txt"))
         run_deck(folder, name, search_deck(own_header, netlist, deck * size, size, common, resistance, vbn, table))
         names = [f"pin{i}" for i in range(deck * size, (deck + 1) * size)]
         columns = read_wrdata(table, names, min_rows=10)[1]
         groups.append([columns[name][-1] for name in names])
     trips = search_trips(np.concatenate(groups))
-    return trips, sections.draw_correlation(groups)
+    return trips, closest_decks(groups)
 
 
 def run_yield(folder, params):
@@ -198,7 +225,7 @@ def main():
         thresholds, _, _ = model.transistor_thresholds(nominal, netlist, folder)
 
         af, copies, pairs, section_correlation = section_draw(header, netlist, folder)
-        trips, comparator_correlation = comparator_bank(header, netlist, folder, extra["common"],
+        trips, closest = comparator_bank(header, netlist, folder, extra["common"],
                                                         extra["resistance"], extra["vbn"])
         sigma_comparator = comparator_sigma(trips, af)
         worst_k, worst_pair = worst_section_pair(pairs)
@@ -217,7 +244,7 @@ def main():
     print(f"* comparators at {extra['common']:.4f} V common mode through {extra['resistance']:.0f} Ohm, "
           f"mean trip {np.mean(trips) * 1e3:.3f} mV at the pins")
     print(f"* {COMPARATOR_DECKS} comparator decks and {len(copies)} section decks, each on a seed of its own")
-    print(f"comparator_deck_correlation = {comparator_correlation:.3f}")
+    print(f"closest_comparator_decks_mv = {closest * 1e3:.3f}")
     print(f"section_deck_correlation = {section_correlation:.3f}")
     print(f"comparators = {len(trips)}")
     for units, count in copies.items():

@@ -222,12 +222,14 @@ class SeedTest(unittest.TestCase):
                     section_mismatch.seeded_header(header, os.path.join(folder, "h.spice"), 9)
 
     def test_no_two_decks_share_a_seed(self):
-        decks = len(section_mismatch.UNIT_COUNTS)
-        seeds = [section_mismatch.deck_seed(seed, deck, decks) for seed in range(1, 301) for deck in range(decks)]
+        decks = section_mismatch.SEEDS_PER_RUN
+        seeds = [section_mismatch.deck_seed(seed, deck) for seed in range(1, 301) for deck in range(decks)]
         self.assertEqual(len(set(seeds)), len(seeds))
-        self.assertEqual(section_mismatch.deck_seed(2, 3, decks), 17)
-        with self.assertRaises(MeasureError):
-            section_mismatch.deck_seed(1, decks, decks)
+        self.assertTrue(set(seeds).isdisjoint(range(1, 100)))  # nor the own seed of the first 99 runs
+        self.assertEqual(section_mismatch.deck_seed(2, 3), 203)
+        for deck in (-1, decks):
+            with self.assertRaises(MeasureError):
+                section_mismatch.deck_seed(1, deck)
 
 
 class DrawCorrelationTest(unittest.TestCase):
@@ -296,7 +298,7 @@ class DrawTest(unittest.TestCase):
 
     def test_one_deck_a_unit_count_on_its_own_seed(self):
         seeds, (af, level, pools, sigmas, pairs, correlation) = self.run_draw(repeat=False)
-        self.assertEqual(seeds, {"follower": 2, **{f"sections_units{units}": 13 + units
+        self.assertEqual(seeds, {"follower": 2, **{f"sections_units{units}": 199 + units
                                                    for units in section_mismatch.UNIT_COUNTS}})
         self.assertAlmostEqual(af, 0.93, places=6)
         self.assertAlmostEqual(sigmas[7], 2.4e-3, delta=1e-9)

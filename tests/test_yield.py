@@ -116,10 +116,13 @@ class BankTest(unittest.TestCase):
                         handle.write(" ".join(f"{value * min(row, 8) / 8:.9g}" for value in spread) + "\n")
 
             with mock.patch.object(yield_bench, "run_deck", side_effect=run):
-                trips, correlation = yield_bench.comparator_bank(header, "n.spice", folder, 1.2, 3000, 0.8)
-        self.assertEqual(table, {"comparator_bank0": "2", "comparator_bank1": "3"})
+                trips, closest = yield_bench.comparator_bank(header, "n.spice", folder, 1.2, 3000, 0.8)
+        # after the seven section decks, seed 1 times 100 plus the deck number
+        self.assertEqual(table, {f"comparator_bank{deck}": str(107 + deck)
+                                 for deck in range(yield_bench.COMPARATOR_DECKS)})
         self.assertEqual(len(trips), 100)
-        self.assertLess(correlation, yield_bench.sections.REPEATED_DRAW)
+        np.testing.assert_allclose(trips, 4.3e-3 * np.random.default_rng(7).standard_normal(100), atol=1e-12)
+        self.assertGreater(closest, yield_bench.REPEAT_AGREEMENT)
 
     def test_decks_that_repeat_one_draw_fail(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -130,7 +133,7 @@ class BankTest(unittest.TestCase):
             def run(run_folder, name, text):
                 numbers = [int(number) for number in re.findall(r"^X(\d+) ", text, re.MULTILINE)]
                 path = re.search(r"wrdata (\S+)", text).group(1)
-                spread = 4.3e-3 * unit_spread(50)
+                spread = 4.3e-3 * np.random.default_rng(7).standard_normal(len(numbers))
                 with open(path, "w") as handle:
                     handle.write(" ".join(f"pin{i}" for i in numbers) + "\n")
                     for _ in range(12):
@@ -138,6 +141,29 @@ class BankTest(unittest.TestCase):
 
             with mock.patch.object(yield_bench, "run_deck", side_effect=run), self.assertRaises(MeasureError):
                 yield_bench.comparator_bank(header, "n.spice", folder, 1.2, 3000, 0.8)
+
+
+class ClosestDecksTest(unittest.TestCase):
+    def test_known_distance_in_both_orders(self):
+        a = [1.0e-3, -2.0e-3, 3.0e-3]
+        b = [1.2e-3, 4.0e-3, 2.5e-3]   # 6 mV from a at its second comparator
+        c = [-1.0e-3, -1.0e-3, 3.9e-3]  # 2 mV from a, 5 mV from b
+        for groups in ([a, b, c], [c, b, a], [b, a, c]):
+            self.assertAlmostEqual(yield_bench.closest_decks(groups), 2.0e-3, delta=1e-12)
+
+    def test_repeated_draw_fails(self):
+        a = list(4.3e-3 * np.random.default_rng(7).standard_normal(10))
+        b = list(4.3e-3 * np.random.default_rng(8).standard_normal(10))
+        near = [value + 0.1e-3 for value in a]  # the same draw, one search step apart
+        for groups in ([a, b, a], [near, b, a], [b, a, near]):
+            with self.assertRaises(MeasureError):
+                yield_bench.closest_decks(groups)
+
+    def test_garbled_decks_fail(self):
+        a = [1.0e-3, -2.0e-3, 3.0e-3]
+        for groups in ([a], [a, a[:2]], [a, [1.0e-3, float("nan"), 2.0e-3]], [[], []]):
+            with self.assertRaises(MeasureError):
+                yield_bench.closest_decks(groups)
 
 
 class SectionPairTest(unittest.TestCase):

@@ -88,7 +88,7 @@ judges.
 In the first `make test` at 9807434 the yield run at ss_hot, sample 1, was
 killed for lack of memory while other work shared the machine, and with it the
 swapped_units fault, which then needed that row to pass. Since then the yield
-bench splits its draw into decks of 1.3 GB at most, the fault is judged on
+bench splits its draw into decks of under 1 GB, the fault is judged on
 codes_typical, and `make test` runs one signoff job for every 2.5 GB of free
 memory (see "CI cost" below).
 
@@ -115,14 +115,15 @@ own corner. model_thresholds compares the model's seven thresholds with those
 of the transistor front end and comparators, found by DC search to 0.1 mV. The
 yield bench draws 100 comparators and 1,498 sections in one mismatch draw,
 refers their sigmas to the input and lets the model draw 1,000 converters about
-the transistor thresholds. The draw is simulated as two decks of 50 comparators
-and seven section decks, one for each unit count, and every deck takes a seed
-of its own from the run's seed (seed times the number of decks, plus the deck's
-number), because two decks on one seed repeat one draw even under other
-instance names. The bench fails when two decks correlate above 0.6 and prints
-the largest correlation of each kind. It also prints the worst section pair
-referred to the input (worst_section_pair_mv, with its comparator), which
-section_pair_sigma holds. `make linearity` reads the DNL and INL of one drawn
+the transistor thresholds. The draw is simulated as seven section decks, one
+for each unit count, and ten decks of ten comparators. Every deck takes a seed
+of its own, 100 times the run's seed plus the deck's number (0 to 6 for the
+sections, 7 to 16 for the comparators), because two decks on one seed repeat
+one draw even under other instance names. The bench fails when two section
+decks correlate above 0.6, or when two comparator decks agree within 0.5 mV at
+every comparator, and it prints how near each kind came. It also prints the
+worst section pair referred to the input (worst_section_pair_mv, with its
+comparator), which section_pair_sigma holds. `make linearity` reads the DNL and INL of one drawn
 model converter at tt, ss_cold and ss_hot (worst DNL 0.44 to 0.48 LSB, worst
 INL 0.34 to 0.39 LSB).
 

@@ -290,6 +290,35 @@ The project needs these tools on the machine:
 
 `.ci/run` installs what a fresh machine lacks and runs `make test`.
 
+### CI cost
+
+The figures come from `signoff sim ... --schematic` under `/usr/bin/time`, at
+the corners that the rows name (two of the 40 comparator_offset samples), on an
+eight-core machine shared with other work. The CPU is user plus system time of
+one run, and the memory is the largest resident set of any deck in it. The runs count every corner, sample and rate that a row of `make
+test` asks, faults included, and rows on the same bench share their runs.
+
+| Bench | CPU a run | Peak memory | Runs in `make test` |
+|---|---|---|---|
+| adc_ramp | 4.5 min (tt) to 6.7 min (ff_cold, 250 MS/s) | 0.61 GB | 8, and 1 for swapped_units |
+| comparator_offset | 0.38 min | 0.30 GB | 40 |
+| comparator_delay | 2.6 min (ss_cold), 1.1 min (ss_hot) | 0.31 GB | 2 |
+| frontend_ac | 0.11 min | 0.26 GB | 4, 4 for ck_same_phase and 3 in `signoff/frontend.toml` |
+| model_thresholds | 1.4 min | 0.26 GB | 1 |
+| yield | 5.7 min | 0.94 GB | 4 |
+| encoder_bench | 0.47 min | 0.10 GB | 1, and 1 for bubble_off_by_one |
+| encoder_flow | 2.3 min | 0.60 GB | 1 |
+| buffer_dc | 0.05 min | 0.10 GB | none, no row reads it |
+| section_mismatch | 0.59 min | 0.94 GB | none, datasheet only |
+
+On the schematic a run of `make test` adds up to about 95 CPU minutes, of which
+the spec rows of `signoff/pecwin.toml` take 90. Every deck stays under 2.5 GB,
+so `make test` runs one signoff job for every 2.5 GB of free memory, which
+gives eight jobs once 20 GB are free. The slowest ramp (6.7 min) and a yield
+run (5.7 min) are the longest single runs, and the faults add about 5 minutes,
+since swapped_units simulates one ramp at tt. The wall time of a whole `make
+test` on the extracted core was not measured at this commit.
+
 ## Open items
 
 `signoff/pending` lists every row that is not met and every part of the

@@ -25,7 +25,7 @@ NO_MISMATCH_V = 1e-6
 # for a repeated draw.
 REPEATED_DRAW = 0.6
 SEEDS_PER_RUN = 100  # deck seeds of a run, seed * 100 + deck, sections from deck 0
-SEED_LINE = re.compile(r"^(\s*\.options?\s+seed\s*=\s*)(\d+)\s*$", re.IGNORECASE | re.MULTILINE)
+SEED_LINE = re.compile(r"^([ \t]*\.options?[ \t]+seed[ \t]*=[ \t]*)(\d+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
 
 
 def pair_units(k):
@@ -247,6 +247,8 @@ def draw(header, netlist, folder, copies):
     run_deck(folder, "follower", follower_deck(header, netlist, reference, table))
     af, level = follower(read_table(table, ["vdiff", "fp", "fn"]))
 
+    # Each deck draws its own bias tree, so the mean drop of one unit count can move by
+    # about 2% from the others'. The sigmas are taken about each pool's own mean.
     seed = run_seed(header)
     voltages = {}
     for deck, units in enumerate(UNIT_COUNTS):

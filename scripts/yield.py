@@ -225,10 +225,10 @@ def main():
         thresholds, _, _ = model.transistor_thresholds(nominal, netlist, folder)
 
         af, copies, pairs, section_correlation = section_draw(header, netlist, folder)
-        trips, closest = comparator_bank(header, netlist, folder, extra["common"],
-                                                        extra["resistance"], extra["vbn"])
+        trips, closest = comparator_bank(header, netlist, folder, extra["common"], extra["resistance"],
+                                         extra["vbn"])
         sigma_comparator = comparator_sigma(trips, af)
-        worst_k, worst_pair = worst_section_pair(pairs)
+        _, worst_pair = worst_section_pair(pairs)
 
         figures = yield_figures(block, thresholds, sigma_comparator, pairs)
         params = model.write_params(os.path.join(folder, "yield.params"), figures,

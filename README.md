@@ -87,8 +87,10 @@ judges.
 
 In the first `make test` at 9807434 the yield run at ss_hot, sample 1, was
 killed for lack of memory while other work shared the machine, and with it the
-swapped_units fault, which needs that row to pass. Since then `make test` runs
-signoff one job for every 5 GB of free memory.
+swapped_units fault, which then needed that row to pass. Since then the yield
+bench splits its draw into decks of under 1 GB, the fault is judged on
+codes_typical, and `make test` runs one signoff job for every 2.5 GB of free
+memory (see "CI cost" below).
 
 The drawn configuration (`signoff/frontend.toml`) judges bandwidth_drawn and
 peaking_drawn on the drawn core alone at tt, ss_hot and ff_cold, with the same
@@ -113,14 +115,23 @@ own corner. model_thresholds compares the model's seven thresholds with those
 of the transistor front end and comparators, found by DC search to 0.1 mV. The
 yield bench draws 100 comparators and 1,498 sections in one mismatch draw,
 refers their sigmas to the input and lets the model draw 1,000 converters about
-the transistor thresholds. `make linearity` reads the DNL and INL of one drawn
+the transistor thresholds. The draw is simulated as seven section decks, one
+for each unit count, and ten decks of ten comparators. Every deck takes a seed
+of its own, 100 times the run's seed plus the deck's number (0 to 6 for the
+sections, 7 to 16 for the comparators), because two decks on one seed repeat
+one draw even under other instance names. The bench fails when two section
+decks correlate above 0.6, or when two comparator decks agree within 0.5 mV at
+every comparator, and it prints how near each kind came. It also prints the
+worst section pair referred to the input (worst_section_pair_mv, with its
+comparator), which section_pair_sigma holds. `make linearity` reads the DNL and INL of one drawn
 model converter at tt, ss_cold and ss_hot (worst DNL 0.44 to 0.48 LSB, worst
 INL 0.34 to 0.39 LSB).
 
 ### Threshold mismatch
 
-section_mismatch builds 214 sections of each unit count in one mismatch draw
-and refers each comparator's section-pair sigma to the input. The table gives
+section_mismatch makes the same section draw as the yield bench, 214 sections
+of each unit count, and refers each comparator's section-pair sigma to the
+input. It holds no row and serves the datasheet. The table gives
 the larger of its two seeds, and the total adds the comparator offset of the
 same corner (40 samples). section_pair_sigma, a row of the project's own,
 holds the worst pair at 3.94 mV, the share that the 6.2 mV total of the yield
@@ -314,6 +325,35 @@ The project needs these tools on the machine:
   PDK_ROOT.
 
 `.ci/run` installs what a fresh machine lacks and runs `make test`.
+
+### CI cost
+
+The figures come from `signoff sim ... --schematic` under `/usr/bin/time`, at
+the corners that the rows name (two of the 40 comparator_offset samples), on an
+eight-core machine shared with other work. The CPU is user plus system time of
+one run, and the memory is the largest resident set of any deck in it. The runs count every corner, sample and rate that a row of `make
+test` asks, faults included, and rows on the same bench share their runs.
+
+| Bench | CPU a run | Peak memory | Runs in `make test` |
+|---|---|---|---|
+| adc_ramp | 4.5 min (tt) to 6.7 min (ff_cold, 250 MS/s) | 0.61 GB | 8, and 1 for swapped_units |
+| comparator_offset | 0.38 min | 0.30 GB | 40 |
+| comparator_delay | 2.6 min (ss_cold), 1.1 min (ss_hot) | 0.31 GB | 2 |
+| frontend_ac | 0.11 min | 0.26 GB | 4, 4 for ck_same_phase and 3 in `signoff/frontend.toml` |
+| model_thresholds | 1.4 min | 0.26 GB | 1 |
+| yield | 5.7 min | 0.94 GB | 4 |
+| encoder_bench | 0.47 min | 0.10 GB | 1, and 1 for bubble_off_by_one |
+| encoder_flow | 2.3 min | 0.60 GB | 1 |
+| buffer_dc | 0.05 min | 0.10 GB | none, no row reads it |
+| section_mismatch | 0.59 min | 0.94 GB | none, datasheet only |
+
+On the schematic a run of `make test` adds up to about 95 CPU minutes, of which
+the spec rows of `signoff/pecwin.toml` take 90. Every deck stays under 2.5 GB,
+so `make test` runs one signoff job for every 2.5 GB of free memory, which
+gives eight jobs once 20 GB are free. The slowest ramp (6.7 min) and a yield
+run (5.7 min) are the longest single runs, and the faults add about 5 minutes,
+since swapped_units simulates one ramp at tt. The wall time of a whole `make
+test` on the extracted core was not measured at this commit.
 
 ## Open items
 

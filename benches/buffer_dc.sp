@@ -45,7 +45,7 @@ Xsn6 fn fp sn6 vbp_sec ck_trim0 ck_trim1 vdda 0 pecwin_section units=1
 
 .control
 set num_threads=1
-save v(fp) v(fn) v(vdda) v(sp0) v(sp1) v(sp2) v(sp3) v(sp4) v(sp5) v(sp6) v(sn0) v(sn1) v(sn2) v(sn3) v(sn4) v(sn5) v(sn6) @m.xbuf.xmlp.msky130_fd_pr__pfet_01v8[vdsat] @m.xbuf.xmln.msky130_fd_pr__pfet_01v8[vdsat] v(vbp_sec) @m.xbias.xmnsec.msky130_fd_pr__nfet_01v8[vdsat] i(Vibias) @m.xsp0.xmout1.msky130_fd_pr__nfet_01v8[id] @m.xsp0.xmout2.msky130_fd_pr__nfet_01v8[id] @m.xsp1.xmout1.msky130_fd_pr__nfet_01v8[id] @m.xsp1.xmout2.msky130_fd_pr__nfet_01v8[id] @m.xsp2.xmout1.msky130_fd_pr__nfet_01v8[id] @m.xsp2.xmout2.msky130_fd_pr__nfet_01v8[id] @m.xsp3.xmout1.msky130_fd_pr__nfet_01v8[id] @m.xsp3.xmout2.msky130_fd_pr__nfet_01v8[id] @m.xsp4.xmout1.msky130_fd_pr__nfet_01v8[id] @m.xsp4.xmout2.msky130_fd_pr__nfet_01v8[id] @m.xsp5.xmout1.msky130_fd_pr__nfet_01v8[id] @m.xsp5.xmout2.msky130_fd_pr__nfet_01v8[id] @m.xsp6.xmout1.msky130_fd_pr__nfet_01v8[id] @m.xsp6.xmout2.msky130_fd_pr__nfet_01v8[id] @m.xsn0.xmout1.msky130_fd_pr__nfet_01v8[id] @m.xsn0.xmout2.msky130_fd_pr__nfet_01v8[id] @m.xsn1.xmout1.msky130_fd_pr__nfet_01v8[id] @m.xsn1.xmout2.msky130_fd_pr__nfet_01v8[id] @m.xsn2.xmout1.msky130_fd_pr__nfet_01v8[id] @m.xsn2.xmout2.msky130_fd_pr__nfet_01v8[id] @m.xsn3.xmout1.msky130_fd_pr__nfet_01v8[id] @m.xsn3.xmout2.msky130_fd_pr__nfet_01v8[id] @m.xsn4.xmout1.msky130_fd_pr__nfet_01v8[id] @m.xsn4.xmout2.msky130_fd_pr__nfet_01v8[id] @m.xsn5.xmout1.msky130_fd_pr__nfet_01v8[id] @m.xsn5.xmout2.msky130_fd_pr__nfet_01v8[id] @m.xsn6.xmout1.msky130_fd_pr__nfet_01v8[id] @m.xsn6.xmout2.msky130_fd_pr__nfet_01v8[id]
+save v(fp) v(fn) v(vdda) v(sp0) v(sp1) v(sp2) v(sp3) v(sp4) v(sp5) v(sp6) v(sn0) v(sn1) v(sn2) v(sn3) v(sn4) v(sn5) v(sn6) @m.xbuf.xmlp.msky130_fd_pr__pfet_01v8[vdsat] @m.xbuf.xmln.msky130_fd_pr__pfet_01v8[vdsat] v(vbp_sec) v(xbias.s) @m.xbias.xmnsecc.msky130_fd_pr__nfet_01v8[vdsat] i(Vibias) @m.xsp0.xmout1.msky130_fd_pr__nfet_01v8[id] @m.xsp0.xmout2.msky130_fd_pr__nfet_01v8[id] @m.xsp1.xmout1.msky130_fd_pr__nfet_01v8[id] @m.xsp1.xmout2.msky130_fd_pr__nfet_01v8[id] @m.xsp2.xmout1.msky130_fd_pr__nfet_01v8[id] @m.xsp2.xmout2.msky130_fd_pr__nfet_01v8[id] @m.xsp3.xmout1.msky130_fd_pr__nfet_01v8[id] @m.xsp3.xmout2.msky130_fd_pr__nfet_01v8[id] @m.xsp4.xmout1.msky130_fd_pr__nfet_01v8[id] @m.xsp4.xmout2.msky130_fd_pr__nfet_01v8[id] @m.xsp5.xmout1.msky130_fd_pr__nfet_01v8[id] @m.xsp5.xmout2.msky130_fd_pr__nfet_01v8[id] @m.xsp6.xmout1.msky130_fd_pr__nfet_01v8[id] @m.xsp6.xmout2.msky130_fd_pr__nfet_01v8[id] @m.xsn0.xmout1.msky130_fd_pr__nfet_01v8[id] @m.xsn0.xmout2.msky130_fd_pr__nfet_01v8[id] @m.xsn1.xmout1.msky130_fd_pr__nfet_01v8[id] @m.xsn1.xmout2.msky130_fd_pr__nfet_01v8[id] @m.xsn2.xmout1.msky130_fd_pr__nfet_01v8[id] @m.xsn2.xmout2.msky130_fd_pr__nfet_01v8[id] @m.xsn3.xmout1.msky130_fd_pr__nfet_01v8[id] @m.xsn3.xmout2.msky130_fd_pr__nfet_01v8[id] @m.xsn4.xmout1.msky130_fd_pr__nfet_01v8[id] @m.xsn4.xmout2.msky130_fd_pr__nfet_01v8[id] @m.xsn5.xmout1.msky130_fd_pr__nfet_01v8[id] @m.xsn5.xmout2.msky130_fd_pr__nfet_01v8[id] @m.xsn6.xmout1.msky130_fd_pr__nfet_01v8[id] @m.xsn6.xmout2.msky130_fd_pr__nfet_01v8[id]
 dc Vdiff -0.15 0.15 0.005
 
 * FOLLOWER GAIN
@@ -65,9 +65,10 @@ let section_high_v = vecmax(v(sp0)) + (vecmax(v(sn6)) - vecmax(v(sp0))) * (vecma
 print af follower_high_v load_margin_v section_low_v section_high_v
 
 * SECTION SOURCE BIAS
-* The nfet that feeds the section source diode sits at vbp_sec, which the diode
-* pulls low at ss and -40 C. It must stay saturated or every section current falls.
-let bias_margin = v(vbp_sec) - @m.xbias.xmnsec.msky130_fd_pr__nfet_01v8[vdsat]
+* The upper nfet of the pair that feeds the section-source diode has its drain at
+* vbp_sec, which the diode pulls low at ss and -40 C. It must stay saturated, or the
+* lower one leaves the reference's drain voltage and every section current falls.
+let bias_margin = v(vbp_sec) - v(xbias.s) - @m.xbias.xmnsecc.msky130_fd_pr__nfet_01v8[vdsat]
 let sec_bias_v = vecmin(v(vbp_sec))
 let sec_bias_margin_v = vecmin(bias_margin)
 print sec_bias_v sec_bias_margin_v

@@ -87,6 +87,13 @@ let pin_lower = 0
 let pin_upper = 0
 let pin_trip = 0
 let found = 0
+let overshoot = -supply
+let side = 1
+let first = 0
+let trial = 0
+let memory_found = 1
+let pin_trip_high = 0
+let pin_trip_low = 0
 
 * PIN ZERO
 * The input at which the section pair puts zero on the pins, from a DC sweep with the
@@ -99,7 +106,7 @@ meas dc zero when pins=0
 * Bisection on a steady input within 6 mV of the pin zero, two clock cycles a step, as in
 * comparator_offset. The comparator's own trip point lies up to about 1 mV from the
 * pin zero, because the kickback returns through sections of unequal width.
-save clk q sp0 sn0
+save clk q sp0 sn0 xdut.pam xdut.pap
 let lower = zero - 6m
 let upper = zero + 6m
 repeat 7
@@ -110,6 +117,7 @@ repeat 7
   tran 50p 9.9n
   let index = floor(mean(time lt 6.95n)*length(time) + 0.5) - 1
   let pin = v(sp0)[index] - v(sn0)[index]
+  let overshoot = max(overshoot, max(vecmax(v(xdut.pam)), vecmax(v(xdut.pap))) - supply)
   if v(q)[length(time) - 1] gt half
     let upper = centre
     let pin_upper = pin
@@ -133,6 +141,7 @@ alterparam centre = $&centre
 alterparam drive = $&drive
 reset
 tran 5p 15n
+let overshoot = max(overshoot, max(vecmax(v(xdut.pam)), vecmax(v(xdut.pap))) - supply)
 let pins = v(sp0) - v(sn0) - pin_trip
 let index_rise = floor(mean(time lt 6.95n)*length(time) + 0.5) - 1
 let index_fall = floor(mean(time lt 11.95n)*length(time) + 0.5) - 1
@@ -151,6 +160,7 @@ let overdrive_fall_mv = -pins[index_fall]*1e3
 let q_first = v(q)[floor(mean(time lt 6.5n)*length(time) + 0.5) - 1]
 let q_second = v(q)[floor(mean(time lt 11.5n)*length(time) + 0.5) - 1]
 let q_third = v(q)[length(time) - 1]
+let overshoot = max(overshoot, max(vecmax(v(xdut.pam)), vecmax(v(xdut.pap))) - supply)
 let delay_rise = -1
 let delay_fall = -1
 meas tran delay_rise trig v(clk) val=$&half rise=2 targ v(q) val=$&half rise=1 td=6n
@@ -170,6 +180,57 @@ if found & decided & driven & (delay_rise gt 0) & (delay_fall gt 0)
   print decision_rise_ns decision_fall_ns decision_ns overdrive_rise_mv overdrive_fall_mv source_trip_mv pin_trip_mv drive_mv
 else
   echo comparator_delay: no valid decision
+end
+
+* DECISION MEMORY
+* Two more searches, with the first cycle 50 mV above the level under test and then 50 mV
+* below it, each keeping the second decision. The alter replaces the whole Vid PWL. The trip
+* points are read at the pins, so the front end's own settling stays out of the shift.
+repeat 2
+  let lower = centre - 6m
+  let upper = centre + 6m
+  let lower_tested = 0
+  let upper_tested = 0
+  repeat 7
+    let trial = (lower + upper)/2
+    let first = trial + side*50m
+    alter @vid[pwl] = [ 0 $&first 4.5n $&first 4.6n $&trial ]
+    tran 50p 9.9n
+    let index = floor(mean(time lt 6.95n)*length(time) + 0.5) - 1
+    let pin = v(sp0)[index] - v(sn0)[index]
+    let overshoot = max(overshoot, max(vecmax(v(xdut.pam)), vecmax(v(xdut.pap))) - supply)
+    if v(q)[length(time) - 1] gt half
+      let upper = trial
+      let pin_upper = pin
+      let upper_tested = 1
+    else
+      let lower = trial
+      let pin_lower = pin
+      let lower_tested = 1
+    end
+  end
+  let memory_found = memory_found & lower_tested & upper_tested
+  if side gt 0
+    let pin_trip_high = (pin_lower + pin_upper)/2
+  else
+    let pin_trip_low = (pin_lower + pin_upper)/2
+  end
+  let side = -1
+end
+
+* KICKBACK
+* The overshoot is the highest pam or pap over every transient above, clipped at vdda, so
+* outputs that never rise above the supply read zero. A memory search that never tested
+* both ends prints no shift.
+let preamp_overshoot_v = max(overshoot, 0)
+print preamp_overshoot_v
+if found & memory_found
+  let memory_shift_mv = abs(pin_trip_high - pin_trip_low)*1e3
+  let pin_trip_high_mv = pin_trip_high*1e3
+  let pin_trip_low_mv = pin_trip_low*1e3
+  print memory_shift_mv pin_trip_high_mv pin_trip_low_mv
+else
+  echo comparator_delay: memory search left its range
 end
 .endc
 

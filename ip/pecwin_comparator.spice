@@ -51,4 +51,29 @@ XMbn1 qb rb bx vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XMbn2 bx q vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMbp1 qb rb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMbp2 qb q vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* PREAMPLIFIER RESET
+* At every reset the latch input pair's channel charge returns to pam and pap, which the 24 kOhm
+* loads alone let rise up to 0.8 V above vdda. Each output is held at vdda from the falling clock
+* edge until dm and dp are back high. rd is already low from the evaluation, so the hold starts with
+* the clock edge itself (a switch gated through two logic stages let 0.22 V through at ff_cold).
+* clocked switches at vdda, small so the clock pin load only doubles
+XMtm km clk vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtp kp clk vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* released switches at the outputs, wide since their own capacitance takes most of the kickback
+* charge, and off while the outputs track, so km and kp do not load them
+XMbm pam rd km vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMbp pap rd kp vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* RELEASE
+* One rd = dm and dp for both outputs. Released by their own latch nodes, the outputs followed
+* the last decision and the memory shift read 0.84 mV at tt.
+XMgm nd dm vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum load on the latch nodes
+XMgp nd dp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMgnm nd dm ng vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMgnp ng dp vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMrn rd nd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, since rd may fall at any time in the evaluation
+* weak pull-up, releasing the outputs 0.6 to 1.1 ns after the clock edge, when lt has stopped
+* rising; a pull-up twice as strong raised the overshoot at ff_cold from 62 to 71 mV
+XMrp rd nd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends

@@ -9,10 +9,10 @@ XMnmid sq2 sq1 vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XMpmid sq2 sq1 vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; three times the nfet
 
 * COMPARATOR BRANCH
-XMncmp1 cmpb sq2 vssd vssd sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; fanout near three into the last stage
-XMpcmp1 cmpb sq2 vddd vddd sky130_fd_pr__pfet_01v8 w=6.6 l=0.15 ad=1.914 as=1.914 pd=13.78 ps=13.78 ; three times the nfet
-XMncmp2 clk_cmp cmpb vssd vssd sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58 ; 75 ps fall into seven clock pins and 40 fF of wire
-XMpcmp2 clk_cmp cmpb vddd vddd sky130_fd_pr__pfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; rise within 10 ps of the fall at tt
+XMncmp1 cmpb sq2 vssd vssd sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; fanout near three into the last stage
+XMpcmp1 cmpb sq2 vddd vddd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; three times the nfet
+XMncmp2 clk_cmp cmpb vssd vssd sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 76 ps fall into seven clock pins, each with its preamplifier reset switches, and 40 fF of wire
+XMpcmp2 clk_cmp cmpb vddd vddd sky130_fd_pr__pfet_01v8 w=34 l=0.15 ad=9.86 as=9.86 pd=68.58 ps=68.58 ; rise within 10 ps of the fall at tt
 
 * ENCODER BRANCH
 XMndig1 digb sq2 vssd vssd sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; light first stage to delay this branch like the comparator one

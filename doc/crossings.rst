@@ -6,30 +6,27 @@ transistors with low passives, and put the fast corner at high supply and low
 temperature. The specification's ranges allow other crossings, so we run each
 block's shortest bench once at them, outside CI:
 
-- buffer_dc for the followers and the bias tree,
+- buffer_dc for the followers, the bias tree and the section current,
 - frontend_ac for the sections,
+- trim_search for the Ck trim,
 - comparator_delay for the comparator,
 - adc_ramp at 200 MS/s for the clock, the encoder and the whole converter.
 
 ``make crossings`` writes ``build/crossings/crossings.toml``, which includes
 ``signoff/pecwin.toml`` and adds the corners below, validates it and runs the
-four benches at every corner. The configuration lives under build/ because CI
+five benches at every corner. The configuration lives under build/ because CI
 runs every ``signoff/*.toml`` whole and would judge each row at these corners.
 The runs are kept in ``build/crossings/blocks`` and
 ``build/crossings/converter``.
 
-Every figure below comes from one nominal run of ``make crossings`` at commit
-889e0a8. frontend_ac, comparator_delay and adc_ramp simulate the extracted
+Every figure under Results comes from one nominal run of ``make crossings``
+at commit 0c21231, at the default trim code 1 except in the trim table.
+frontend_ac, trim_search, comparator_delay and adc_ramp simulate the extracted
 front end (the drawn core of ``build/gds/pecwin_frontend.gds``, extracted with
 its wiring capacitance) with the schematic bias, comparators and clock, and
 adc_ramp adds the encoder mapped to the kit's cells. buffer_dc stays on the
 schematic followers and sections. Every bench takes ibias from the tracking
 reference of ``benches/ibias_reference.spice``.
-
-Since the first cut the sections were resized for matching, the follower load
-current was raised with the added section current, and the nfet mirror of the
-bias tree was widened from 4 to 16 um so that the nfet that feeds the
-section-source diode stays saturated with slow transistors and low passives.
 
 Corners
 -------
@@ -96,16 +93,19 @@ highest. The scan was not repeated on this design.
 Results
 -------
 
-The judged rows hold at every crossing. All eight codes appear in order,
-every decision is within 1.6 ns, and every section node keeps more than
-250 MHz with less than 1 dB of peaking. The stretch bandwidth ratio is below
-2 at every crossing, as it is at every locked corner since the section
-resistors were halved.
+The judged rows hold at every crossing, and so do the project's rows on the
+section current, the trim and the comparator. All eight codes appear in
+order, every decision is within 1.6 ns, and every section node keeps more
+than 250 MHz with less than 1 dB of peaking. The stretch bandwidth ratio is
+below 2 at every crossing, as it is at every locked corner.
 
 Followers and bias (buffer_dc). The seven comparators trip at the same section
 common mode within 0.1 mV at every crossing, so one figure is given for all.
-sec_bias_margin_v is vbp_sec less the Vdsat of the nfet that feeds the
-section-source diode (XMnsec).
+sec_bias_margin_v is the drain-source voltage of the upper nfet of the pair
+that feeds the section-source diode, less its Vdsat. section_ratio_low is the
+lowest ratio of a section current to twice ibias, and
+section_current_drift_pct the largest drift of any section from its own tt
+ratio.
 
 .. list-table::
    :header-rows: 1
@@ -118,65 +118,80 @@ section-source diode (XMnsec).
      - section_high_v
      - sec_bias_v
      - sec_bias_margin_v
+     - section_ratio_low
+     - section_current_drift_pct
      - trip_cm0_v to trip_cm6_v
    * - ff_hot_low
-     - 0.9102
-     - 0.990
-     - 0.444
-     - 0.766
-     - 0.970
-     - 0.279
-     - 0.149
-     - 0.8679
+     - 0.9097
+     - 0.986
+     - 0.448
+     - 0.762
+     - 0.966
+     - 0.817
+     - 0.644
+     - 1.0103
+     - 1.01
+     - 0.8636
    * - ff_hot_high
-     - 0.9132
-     - 0.955
-     - 0.499
-     - 0.731
-     - 0.936
-     - 0.339
-     - 0.222
-     - 0.8329
+     - 0.9127
+     - 0.952
+     - 0.503
+     - 0.727
+     - 0.932
+     - 0.886
+     - 0.725
+     - 1.0157
+     - 0.48
+     - 0.8290
    * - tt_hot_high
-     - 0.9174
-     - 1.045
-     - 0.407
+     - 0.9170
+     - 1.042
+     - 0.410
+     - 0.816
+     - 1.021
      - 0.819
-     - 1.025
-     - 0.326
-     - 0.208
-     - 0.9217
+     - 0.657
+     - 1.0151
+     - 0.54
+     - 0.9184
    * - tt_high
-     - 0.9235
-     - 1.163
-     - 0.487
-     - 0.935
-     - 1.143
-     - 0.412
-     - 0.315
-     - 1.0389
+     - 0.9231
+     - 1.160
+     - 0.490
+     - 0.933
+     - 1.140
+     - 0.907
+     - 0.772
+     - 1.0230
+     - 0.25
+     - 1.0359
    * - ss_cold_low
-     - 0.9207
-     - 1.371
+     - 0.9191
+     - 1.369
      - 0.102
-     - 1.151
-     - 1.352
-     - 0.114
-     - 0.028
-     - 1.2511
+     - 1.142
+     - 1.348
+     - 0.541
+     - 0.421
+     - 1.0084
+     - 1.21
+     - 1.2449
    * - ss_hot_low
-     - 0.9165
-     - 1.167
-     - 0.259
-     - 0.943
-     - 1.148
-     - 0.252
-     - 0.119
-     - 1.0449
+     - 0.9161
+     - 1.165
+     - 0.262
+     - 0.939
+     - 1.144
+     - 0.683
+     - 0.509
+     - 1.0088
+     - 1.20
+     - 1.0416
 
-Sections (frontend_ac). At every crossing the lowest bandwidth, the
-bandwidth without Ck and the lowest g are at sp6, the highest peaking at sn0
-and the highest g at sn6. g is Ki Ck / C01, read at 20 MHz.
+Sections (frontend_ac). At every crossing the lowest g is at sp6 and the
+highest at sn6, and the highest peaking at sn0. The lowest bandwidth is at sp0
+at ff_hot_high, tt_hot_high and tt_high, and at sp6 at the other three. g is
+Ki Ck / C01, read at 20 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -191,62 +206,139 @@ and the highest g at sn6. g is Ki Ck / C01, read at 20 MHz.
      - g_min
      - g_max
    * - ff_hot_low
-     - 484.9
-     - 0.489
-     - 377.8
-     - 1.284
-     - 505.6
-     - 0.224
-     - 0.408
-     - 0.482
+     - 447.6
+     - 0.442
+     - 351.2
+     - 1.275
+     - 455.0
+     - 0.185
+     - 0.417
+     - 0.488
    * - ff_hot_high
-     - 395.8
-     - 0.709
-     - 260.6
-     - 1.519
-     - 389.9
-     - 0.242
-     - 0.630
-     - 0.740
-   * - tt_hot_high
-     - 395.3
+     - 360.8
      - 0.698
-     - 262.2
-     - 1.508
-     - 389.6
-     - 0.235
-     - 0.621
-     - 0.735
+     - 244.7
+     - 1.474
+     - 348.0
+     - 0.224
+     - 0.673
+     - 0.781
+   * - tt_hot_high
+     - 360.2
+     - 0.684
+     - 245.9
+     - 1.465
+     - 347.7
+     - 0.217
+     - 0.663
+     - 0.775
    * - tt_high
-     - 447.3
-     - 0.740
-     - 283.9
-     - 1.576
-     - 448.1
-     - 0.246
-     - 0.609
-     - 0.734
+     - 415.2
+     - 0.727
+     - 267.6
+     - 1.551
+     - 401.1
+     - 0.227
+     - 0.652
+     - 0.776
    * - ss_cold_low
-     - 583.0
-     - 0.474
-     - 422.0
-     - 1.381
-     - 626.7
-     - 0.192
-     - 0.372
-     - 0.458
+     - 543.8
+     - 0.425
+     - 392.4
+     - 1.386
+     - 564.7
+     - 0.156
+     - 0.377
+     - 0.462
    * - ss_hot_low
-     - 490.1
-     - 0.475
-     - 385.9
-     - 1.270
-     - 512.5
-     - 0.210
-     - 0.395
-     - 0.468
+     - 451.3
+     - 0.428
+     - 358.2
+     - 1.260
+     - 460.4
+     - 0.173
+     - 0.402
+     - 0.472
 
-Comparator 0 through the front end (comparator_delay). The overdrive was
-12.50 mV within 6 uV on both edges at every crossing. zero is the source
+Trim (trim_search). g is the mean over the fourteen nodes at each code, and
+the chosen code is the one nearest the target of 0.52. Every node's g rises
+in order over the four codes at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - g, code 0
+     - g, code 1
+     - g, code 2
+     - g, code 3
+     - Chosen code
+     - g_error
+     - Bandwidth at it (MHz)
+     - Peaking at it (dB)
+     - trim_steps
+   * - ff_hot_low
+     - 0.327
+     - 0.448
+     - 0.551
+     - 0.662
+     - 2
+     - 0.031
+     - 442.0
+     - 0.552
+     - 4
+   * - ff_hot_high
+     - 0.525
+     - 0.721
+     - 0.892
+     - 1.077
+     - 0
+     - 0.005
+     - 367.9
+     - 0.471
+     - 4
+   * - tt_hot_high
+     - 0.514
+     - 0.712
+     - 0.886
+     - 1.073
+     - 0
+     - 0.006
+     - 367.6
+     - 0.463
+     - 4
+   * - tt_high
+     - 0.504
+     - 0.705
+     - 0.882
+     - 1.072
+     - 0
+     - 0.016
+     - 415.4
+     - 0.482
+     - 4
+   * - ss_cold_low
+     - 0.290
+     - 0.413
+     - 0.521
+     - 0.636
+     - 2
+     - 0.001
+     - 543.5
+     - 0.551
+     - 4
+   * - ss_hot_low
+     - 0.310
+     - 0.433
+     - 0.538
+     - 0.651
+     - 2
+     - 0.018
+     - 445.8
+     - 0.534
+     - 4
+
+Comparator 0 through the front end (comparator_delay). zero is the source
 input that puts zero on the pins in DC.
 
 .. list-table::
@@ -258,60 +350,67 @@ input that puts zero on the pins in DC.
      - decision_fall_ns
      - source_trip_mv
      - pin_trip_mv
-     - drive_mv
+     - preamp_overshoot_v
+     - memory_shift_mv
      - zero (mV)
    * - ff_hot_low
-     - 0.462
-     - 0.381
-     - 0.462
-     - -75.62
-     - -0.72
-     - 13.40
-     - -74.82
+     - 0.433
+     - 0.352
+     - 0.433
+     - -74.63
+     - 0.61
+     - 0.055
+     - 0.339
+     - -75.24
    * - ff_hot_high
-     - 0.470
-     - 0.388
-     - 0.470
-     - -76.02
-     - -0.53
-     - 12.79
-     - -75.41
+     - 0.431
+     - 0.349
+     - 0.431
+     - -75.01
+     - 0.56
+     - 0.052
+     - 0.353
+     - -75.43
    * - tt_hot_high
-     - 0.545
-     - 0.447
-     - 0.545
-     - -75.79
-     - -0.62
-     - 12.73
-     - -75.09
+     - 0.502
+     - 0.405
+     - 0.502
+     - -74.87
+     - 0.35
+     - 0.031
+     - 0.400
+     - -75.01
    * - tt_high
-     - 0.430
-     - 0.356
-     - 0.430
-     - -75.94
-     - -0.54
-     - 12.82
-     - -75.33
+     - 0.389
+     - 0.315
+     - 0.389
+     - -75.04
+     - 0.20
+     - 0.045
+     - 0.659
+     - -75.09
    * - ss_cold_low
-     - 0.590
-     - 0.479
-     - 0.590
-     - -70.28
-     - -0.81
-     - 13.39
-     - -69.39
+     - 0.576
+     - 0.465
+     - 0.576
+     - -74.65
+     - -0.21
+     - 0.015
+     - 0.021
+     - -74.32
    * - ss_hot_low
-     - 0.622
-     - 0.506
-     - 0.622
-     - -75.07
-     - -0.81
-     - 13.29
-     - -74.18
+     - 0.596
+     - 0.479
+     - 0.596
+     - -74.64
+     - 0.10
+     - 0.031
+     - 0.197
+     - -74.59
 
-Whole converter (adc_ramp, 200 MS/s). Every run made 96 conversions with no
-flag error. Transitions are the ramp input in mV at each code change, read to
-one conversion step (2.7 mV). codes_250 was not run at the crossings.
+Whole converter (adc_ramp, 200 MS/s). Transitions are the ramp input in mV at
+each code change, read to one conversion step (2.7 mV). codes_250 was not run
+at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -320,76 +419,78 @@ one conversion step (2.7 mV). codes_250 was not run at the crossings.
      - codes_in_order
      - power_mw
      - Transitions 1 to 7 (mV)
+     - flag_errors
+     - conversions
    * - ff_hot_low
      - 8
-     - 2.475
-     - -75.81, -51.43, -24.35, 0.03, 24.40, 51.49, 75.86
+     - 2.656
+     - -73.10, -48.72, -24.35, 0.03, 27.11, 51.49, 75.86
+     - 0
+     - 96
    * - ff_hot_high
      - 8
-     - 1.965
-     - -75.81, -51.43, -24.35, 0.03, 24.40, 51.49, 75.86
+     - 2.134
+     - -75.81, -48.72, -24.35, 0.03, 27.11, 51.49, 78.57
+     - 0
+     - 96
    * - tt_hot_high
      - 8
-     - 1.978
-     - -75.81, -51.43, -24.35, 0.03, 24.40, 51.49, 75.86
+     - 2.144
+     - -75.81, -48.72, -24.35, 0.03, 27.11, 51.49, 75.86
+     - 0
+     - 96
    * - tt_high
      - 8
-     - 2.299
-     - -75.81, -51.43, -24.35, 0.03, 24.40, 51.49, 75.86
+     - 2.499
+     - -75.81, -48.72, -24.35, 0.03, 27.11, 51.49, 75.86
+     - 0
+     - 96
    * - ss_cold_low
      - 8
-     - 2.367
-     - -70.39, -46.01, -24.35, 0.03, 24.40, 46.07, 70.44
+     - 2.620
+     - -75.81, -48.72, -24.35, 0.03, 24.40, 48.78, 75.86
+     - 0
+     - 96
    * - ss_hot_low
      - 8
-     - 2.510
-     - -75.81, -48.72, -24.35, 0.03, 24.40, 48.78, 75.86
+     - 2.695
+     - -75.81, -48.72, -24.35, 0.03, 24.40, 51.49, 75.86
+     - 0
+     - 96
 
 What the crossings show
 -----------------------
 
-The first cut left two findings at the crossings. One is shown harmless and
-the other is only partly mended.
-
-- Section common mode with tt or ff transistors at 105 C. With the raised
-  follower current the trip common mode sits 52 to 57 mV higher than in the
-  first cut, but it is still under the 0.95 V at which the preamplifier tail
-  leaves saturation at three crossings (0.833 V at ff_hot_high, 0.868 V at
-  ff_hot_low and 0.922 V at tt_hot_high), and the lowest section node is
-  0.731 V. We ran comparator_offset with 40 samples at ff_hot_high, the
-  crossing with the lowest trip common mode::
+- Section current with slow transistors, low passives, 1.62 V and -40 C. The
+  section currents were 9% short there and the outer transitions fell at
+  ±70.4 mV. With the self-cascoded bias copies and the lvt section sources
+  the worst section current drifts 1.21% from its tt ratio, and the outer
+  transitions fall at ±75.8 mV (doc/notes/section_current_low_passives.md).
+- Section common mode with tt or ff transistors at 105 C. The lowest section
+  node is 0.727 V at ff_hot_high and the trip common mode 0.829 V, under the
+  0.95 V at which the preamplifier tail leaves saturation. The decision there
+  is 0.43 ns, and the offset sigma 4.10 mV over 40 samples (4.25 mV at
+  commit 889e0a8, doc/notes/section_common_mode_hot.md)::
 
       signoff sim build/crossings/crossings.toml comparator_offset --corner ff_hot_high --samples 40 -j 2 --out build/crossings/offset_ff_hot_high
 
-  The pin offset sigma is 4.25 mV (seeds 1 to 40, mean -0.17 mV, common mode
-  at the pins 0.832 V on average) against the 6 mV limit. The same 40 seeds
-  give 4.12 mV at ss_cold and 4.20 mV at tt on this design
-  (``signoff sim signoff/pecwin.toml comparator_offset --corner tt,ss_cold -j 2 --out build/r4/base``).
-  With a decision of 0.47 ns and all eight codes there, the low common mode
-  is harmless and needs no fix (``doc/notes/section_common_mode_hot.md``).
-- Section current with ss transistors, 1.62 V, -40 C and low passives.
-  sec_bias_margin_v stays positive at 28 mV, so XMnsec is saturated. A
-  transient operating point of buffer_dc's schematic at zero input shows
-  that its current is still 10.7% under the reference, because it works at
-  0.11 V of Vds against the reference diode's 0.71 V, and the section current
-  is 9% short of twice ibias. The outer transitions fall at ±70.4 mV
-  (±65.0 mV in the first cut), so the LSB there is about 23.5 mV. No judged
-  row fails, and the case stays open
-  (``doc/notes/section_current_low_passives.md``).
+- The trim reaches its target within 0.031 at every crossing. The
+  cap-high crossings take code 0 and the cap-low ones code 2, as the locked
+  corners do, and the chosen peaking is at most 0.55 dB.
+- The preamplifier outputs stay within 55 mV of vdda, and the decision memory
+  is at most 0.66 mV (tt_high).
 
 The follower load keeps 0.102 V above Vdsat at ss_cold_low, with fp at
-1.371 V, just inside the 0.1 V and 1.40 V of the plan. The raised follower
-current took 43 mV of the 0.145 V that the first cut kept there. At tt_high,
-the case of review item R1, peaking is 0.740 dB against 0.609 dB at tt (the
-R1 sweep below at 1.0 times). The stretch bandwidth ratio is lowest with low
-passives, where g falls to 0.37 to 0.41 at sp6, and reaches 1.270 at
-ss_hot_low.
+1.369 V, just inside the 0.1 V and 1.40 V of the plan. At tt_high, the case of
+review item R1, peaking at the default code is 0.727 dB, and the trim takes it
+to code 0 with 0.48 dB.
 
 Review runs
 -----------
 
-These runs cover cases of ``doc/design_review.rst`` on the same design
-(commit 889e0a8). Each is nominal unless it says otherwise.
+These runs cover cases of ``doc/design_review.rst`` on the design before the
+trim, the bias fix and the comparator reset (commit 889e0a8). Each is
+nominal unless it says otherwise.
 
 R1, Ck sweep. Every MIM's w and l are scaled by the square root of the
 factor. The worst nodes are those of the crossings, except the lowest

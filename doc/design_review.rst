@@ -330,3 +330,92 @@ the transistor converter (the latest decision 1.97 ns before capture at
 ss_cold, the next decision 2.70 ns after it at ff_cold), the encoder on all
 36 words one bit from a thermometer (the same codes as the ones count), and
 two-step words, which need two comparators out of order by more than 5 sigma.
+
+Review of the work beyond the specification
+-------------------------------------------
+
+A reviewer who had no part in the plan read its sections on the Ck trim and
+the later versions with the specification, the built netlists, the datasheet
+and the design notes, and worked each case by hand. The cases marked C were
+found afterwards in the project's own runs at the crossings and on the
+comparator's inner nodes. Figures marked extracted come from the drawn core
+with the trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - The first trim budget had no solution. Code 1 already peaks 0.61 to
+       0.70 dB, and peaking and bandwidth both rise with Ck (1.3 times Ck
+       gave 0.99 dB at ss_cold), so no code could give at most 0.5 dB with
+       at least code 1's bandwidth.
+     - high
+     - The trim holds g near one target g_t at every corner, within 0.08,
+       with at most 0.8 dB of peaking, and the search fails when no code
+       qualifies. On the drawn core each code adds 0.11 (ff_cold) to 0.20
+       (ss_cold) to g, so only targets from 0.48 to 0.57 serve every corner.
+       g_t is 0.52. A target near 0.65 would take code 3 at ff_cold, which
+       peaks 0.82 dB.
+     - trim_search in CI at every locked corner with the rows trim_steps,
+       trim_g_error and trim_peaking, and at the six crossings with
+       ``make crossings`` (doc/crossings.rst). ``make trim-map`` gives the
+       code of each MIM corner at each transistor corner.
+   * - C1
+     - The plan's nfet trim switch on the mirror input does not turn on at
+       ss_cold. The mirror input sits at 0.82 to 0.85 V there, so a gate at
+       vdda leaves 0.8 V of drive against a threshold that the body effect
+       lifts to about that. On the schematic the weight-1 unit added 0.013 to
+       g in place of about 0.28. The review had found a W/L near 3 enough for
+       80 ps at ss_cold by hand, without the body effect.
+     - high
+     - The switches are pfet_01v8_lvt on the opposite-phase side, from fp or
+       fn (0.85 to 1.4 V) to each unit's bottom plate, with a minimum
+       inverter per bit in each section. Ron Cu is under 70 ps at every
+       corner (doc/notes/trim_switch_headroom.md).
+     - trim_steps reads 4 at every corner and crossing, extracted.
+   * - C2
+     - With slow transistors, low passives, 1.62 V and -40 C every section
+       current was 9% short, because the nfet copy that feeds the
+       section-source diode worked at 0.11 V of drain voltage against the
+       reference diode's 0.71 V. The outer transitions fell at ±70.4 mV.
+     - medium
+     - Every nfet copy of ibias and the reference are self-cascoded pairs, so
+       the lower device of each works at the reference's own drain voltage,
+       and the section-source diode and sources are pfet_01v8_lvt, which
+       keeps vbp_sec at 0.54 V or more. Ru went from 585 to 564 Ohm with the
+       tt section current (doc/notes/section_current_low_passives.md).
+     - buffer_dc prints section_current_drift_pct, held at 2% at every locked
+       corner by the project row section_current_drift. The worst drift is
+       0.72% at the locked corners and 1.21% at the crossings, against 4.54%
+       and 7.84% before.
+   * - C3
+     - At every reset the latch input pair's channel charge lifted the
+       preamplifier outputs above the supply, to 1.98 V at ss_hot and
+       2.71 V at ff_cold, and the 24 kOhm loads took about 2 ns to bring them
+       back, so each decision left a residue on the next.
+     - medium
+     - Each preamplifier output is held at vdda by a pair of pfets from the
+       falling clock edge until the latch nodes are back high, released by
+       one signal for both outputs so the release does not follow the last
+       decision. The comparator clock branch was widened for the added gate
+       load (doc/notes/comparator_kickback.md).
+     - comparator_delay prints preamp_overshoot_v and memory_shift_mv, held
+       at 0.1 V and 1 mV at every corner by the project rows
+       comparator_overshoot and comparator_memory.
+   * - C4
+     - CI took 56 to 99 minutes against its 30-minute aim, because the
+       swapped_units fault reran the 4.7 GB yield bench at both slow corners
+       and the decks held signoff to four jobs.
+     - medium
+     - swapped_units is aimed at codes_typical (one ramp at tt) and, as a
+       second entry, at model_thresholds (one run at tt). section_pair_sigma
+       reads the yield bench's own draw, so section_mismatch runs for the
+       datasheet only. The draws are split into decks under 1 GB, each on a
+       seed of its own, and ``make test`` runs a job for every 2.5 GB free.
+     - The wall time and the cost of each bench are in the README.

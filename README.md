@@ -11,7 +11,8 @@ res_high_po resistor above a 1:2 NMOS current mirror, so no comparator hangs on
 a shared ladder. The pole that each resistor makes with the comparator input
 capacitance C01 is cancelled by a MIM capacitor Ck that couples the opposite
 input phase into the mirror input, after Lecture 3, "High-speed ADCs for
-radiation-hardened SiGe processes", section 3.1.6.
+radiation-hardened SiGe processes", section 3.1.6. Ck follows the MIM corner
+while C01 does not, so a two-bit trim (ck_trim) sets it for the die.
 
 ## Block diagram
 
@@ -24,11 +25,11 @@ radiation-hardened SiGe processes", section 3.1.6.
 
 | Block | File | Content |
 |---|---|---|
-| pecwin_bias | ip/pecwin_bias.spice | NMOS reference diode, PMOS diodes for the section and follower sources, preamplifier tail diode |
+| pecwin_bias | ip/pecwin_bias.spice | Self-cascoded NMOS reference diode and copies, PMOS diodes for the section and follower sources, preamplifier tail diode |
 | pecwin_buffer | ip/pecwin_buffer.spice | Two pfet_01v8_lvt source followers, bodies tied to their sources, on pfet_01v8 load sources |
-| pecwin_section | ip/pecwin_section.spice | res_high_po of `units` units over a 1:2 nfet_01v8 mirror, with Ck from the opposite phase |
+| pecwin_section | ip/pecwin_section.spice | res_high_po of `units` units over a 1:2 nfet_01v8 mirror, with Ck from the opposite phase as a fixed part and two trim weights behind pfet switches |
 | pecwin_frontend | ip/pecwin_frontend.spice, layout/pecwin_frontend.tcl | Buffer and fourteen sections, drawn as one cell; layout/pecwin_frontend.spice is its LVS schematic |
-| pecwin_comparator | ip/pecwin_comparator.spice | Resistor-loaded NMOS preamplifier, StrongARM latch, NAND SR latch |
+| pecwin_comparator | ip/pecwin_comparator.spice | Resistor-loaded NMOS preamplifier with its outputs held at vdda through the latch reset, StrongARM latch, NAND SR latch |
 | pecwin_clock | ip/pecwin_clock.spice | Inverter chains for the comparator and encoder clocks |
 | pecwin_encoder | rtl/pecwin_encoder.sv | Thermometer capture on the falling edge, majority bubble suppression, registered code and flags |
 | pecwin_adc | ip/pecwin_adc.spice | The converter, with estimated wire loads between the blocks, including the section-to-comparator wires outside the drawn core |
@@ -47,6 +48,7 @@ committed.
 | clk | in | 200 MHz, 50% duty, the rising edge samples the input |
 | rst_n | in | Active-low asynchronous reset of the encoder registers |
 | ibias | in | 10 uA reference current sunk into the IP, tracking the res_high_po body |
+| ck_trim1, ck_trim0 | in | Static Ck trim at vdda levels, code = 2 ck_trim1 + ck_trim0. Code 1 gives the untrimmed Ck, code 2 suits a low MIM corner and code 0 a high one |
 | code[2:0] | out | Offset binary, registered on the falling edge 1.5 clock cycles after the sampling edge, taken on the rising edge 2 cycles after it |
 | over, under | out | Asserted with code 7 and code 0 |
 | vdda, vssa, vddd, vssd | supply | Analog and digital supplies |
@@ -104,6 +106,67 @@ its own trip point, and the other six comparators load their sections held in
 reset. Every comparator trips at the same section common mode within 15 uV,
 because n+ + n- is 8 for each, so the comparator on the widest section was
 taken. The offset is read at the comparator pins by bisection.
+
+## Building and testing
+
+    make          # builds the front-end GDS and the encoder netlist, and runs the whole converter at tt
+    make test     # unit tests of the scripts, then signoff run on both configurations, then the pending list
+    make layout   # front-end GDS only
+    make crossings # each block's shortest bench at the range crossings, outside CI
+    make trim-map  # the trim code for each MIM corner at each transistor corner, outside CI
+    make linearity # DNL and INL of the model at tt, ss_cold and ss_hot, outside CI
+    make plots    # the datasheet pictures in doc/
+    signoff run signoff/frontend.toml --only drc,lvs   # DRC and LVS of the drawn core
+
+The project needs these tools on the machine:
+
+- signoff, the project's sign-off. It judges every row of the specification
+  on the benches of `signoff/pecwin.toml`, and DRC, LVS and the two rows of
+  the drawn core in `signoff/frontend.toml`. Only a last line of SIGNOFF PASS
+  is signed off. SIGNOFF OPEN means that everything that failed is listed in
+  `signoff/pending`.
+- ngspice, Yosys with read_slang, Python 3 with numpy, GNU make and patch.
+- Icarus Verilog (iverilog and vvp) for the encoder bench, and OpenROAD with
+  OpenROAD-flow-scripts under FLOW_HOME for the encoder flow.
+- Magic and netgen for the drawn core, and a Python with KLayout's module
+  (PYTHON_EXE) for its picture.
+- matplotlib for `make plots` alone. The target installs it with pip when
+  Python cannot import it, and CI does without it.
+- The SKY130 kit (sky130A, with sky130_fd_pr and sky130_fd_sc_hd) under
+  PDK_ROOT.
+
+`.ci/run` installs what a fresh machine lacks and runs `make test`.
+
+### CI cost
+
+The figures come from `signoff sim ... --schematic` under `/usr/bin/time`, at
+the corners that the rows name (two of the 40 comparator_offset samples), on an
+eight-core machine shared with other work. The CPU is user plus system time of
+one run, and the memory is the largest resident set of any deck in it. The runs count every corner, sample and rate that a row of `make
+test` asks, faults included, and rows on the same bench share their runs.
+
+| Bench | CPU a run | Peak memory | Runs in `make test` |
+|---|---|---|---|
+| adc_ramp | 4.5 min (tt) to 6.7 min (ff_cold, 250 MS/s) | 0.61 GB | 8, and 1 for swapped_units |
+| comparator_offset | 0.38 min | 0.30 GB | 40 |
+| comparator_delay | 2.6 min (ss_cold), 1.1 min (ss_hot) | 0.31 GB | 2 |
+| frontend_ac | 0.11 min | 0.26 GB | 4, 4 for ck_same_phase and 3 in `signoff/frontend.toml` |
+| model_thresholds | 1.4 min | 0.26 GB | 1 |
+| yield | 5.7 min | 0.94 GB | 4 |
+| encoder_bench | 0.47 min | 0.10 GB | 1, and 1 for bubble_off_by_one |
+| encoder_flow | 2.3 min | 0.60 GB | 1 |
+| buffer_dc | 0.05 min | 0.10 GB | none, no row reads it |
+| section_mismatch | 0.59 min | 0.94 GB | none, datasheet only |
+
+On the schematic a run of `make test` adds up to about 95 CPU minutes, of which
+the spec rows of `signoff/pecwin.toml` take 90. Every deck stays under 2.5 GB,
+so `make test` runs one signoff job for every 2.5 GB of free memory, which
+gives eight jobs once 20 GB are free. The slowest ramp (6.7 min) and a yield
+run (5.7 min) are the longest single runs, and the faults add about 5 minutes,
+since swapped_units simulates one ramp at tt. The wall time of a whole `make
+test` on the extracted core was not measured at this commit.
+
+## Benches
 
 ### Model and yield
 
@@ -296,64 +359,6 @@ open plate, in series with the unit, about 0.1 fF for weight 1 and 0.6 fF for
 weight 2 (doc/notes/frontend_layout_trim.md). The section-node and
 mirror-input loads are what moved the bandwidth most on extraction
 (doc/notes/frontend_extracted_bandwidth.md).
-
-## Building and testing
-
-    make          # builds the front-end GDS and the encoder netlist, and runs the whole converter at tt
-    make test     # unit tests of the scripts, then signoff run on both configurations, then the pending list
-    make layout   # front-end GDS only
-    make crossings # each block's shortest bench at the range crossings, outside CI
-    make linearity # DNL and INL of the model at tt, ss_cold and ss_hot, outside CI
-    make plots    # the datasheet pictures in doc/
-    signoff run signoff/frontend.toml --only drc,lvs   # DRC and LVS of the drawn core
-
-The project needs these tools on the machine:
-
-- signoff, the project's sign-off. It judges every row of the specification
-  on the benches of `signoff/pecwin.toml`, and DRC, LVS and the two rows of
-  the drawn core in `signoff/frontend.toml`. Only a last line of SIGNOFF PASS
-  is signed off. SIGNOFF OPEN means that everything that failed is listed in
-  `signoff/pending`.
-- ngspice, Yosys with read_slang, Python 3 with numpy, GNU make and patch.
-- Icarus Verilog (iverilog and vvp) for the encoder bench, and OpenROAD with
-  OpenROAD-flow-scripts under FLOW_HOME for the encoder flow.
-- Magic and netgen for the drawn core, and a Python with KLayout's module
-  (PYTHON_EXE) for its picture.
-- matplotlib for `make plots` alone. The target installs it with pip when
-  Python cannot import it, and CI does without it.
-- The SKY130 kit (sky130A, with sky130_fd_pr and sky130_fd_sc_hd) under
-  PDK_ROOT.
-
-`.ci/run` installs what a fresh machine lacks and runs `make test`.
-
-### CI cost
-
-The figures come from `signoff sim ... --schematic` under `/usr/bin/time`, at
-the corners that the rows name (two of the 40 comparator_offset samples), on an
-eight-core machine shared with other work. The CPU is user plus system time of
-one run, and the memory is the largest resident set of any deck in it. The runs count every corner, sample and rate that a row of `make
-test` asks, faults included, and rows on the same bench share their runs.
-
-| Bench | CPU a run | Peak memory | Runs in `make test` |
-|---|---|---|---|
-| adc_ramp | 4.5 min (tt) to 6.7 min (ff_cold, 250 MS/s) | 0.61 GB | 8, and 1 for swapped_units |
-| comparator_offset | 0.38 min | 0.30 GB | 40 |
-| comparator_delay | 2.6 min (ss_cold), 1.1 min (ss_hot) | 0.31 GB | 2 |
-| frontend_ac | 0.11 min | 0.26 GB | 4, 4 for ck_same_phase and 3 in `signoff/frontend.toml` |
-| model_thresholds | 1.4 min | 0.26 GB | 1 |
-| yield | 5.7 min | 0.94 GB | 4 |
-| encoder_bench | 0.47 min | 0.10 GB | 1, and 1 for bubble_off_by_one |
-| encoder_flow | 2.3 min | 0.60 GB | 1 |
-| buffer_dc | 0.05 min | 0.10 GB | none, no row reads it |
-| section_mismatch | 0.59 min | 0.94 GB | none, datasheet only |
-
-On the schematic a run of `make test` adds up to about 95 CPU minutes, of which
-the spec rows of `signoff/pecwin.toml` take 90. Every deck stays under 2.5 GB,
-so `make test` runs one signoff job for every 2.5 GB of free memory, which
-gives eight jobs once 20 GB are free. The slowest ramp (6.7 min) and a yield
-run (5.7 min) are the longest single runs, and the faults add about 5 minutes,
-since swapped_units simulates one ramp at tt. The wall time of a whole `make
-test` on the extracted core was not measured at this commit.
 
 ## Open items
 

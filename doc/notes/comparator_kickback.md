@@ -69,3 +69,5 @@ The clock pin load doubles. In a deck of pecwin_clock driving seven comparators 
 adc_ramp at tt (`signoff sim signoff/pecwin.toml adc_ramp --corner tt --schematic`) gives codes_in_order = 8 at 200 and at 250 MS/s, with power_mw = 2.73 mW at 200 MS/s. frontend_ac on the schematic front end (`--schematic`, all four corners) moved by at most 0.04 dB of peaking and 3.4% of bandwidth, both for the better, with g unchanged.
 
 comparator_delay takes about 120 s a corner on one core, against 69 s before the two figures were added. The memory searches add 14 transient runs of 9.9 ns.
+
+The comparator branch of pecwin_clock was then widened for that load: its last stage from w 6.5 and 22 um to w 10 and 34 um, and the stage before it from w 2.2 and 6.6 um to w 3 and 9 um. In the same deck clk_cmp falls and rises in 76 and 77 ps at tt and 82 and 98 ps at ss_cold, back to the edges before the fix, with the delay from clk unchanged (249 and 251 ps at tt) and the clock driver and comparators at 0.99 mW at tt.

@@ -226,16 +226,20 @@ linearity: $(FRONTEND_GDS)
 # changes. matplotlib serves these plots alone, so it is installed here and not in CI.
 DATASHEET := build/datasheet
 CIRCUITS := $(wildcard ip/*.spice) benches/ibias_reference.spice $(FRONTEND_GDS)
-PLOT_RAMP := $(DATASHEET)/ramp/spec/adc_ramp/tt_fs_mhz_200.0/code_table.txt
+PLOT_RAMP := $(DATASHEET)/ramp/spec/adc_ramp/tt_conversions_per_lsb_9.0/code_table.txt
 PLOT_AC := $(DATASHEET)/ac/spec/frontend_ac/tt/with_ck.txt
+PLOT_TRIM := $(DATASHEET)/trim/spec/trim_search/tt/code3.txt
 PLOT_OFFSET := $(DATASHEET)/offset/spec/table.md
 PLOT_SECTIONS := $(DATASHEET)/sections/spec/section_mismatch/ss_cold_sample_1/section_drops.txt
 
 $(PLOT_RAMP): $(ENCODER) $(CIRCUITS) benches/adc_ramp.sp scripts/adc_ramp_post.py
-	signoff sim $(SIGNOFF_CONFIG) adc_ramp --corner tt --at fs_mhz=200 --out $(DATASHEET)/ramp
+	signoff sim $(SIGNOFF_CONFIG) adc_ramp --corner tt --at conversions_per_lsb=9 --out $(DATASHEET)/ramp
 
 $(PLOT_AC): $(CIRCUITS) scripts/frontend_ac.py
 	signoff sim $(SIGNOFF_CONFIG) frontend_ac --corner tt --out $(DATASHEET)/ac
+
+$(PLOT_TRIM): $(CIRCUITS) scripts/frontend_ac.py scripts/trim_search.py
+	signoff sim $(SIGNOFF_CONFIG) trim_search --corner tt --out $(DATASHEET)/trim
 
 $(PLOT_OFFSET): $(CIRCUITS) benches/comparator_offset.sp
 	signoff sim $(SIGNOFF_CONFIG) comparator_offset --corner ss_cold --samples 40 -j $(CORES) --out $(DATASHEET)/offset
@@ -244,7 +248,7 @@ $(PLOT_OFFSET): $(CIRCUITS) benches/comparator_offset.sp
 $(PLOT_SECTIONS): $(CIRCUITS) scripts/section_mismatch.py
 	signoff sim $(SIGNOFF_CONFIG) section_mismatch --corner ss_cold --samples 2 -j $(CORES) --out $(DATASHEET)/sections
 
-plots: $(PLOT_RAMP) $(PLOT_AC) $(PLOT_OFFSET) $(PLOT_SECTIONS) scripts/datasheet_plots.py
+plots: $(PLOT_RAMP) $(PLOT_AC) $(PLOT_TRIM) $(PLOT_OFFSET) $(PLOT_SECTIONS) scripts/datasheet_plots.py
 	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
 	python3 scripts/datasheet_plots.py --runs $(DATASHEET) --linearity build/linearity --out doc
 

@@ -5,9 +5,14 @@ Pecwin whole converter, slow ramp across the window
 .param period = {1u/fs_mhz}
 .param edge = 100p
 .param vcm = 0.6
-.param span = 0.13
+* The span covers the outer thresholds at the widest LSB of every corner (79 mV)
+* and of the fixed-reference run (89 mV at ss_hot). 4.5 conversions an LSB at
+* 200 MS/s still give every inner code four conversions or more, and the datasheet
+* plot runs at 9.
+.param span = 0.1
+.param conversions_per_lsb = 4.5
 .param settle = 30n
-.param ramp = 480n
+.param ramp = {2*span/25m*conversions_per_lsb*5n}
 .param tail = 20n
 .param tstop = {settle + ramp + tail}
 

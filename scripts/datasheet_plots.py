@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 import frontend_ac
-from ngspice_batch import MeasureError
+from ngspice_batch import DEFAULT_TRIM, TRIM_CODES, MeasureError
 
 CODES = 8
 UNIT_COUNTS = tuple(range(1, 8))
@@ -155,6 +155,26 @@ def farthest_node(with_ck, without_ck):
     return node, (frequency, columns[node], bandwidth), (frequency_nock, columns_nock[node], bandwidth_nock)
 
 
+def trim_responses(folder):
+    """Response of the farthest node at the default code, at every trim code, with
+    its -1 dB point, peaking and the mean g that trim_search printed for the code."""
+    log = os.path.join(folder, "command.log")
+    if not os.path.isfile(log):
+        raise MeasureError(f"{folder}: no command.log")
+    with open(log) as handle:
+        text = handle.read()
+    names = frontend_ac.SECTION_NODES
+    tables = [frontend_ac.read_table(os.path.join(folder, f"code{code}.txt"), names) for code in range(TRIM_CODES)]
+    frequency, columns = tables[DEFAULT_TRIM]
+    (node, _), _ = frontend_ac.judge(frequency, columns)
+    responses = []
+    for code, (frequency, columns) in enumerate(tables):
+        magnitude = columns[node]
+        responses.append((frequency, magnitude, frontend_ac.bandwidth_1db(frequency, magnitude),
+                          frontend_ac.peaking(magnitude), figure_value(text, f"g_mean_code{code}")))
+    return node, responses
+
+
 def netlist_kind(run_folder):
     """Whether a run simulated the drawn front end or its schematic."""
     path = os.path.join(run_folder, "cells.spice")
@@ -232,6 +252,24 @@ def plot_ac(plt, node, with_ck, without_ck, path, footnote):
     plt.close(figure)
 
 
+def plot_trim(plt, node, responses, path, footnote):
+    figure = new_figure(plt)
+    axes = figure.add_axes([0.11, 0.22, 0.85, 0.66])
+    for code, (frequency, magnitude, bandwidth, peak, g) in enumerate(responses):
+        axes.semilogx(frequency, frontend_ac.relative_db(magnitude), color=f"C{code}",
+                      label=f"code {code}, g {g:.2f}, -1 dB at {bandwidth / 1e6:.0f} MHz, {peak:.2f} dB peak")
+    axes.axhline(-1.0, color="0.6", linestyle="--", linewidth=0.8)
+    axes.set_xlim(1e6, 1e10)
+    axes.set_ylim(-12, 3)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel(f"gain to {node}, relative (dB)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(loc="lower left", fontsize=7)
+    axes.set_title(f"Input to {node} at every Ck trim code", fontsize=9)
+    save(figure, path, *footnote)
+    plt.close(figure)
+
+
 def plot_offsets(plt, offsets, path, footnote):
     figure = new_figure(plt)
     axes = figure.add_axes([0.11, 0.22, 0.85, 0.66])
@@ -304,8 +342,9 @@ def main(argv=None):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    ramp = os.path.join(args.runs, "ramp", "spec", "adc_ramp", "tt_fs_mhz_200.0")
+    ramp = os.path.join(args.runs, "ramp", "spec", "adc_ramp", "tt_conversions_per_lsb_9.0")
     ac = os.path.join(args.runs, "ac", "spec", "frontend_ac", "tt")
+    trim = os.path.join(args.runs, "trim", "spec", "trim_search", "tt")
     offset = os.path.join(args.runs, "offset", "spec", "comparator_offset")
     sections = os.path.join(args.runs, "sections", "spec", "section_mismatch", "ss_cold_sample_1")
     try:
@@ -318,6 +357,11 @@ def main(argv=None):
         plot_ac(plt, node, with_ck, without_ck, os.path.join(args.out, "datasheet_ac.png"),
                 (f"frontend_ac at tt, nominal, {netlist_kind(ac)} with and without every Ck, "
                  "bias and comparators on their schematics", f"run folder {ac}"))
+
+        node, responses = trim_responses(trim)
+        plot_trim(plt, node, responses, os.path.join(args.out, "datasheet_trim.png"),
+                  (f"trim_search at tt, nominal, {netlist_kind(trim)} at trim codes 0 to 3, "
+                   "bias and comparators on their schematics", f"run folder {trim}"))
 
         offsets, seeds = read_samples(offset, "ss_cold", "offset_mv")
         first = glob.glob(os.path.join(offset, "ss_cold_sample_*"))[0]

@@ -191,6 +191,40 @@ class AcTest(Folder):
             plots.farthest_node(with_ck, os.path.join(self.folder, "without_ck.txt"))
 
 
+class TrimTest(Folder):
+    table = AcTest.table
+
+    def write_codes(self, corners_by_code, g_by_code):
+        for code, corners in enumerate(corners_by_code):
+            self.table(f"code{code}.txt", corners)
+        with open(os.path.join(self.folder, "command.log"), "w") as handle:
+            for code, g in enumerate(g_by_code):
+                handle.write(f"g_mean_code{code} = {g}\n")
+
+    def test_farthest_node_at_the_default_code_and_its_figures(self):
+        # sn0 is the slowest node at code 1 only, so the node follows the default code
+        self.write_codes([{"sp6": 0.8e9}, {"sn0": 0.9e9, "sp6": 1.1e9}, {"sp6": 1.0e9}, {"sp6": 1.2e9}],
+                         [0.40, 0.55, 0.70, 0.85])
+        node, responses = plots.trim_responses(self.folder)
+        self.assertEqual(node, "sn0")
+        self.assertEqual(len(responses), 4)
+        self.assertAlmostEqual(responses[1][2] / (0.509 * 0.9e9), 1.0, delta=0.02)
+        self.assertAlmostEqual(responses[0][2] / (0.509 * 2e9), 1.0, delta=0.02)
+        self.assertEqual([response[4] for response in responses], [0.40, 0.55, 0.70, 0.85])
+        self.assertEqual(responses[3][3], 0.0)
+
+    def test_missing_code_table_fails(self):
+        self.write_codes([{"sp6": 0.8e9}] * 4, [0.4, 0.5, 0.6, 0.7])
+        os.remove(os.path.join(self.folder, "code3.txt"))
+        with self.assertRaises(MeasureError):
+            plots.trim_responses(self.folder)
+
+    def test_missing_g_fails(self):
+        self.write_codes([{"sp6": 0.8e9}] * 4, [0.4, 0.5, 0.6])
+        with self.assertRaises(MeasureError):
+            plots.trim_responses(self.folder)
+
+
 class NetlistKindTest(Folder):
     def test_kinds(self):
         write(self.folder, "cells.spice", "* The cells\n* pecwin_frontend, extracted by Magic\n"

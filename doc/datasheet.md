@@ -122,6 +122,51 @@ Ck extends the -1 dB bandwidth from the input to the farthest comparator input f
 
 ![AC response with and without Ck at tt](datasheet_ac.png)
 
+## Ck trim
+
+Ck follows the MIM corner of the die while C01, mostly gate, junction and wire capacitance, does not. A two-bit trim sets Ck for the die. In each section Ck is a fixed 2.01 um square (9.33 fF at tt) and two binary weights of 1 um squares (one square for weight 1, two for weight 2, 2.65 fF a square at tt). Every top plate sits on the mirror input, and each weight reaches the opposite follower through a pfet_01v8_lvt switch (w 0.7 and 1.4 um, l 0.35 um) driven by a minimum inverter from its trim input. An nfet switch on the mirror input does not turn on at ss and -40 C (doc/notes/trim_switch_headroom.md).
+
+| Port | Use |
+|---|---|
+| ck_trim1, ck_trim0 | Static inputs at vdda levels, code = 2 ck_trim1 + ck_trim0. Code 1 is the untrimmed Ck and the default. Every row of the specification is judged at code 1 |
+
+The code is set once for the die, from the wafer's MIM capacitance or from a bandwidth test, and held while the converter runs. Each code adds one unit square to Ck, which raises g = Ki Ck / C01 by 0.11 (ff_cold) to 0.20 (ss_cold) and loads fp and fn with the closed units' plates. One target g_t = 0.52 serves every corner, and trim_search picks the code whose mean g over the fourteen nodes lies nearest it.
+
+g, -1 dB bandwidth and peaking by code (trim_search, extracted, `signoff sim signoff/pecwin.toml trim_search --corner tt,ss_cold,ss_hot,ff_cold` at commit b010b89). g is the mean over the fourteen section nodes with the lowest and highest node in brackets. Bandwidth and peaking are the worst over the fourteen nodes, and the follower column is the -1 dB of fp and fn alone.
+
+| Corner | Code | g | Bandwidth | Peaking | Follower -1 dB |
+|---|---|---|---|---|---|
+| tt | 0 | 0.396 (0.359 to 0.446) | 458 MHz | 0.39 dB | 487 MHz |
+| tt | 1 | 0.555 (0.512 to 0.613) | 458 MHz | 0.58 dB | 458 MHz |
+| tt | 2 | 0.693 (0.643 to 0.758) | 453 MHz | 0.74 dB | 440 MHz |
+| tt | 3 | 0.842 (0.787 to 0.913) | 437 MHz | 0.90 dB | 420 MHz |
+| ss_cold | 0 | 0.494 (0.447 to 0.558) | 427 MHz | 0.44 dB | 433 MHz |
+| ss_cold | 1 | 0.696 (0.641 to 0.772) | 427 MHz | 0.70 dB | 409 MHz |
+| ss_cold | 2 | 0.875 (0.810 to 0.961) | 417 MHz | 0.91 dB | 395 MHz |
+| ss_cold | 3 | 1.067 (0.994 to 1.163) | 405 MHz | 1.13 dB | 378 MHz |
+| ss_hot | 0 | 0.510 (0.469 to 0.563) | 368 MHz | 0.46 dB | 371 MHz |
+| ss_hot | 1 | 0.710 (0.660 to 0.772) | 359 MHz | 0.68 dB | 347 MHz |
+| ss_hot | 2 | 0.884 (0.827 to 0.956) | 347 MHz | 0.86 dB | 332 MHz |
+| ss_hot | 3 | 1.072 (1.007 to 1.152) | 335 MHz | 1.04 dB | 317 MHz |
+| ff_cold | 0 | 0.289 (0.253 to 0.338) | 588 MHz | 0.33 dB | 657 MHz |
+| ff_cold | 1 | 0.412 (0.372 to 0.468) | 588 MHz | 0.50 dB | 623 MHz |
+| ff_cold | 2 | 0.518 (0.473 to 0.580) | 587 MHz | 0.64 dB | 600 MHz |
+| ff_cold | 3 | 0.633 (0.584 to 0.700) | 583 MHz | 0.79 dB | 575 MHz |
+
+Every node's g rises in order over the four codes at every corner (trim_steps 4). The chosen code is 1 at tt (g error 0.035), 0 at ss_cold (0.026) and ss_hot (0.010), and 2 at ff_cold (0.002), with 0.58, 0.44, 0.46 and 0.64 dB of peaking. Codes 2 and 3 at the slow corners peak past the trim's 0.8 dB and code 3 at ss_cold past the specification's 1 dB, so a die must not be trimmed up without knowing its MIM corner.
+
+The trim leaves the bandwidth where the followers put it. The worst node's -1 dB lies within 7% of the followers' own at every code of tt, ss_cold and ss_hot and within 11% at ff_cold, and it falls by 1 to 9% from code 0 to code 3, because every closed unit adds its plate to fp or fn. The trim's switches, units and inverters cost 6 to 9% of the bandwidth at code 1 against the core before the trim, which reached 491, 456, 395 and 628 MHz at tt, ss_cold, ss_hot and ff_cold (`make test` at commit 9807434).
+
+The code for each MIM corner comes from `make trim-map`, which runs trim_search at 1.8 V and 27 C with each transistor corner and low, typical and high passives (commit 558c5bb; the kit ties the MIM corner to the resistor corner). The code follows the MIM corner alone:
+
+| Transistors | Low MIM | Typical MIM | High MIM |
+|---|---|---|---|
+| tt | code 2 (g error 0.011, 0.60 dB) | code 1 (0.035, 0.58 dB) | code 0 (0.016, 0.48 dB) |
+| ss | code 2 (0.011, 0.58 dB) | code 1 (0.035, 0.57 dB) | code 0 (0.016, 0.48 dB) |
+| ff | code 2 (0.013, 0.61 dB) | code 1 (0.037, 0.58 dB) | code 0 (0.014, 0.49 dB) |
+
+![Front-end response at every trim code at tt](datasheet_trim.png)
+
 ## Mismatch and yield
 
 Each comparator's threshold error is its own offset plus that of its two sections. Both are drawn from schematic Monte Carlo in one mismatch draw a sample (the yield bench): 100 comparators at the section common mode, each finding its own trip point by an eight-step search at its pins (doc/notes/yield_comparator_search.md), and 1,498 sections by DC, 214 of each unit count. Every sigma is referred to the input by Af of the same corner. The model then draws 1,000 converters about the nominal thresholds of the transistor front end and counts those that are monotonic with every |DNL| below 1 LSB.

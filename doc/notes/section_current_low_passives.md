@@ -36,3 +36,5 @@ buffer_dc on the schematic, before the fix at commit a6cb772 with the drift prin
 What remains is mostly the 1:2 mirror, whose outputs sit 0.2 to 0.55 V above its input depending on the corner, and the pfet copy of the diode, within 0.6%.
 
 The outer transitions of adc_ramp before the fix, extracted front end, 200 MS/s: ±73.1 mV at ss_cold and ±70.4 mV at the ss, -40 C, low-passives crossing (the ramp reads them to one 2.7 mV step).
+
+After the fix the outer transitions at ss_cold moved back to ±75.0 mV (adc_ramp at 9 conversions an LSB, 2.8 mV of ramp a conversion, `signoff sim signoff/pecwin.toml adc_ramp --corner ss_cold --at conversions_per_lsb=9` at commit b010b89), and at the low-passives crossing to ±75.8 mV (`make crossings` at commit 0c21231, doc/crossings.rst).

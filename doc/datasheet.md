@@ -88,37 +88,39 @@ The drawn core alone (signoff/frontend.toml) gives the same bandwidth and peakin
 
 ### Front end, schematic and extracted
 
-frontend_ac on the drawn core (extracted) and on its schematic (`--schematic`). The schematic holds no wire estimates inside the core, since the layout carries them, so it reads faster and peaks more. Ck was sized on the extracted core. g is Ki Ck / C01 over the fourteen section nodes, read at 20 MHz.
+frontend_ac on the drawn core (extracted) and on its schematic (`--schematic`), and buffer_dc, which always runs on the schematic followers and sections, all at trim code 1 (`signoff sim signoff/pecwin.toml frontend_ac buffer_dc --corner tt,ss_cold,ss_hot,ff_cold`, with and without `--schematic`, at commit b010b89). The schematic holds no wire estimates inside the core, since the layout carries them, so it reads faster and peaks more. Ck was sized on the extracted core. g is Ki Ck / C01 over the fourteen section nodes, read at 20 MHz.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| -1 dB bandwidth, extracted | 491 MHz | 456 MHz | 395 MHz | 628 MHz |
-| -1 dB bandwidth, schematic | 781 MHz | 740 MHz | 634 MHz | 978 MHz |
-| Peaking, extracted | 0.61 dB | 0.70 dB | 0.69 dB | 0.56 dB |
-| Peaking, schematic | 0.94 dB | 1.08 dB | 1.04 dB | 0.86 dB |
-| g, extracted | 0.49 to 0.59 | 0.60 to 0.73 | 0.62 to 0.73 | 0.36 to 0.46 |
-| Without Ck, extracted | 339 MHz | 276 MHz | 264 MHz | 454 MHz |
-| Follower -1 dB at fp and fn, extracted | 510 MHz | 450 MHz | 389 MHz | 685 MHz |
-| Follower gain Af, schematic (buffer_dc) | 0.923 | 0.925 | 0.920 | 0.925 |
-| Section nodes over ±150 mV, schematic (buffer_dc) | 0.949 to 1.156 V | 1.122 to 1.326 V | 0.908 to 1.115 V | 0.973 to 1.181 V |
+| -1 dB bandwidth, extracted | 458 MHz | 427 MHz | 359 MHz | 588 MHz |
+| -1 dB bandwidth, schematic | 756 MHz | 728 MHz | 606 MHz | 957 MHz |
+| Peaking, extracted | 0.58 dB | 0.70 dB | 0.68 dB | 0.50 dB |
+| Peaking, schematic | 0.88 dB | 1.05 dB | 1.00 dB | 0.78 dB |
+| g, extracted | 0.51 to 0.61 | 0.64 to 0.77 | 0.66 to 0.77 | 0.37 to 0.47 |
+| Without Ck, extracted | 319 MHz | 262 MHz | 248 MHz | 429 MHz |
+| Follower -1 dB at fp and fn, extracted | 458 MHz | 409 MHz | 347 MHz | 623 MHz |
+| Follower gain Af, schematic (buffer_dc) | 0.922 | 0.924 | 0.920 | 0.925 |
+| Section nodes over ±150 mV, schematic (buffer_dc) | 0.946 to 1.153 V | 1.118 to 1.324 V | 0.906 to 1.112 V | 0.970 to 1.177 V |
+| Follower load source above its saturation voltage, lowest over ±150 mV (buffer_dc) | 0.47 V | 0.14 V | 0.32 V | 0.64 V |
+| Section current drift from its tt ratio to twice ibias (buffer_dc) | 0.00% | 0.66% | 0.63% | 0.72% |
 
 ## Transfer and LSB
 
-The seven transitions at tt fall at -75.8, -51.4, -24.4, 0.0, 24.4, 51.5 and 75.9 mV (adc_ramp, extracted, read to one conversion step of 2.7 mV of ramp). At ss_cold they fall at ±73.1 mV, at ±48.7 mV and at ±24.4 mV.
+The seven transitions at tt fall at -75.0, -50.0, -25.0, 0.0, 25.0, 50.0 and 75.0 mV, and at the same points at ss_cold (adc_ramp, extracted, at 9 conversions an LSB, so read to one conversion step of 2.8 mV of ramp, `--at conversions_per_lsb=9` at commit b010b89). The rows run the same bench at 4.5 conversions an LSB.
 
-The LSB follows the section current, which is a copy of ibias. On a fixed reference at tt (lsb_ibias, extracted, `--at ibias_ua=8,9,10,11,12`) the mean LSB is the span of the outer two thresholds over six:
+The LSB follows the section current, which is a copy of ibias. On a fixed reference at tt (lsb_ibias, extracted, `--at ibias_ua=8,9,10,11,12` at commit b010b89) the mean LSB is the span of the outer two thresholds over six:
 
 | ibias | 8 uA | 9 uA | 10 uA | 11 uA | 12 uA |
 |---|---|---|---|---|---|
-| Mean LSB | 20.14 mV | 22.59 mV | 25.04 mV | 27.49 mV | 29.92 mV |
+| Mean LSB | 20.06 mV | 22.53 mV | 24.99 mV | 27.46 mV | 29.92 mV |
 
-A straight line gives LSB = 2.447 mV/uA times ibias plus 0.57 mV, within 0.01 mV. The reference must track the res_high_po body. On a fixed 10 uA (`make fixed-ibias`) the outer transitions move to ±89.4 mV at ss_hot and ±65.0 mV at ff_cold, and all eight codes still appear in order.
+A straight line gives LSB = 2.466 mV/uA times ibias plus 0.33 mV, within 0.002 mV. The reference must track the res_high_po body. On a fixed 10 uA (`make fixed-ibias`, at commit 0c21231 with the ramp of that commit, doc/crossings.rst) the outer transitions move to ±89.4 mV at ss_hot and ±65.0 mV at ff_cold, and all eight codes still appear in order.
 
 ![Transfer over the slow ramp at tt](datasheet_transfer.png)
 
 ## Bandwidth
 
-Ck extends the -1 dB bandwidth from the input to the farthest comparator input from 339 to 491 MHz at tt on the extracted core, with 0.61 dB of peaking. The follower sets the limit (fp reaches 510 MHz), and the mirror-input pole is 6.7 to 8.3 times slower than the section pole after the mirror was sized for matching, so the stretch target of twice the bandwidth without Ck is not met (doc/notes/stretch_bandwidth_ratio.md).
+Ck extends the -1 dB bandwidth from the input to the farthest comparator input from 319 to 458 MHz at tt on the extracted core, with 0.58 dB of peaking (the table above). The followers set the limit, since fp and fn reach 458 MHz alone, and the mirror-input pole is 6 to 8 times slower than the section pole after the mirror was sized for matching, so the stretch target of twice the bandwidth without Ck is not met (1.37 to 1.63, doc/notes/stretch_bandwidth_ratio.md).
 
 ![AC response with and without Ck at tt](datasheet_ac.png)
 
@@ -204,38 +206,38 @@ The same draw is used at every corner, so the pattern repeats. Over the 1,000 co
 
 ## Noise
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the noise is an estimate from .noise (frontend_noise, extracted). The comparators are held in their reset phase, so every preamplifier runs and the latch inputs load it, and the latch itself is left out. The noise is taken at comparator 0 with the input at its threshold and referred to the input by the gain at 10 MHz, over 1 MHz to 10 GHz.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise is an estimate from .noise (frontend_noise, extracted, `signoff sim signoff/pecwin.toml frontend_noise --corner tt,ss_cold,ss_hot,ff_cold` at commit b010b89). The comparators are held in their reset phase, so every preamplifier runs and the latch inputs load it, and the latch itself is left out. The noise is taken at comparator 0 with the input at its threshold and referred to the input by the gain at 10 MHz, over 1 MHz to 10 GHz.
 
 | Input-referred rms noise | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Total at the preamplifier output | 1.02 mV | 0.82 mV | 1.16 mV | 0.88 mV |
-| 1 MHz to 1 GHz | 0.86 mV | 0.73 mV | 1.00 mV | 0.72 mV |
-| Followers | 0.17 mV | 0.14 mV | 0.19 mV | 0.16 mV |
-| Sections | 0.59 mV | 0.54 mV | 0.63 mV | 0.54 mV |
-| Preamplifier | 0.80 mV | 0.60 mV | 0.94 mV | 0.67 mV |
-| 1 kHz to 1 MHz, a slowly drifting offset | 0.15 mV | 0.15 mV | 0.15 mV | 0.15 mV |
+| Total at the preamplifier output | 0.81 mV | 0.68 mV | 0.92 mV | 0.72 mV |
+| 1 MHz to 1 GHz | 0.75 mV | 0.64 mV | 0.85 mV | 0.65 mV |
+| Followers | 0.19 mV | 0.17 mV | 0.20 mV | 0.18 mV |
+| Sections | 0.48 mV | 0.45 mV | 0.52 mV | 0.45 mV |
+| Preamplifier | 0.61 mV | 0.46 mV | 0.72 mV | 0.52 mV |
+| 1 kHz to 1 MHz, a slowly drifting offset | 0.15 mV | 0.15 mV | 0.15 mV | 0.14 mV |
 
-The estimate is about 0.04 LSB rms, small beside the 4.1 to 4.7 mV of comparator offset.
+The estimate is about 0.03 LSB rms, small beside the 4 to 5 mV of comparator offset.
 
 ## Power
 
-Power is taken from transients over the slow ramp at 200 MS/s, as the average of both supplies. The total is 2.55 mW at tt (adc_ramp, extracted), 1.87 mW at ss_cold, 1.99 mW at ss_hot and 3.27 mW at ff_cold, and 2.66 mW at tt at 250 MS/s.
+Power is taken from transients over the slow ramp at 200 MS/s, as the average of both supplies. The totals at every corner are in the table of rows above.
 
 | Block group at tt, 1.8 V, 27 C | Power |
 |---|---|
-| Bias tree | 0.053 mW |
-| Followers with their loads, which also carry the section current | 1.415 mW |
-| Section sources (mirror inputs) | 0.245 mW |
-| Comparators | 0.625 mW |
-| Clock driver | 0.169 mW |
-| Encoder | 0.043 mW |
-| Sum | 2.550 mW |
+| Bias tree | 0.054 mW |
+| Followers with their loads, which also carry the section current | 1.408 mW |
+| Section sources (mirror inputs) | 0.254 mW |
+| Comparators | 0.765 mW |
+| Clock driver | 0.232 mW |
+| Encoder | 0.050 mW |
+| Sum | 2.763 mW |
 
-The split comes from power_blocks, which rebuilds the converter with one supply source a block group and uses the schematic followers and sections, since the drawn core has one vdda. The section currents are static, so the sum agrees with adc_ramp on the extracted core (2.5502 mW) within 0.1 uW.
+The split comes from power_blocks (`signoff sim signoff/pecwin.toml power_blocks --corner tt` at commit b010b89), which rebuilds the converter with one supply source a block group and uses the schematic followers and sections, since the drawn core has one vdda. The section currents are static, so the sum agrees with adc_ramp on the extracted core (2.7624 mW) within 0.1 uW.
 
 ## Area and layout
 
-The drawn core (pecwin_frontend, the followers and the fourteen sections with their Ck) measures 132.0 um by 59.5 um (7,854 um2). It is drawn by layout/pecwin_frontend.tcl from the kit's device generators, passes the kit's DRC and matches its schematic in LVS (102 devices, 20 ports). The two sections of each comparator form a common-centroid group, and each Ck sits over its own section source beside its mirror. The comparators, bias tree, clock driver and encoder are not drawn yet.
+The drawn core (pecwin_frontend, the followers and the fourteen sections with their Ck and its trim) measures 132.0 um by 63.2 um (8,342 um2). It is drawn by layout/pecwin_frontend.tcl from the kit's device generators, passes the kit's DRC and matches its schematic in LVS (228 devices, 22 ports). The two sections of each comparator form a common-centroid group, and each Ck with its trim units forms one column over its own section source beside its mirror. The comparators, bias tree, clock driver and encoder are not drawn yet.
 
 ![Drawn front-end core](pecwin_frontend_layout.png)
 

@@ -247,16 +247,16 @@ The plan set budgets for the blocks that protect the rows. Every row holds, but 
 
 | Target | Plan | Reached | Source |
 |---|---|---|---|
-| Follower -1 dB with its load | at least 1.5 GHz | 510 MHz at tt, 389 MHz at ss_hot | frontend_ac, extracted |
+| Follower -1 dB with its load | at least 1.5 GHz | 458 MHz at tt, 347 MHz at ss_hot, trim code 1 | frontend_ac, extracted, commit b010b89 |
 | Mirror-input pole tm over section pole ts | at most 2.5 | 7.6 at tt, 8.3 at ss_hot | AC runs on the schematic, doc/notes/section_matching.md |
-| Cancellation g = Ki Ck / C01 | 0.7 at tt, at least 0.55 at cap low | 0.49 to 0.59 at tt, 0.36 to 0.46 at ff_cold | frontend_ac, extracted |
-| Compensated -1 dB bandwidth, worst corner | 450 MHz | 395 MHz at ss_hot | frontend_ac, extracted |
+| Compensated -1 dB bandwidth, worst corner | 450 MHz | 359 MHz at ss_hot, trim code 1 | frontend_ac, extracted, commit b010b89 |
 | Preamplifier input capacitance | 12 fF | 13 to 15 fF | doc/notes/comparator_offset.md |
 
 ## Known limitations
 
-- The stretch ratio of bandwidth with Ck over without is 1.38 to 1.65 against 2 (above).
-- With slow transistors and low passives at 1.62 V and -40 C, a crossing outside the locked corners, the nfet that feeds the section-source diode runs at 0.11 V of drain voltage against the reference diode's 0.71 V, so the section current is 9% short and the outer transitions fall at ±70.4 mV. At ss_cold the loss is 6% (±73.1 mV). This is a gain error of the LSB, not a DNL error (doc/notes/section_current_low_passives.md).
-- With typical or fast transistors at 105 C the section nodes fall to 0.73 V, under the 0.85 V floor of the plan, and the preamplifier tail works in triode. The offset there reads 4.25 mV (40 samples) and the decision 0.46 to 0.55 ns (doc/notes/section_common_mode_hot.md).
+- The stretch ratio of bandwidth with Ck over without is 1.37 to 1.63 against 2 at trim code 1, out of reach beside the section matching (doc/notes/stretch_bandwidth_ratio.md).
+- The followers set the bandwidth at every trim code, so a higher code buys peaking and no bandwidth. Codes 2 and 3 at the slow corners peak past the trim's 0.8 dB, and code 3 at ss_cold past 1 dB.
+- The section current drifts up to 0.72% from its tt ratio to twice ibias at the locked corners and up to 1.21% at the crossings (ss, -40 C and 105 C, low passives), a gain error of the LSB and not a DNL error (doc/notes/section_current_low_passives.md).
+- With typical or fast transistors at 105 C and high passives the lowest section node falls to 0.73 V, under the 0.85 V floor of the plan, and the preamplifier tail leaves saturation. The comparator still decides in 0.43 ns with an offset sigma of 4.10 mV over 40 samples there (doc/crossings.rst).
 - The two section sources of a group sit side by side, not in a common centroid. They carry 2 to 10% of the section error variance.
-- Only the front-end core is drawn.
+- Only the front-end core is drawn. The comparators, bias tree, clock driver and encoder run from their schematics and the encoder's mapped netlist.

@@ -6,19 +6,19 @@ Pecwin is a 3-bit window flash ADC for SKY130 that converts the voltage error of
 
 A pair of pfet_01v8_lvt source followers, each with its body tied to its source, buffers the two input halves onto fp and fn. Every comparator has its own analog section on each half: a res_high_po resistor of n units from the follower down to the section node, above a 1:2 nfet_01v8 mirror that sinks 20 uA. Comparator k sees k + 1 units on fp and 7 - k units on fn, so it trips at (k - 3) 25 mV, and every comparator works at the same section common mode. No comparator hangs on a shared ladder.
 
-The resistor of each section forms a pole with the comparator input capacitance C01. A cap_mim_m3_1 capacitor Ck couples the opposite input phase into the mirror input of each section, and the mirror returns twice its current into the section node, which cancels part of C01. This technique follows Lecture 3, "High-speed ADCs for radiation-hardened SiGe processes", section 3.1.6.
+The resistor of each section forms a pole with the comparator input capacitance C01. A cap_mim_m3_1 capacitor Ck couples the opposite input phase into the mirror input of each section, and the mirror returns twice its current into the section node, which cancels part of C01. This technique follows Lecture 3, "High-speed ADCs for radiation-hardened SiGe processes", section 3.1.6. Ck follows the MIM corner while C01 does not, so a two-bit trim (ck_trim1, ck_trim0) adds or removes unit squares of Ck for the die.
 
-The comparators are resistor-loaded NMOS preamplifiers driving StrongARM latches, each followed by a NAND SR latch that holds the decision through the reset phase. The encoder (rtl/pecwin_encoder.sv) captures the seven decisions on the falling clock edge, removes single bubbles with a three-input majority, encodes the thermometer and registers the code and the flags on the next falling edge.
+The comparators are resistor-loaded NMOS preamplifiers driving StrongARM latches, each followed by a NAND SR latch that holds the decision through the reset phase. The preamplifier outputs are held at vdda from the falling clock edge until the latch has reset, so the latch input pair's channel charge cannot lift them above the supply or carry one decision into the next. The encoder (rtl/pecwin_encoder.sv) captures the seven decisions on the falling clock edge, removes single bubbles with a three-input majority, encodes the thermometer and registers the code and the flags on the next falling edge.
 
-The LSB is Ru times the section current. The section current is copied from ibias, so the integrator must feed ibias from a reference that tracks the res_high_po body resistance (the benches use benches/ibias_reference.spice, which gives 10 uA at tt and 27 C, 9.1 uA at ss_cold, 8.5 uA at ss_hot and 12.0 uA at ff_cold).
+The LSB is Ru times the section current. The section current is copied from ibias through self-cascoded copies that sink at the reference diode's own drain voltage, so the integrator must feed ibias from a reference that tracks the res_high_po body resistance (the benches use benches/ibias_reference.spice, which gives 10 uA at tt and 27 C, 9.1 uA at ss_cold, 8.5 uA at ss_hot and 12.0 uA at ff_cold).
 
 | Block | File | Content |
 |---|---|---|
-| pecwin_bias | ip/pecwin_bias.spice | NMOS reference diode, PMOS diodes for the section and follower sources, preamplifier tail diode |
+| pecwin_bias | ip/pecwin_bias.spice | Self-cascoded NMOS reference diode and copies, PMOS diodes for the section and follower sources, preamplifier tail diode |
 | pecwin_buffer | ip/pecwin_buffer.spice | Two source followers on pfet_01v8 load sources |
-| pecwin_section | ip/pecwin_section.spice | res_high_po of n units, 1:2 mirror, Ck from the opposite phase |
+| pecwin_section | ip/pecwin_section.spice | res_high_po of n units, 1:2 mirror, Ck from the opposite phase as a fixed part and two trim weights |
 | pecwin_frontend | ip/pecwin_frontend.spice, layout/pecwin_frontend.tcl | Buffer and fourteen sections, the drawn core |
-| pecwin_comparator | ip/pecwin_comparator.spice | Preamplifier, StrongARM latch, SR latch |
+| pecwin_comparator | ip/pecwin_comparator.spice | Preamplifier with its output reset, StrongARM latch, SR latch |
 | pecwin_clock | ip/pecwin_clock.spice | Clock drivers for the comparators and the encoder |
 | pecwin_encoder | rtl/pecwin_encoder.sv | Capture, bubble suppression, encoding, output registers |
 | pecwin_adc | ip/pecwin_adc.spice | Top level |
@@ -32,6 +32,7 @@ The LSB is Ru times the section current. The section current is copied from ibia
 | clk | in | Sampling clock, 200 MHz nominal, 50% duty. The rising edge samples the input |
 | rst_n | in | Active-low asynchronous reset of the encoder registers |
 | ibias | in | 10 uA sunk into the IP at tt, tracking the res_high_po body |
+| ck_trim1, ck_trim0 | in | Static Ck trim at vdda levels, code = 2 ck_trim1 + ck_trim0, default code 1 (see Ck trim) |
 | code[2:0] | out | Offset binary, 0 below -75 mV and 7 above +75 mV |
 | over | out | High with code 7 |
 | under | out | High with code 0 |

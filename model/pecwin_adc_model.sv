@@ -125,14 +125,22 @@ module pecwin_adc_model (
   real lag_s [0:13], lag_m [0:13];
   real node [0:13];              // sp[k] at k, sn[k] at 7 + k
   real pole_s [0:13], pole_m [0:13], weight_s [0:13];
-  real decay_s [0:13], decay_m [0:13];
-  real last_update, last_dt;
+  real section_drop [0:13];
+  real last_update;
+
+  // DECAYS OF THE LAST TWO INTERVALS
+  // A clocked input changes once a period, so the advances alternate between two
+  // intervals. Both sets of decays are kept rather than taken anew at every advance.
+  real kept_dt [0:1];
+  real kept_s [0:1][0:13], kept_m [0:1][0:13];
+  integer oldest;
 
   task settle_sections;
     integer i, n;
     for (i = 0; i < 14; i = i + 1) begin
       n = i < 7 ? units_plus(i) : units_minus(i - 7);
       units_of[i] = n;
+      section_drop[i] = drop[n];
       pole_s[i] = ts[n];
       // equal poles make the split singular, so the mirror pole is moved by a part in 1e4
       pole_m[i] = (tm[n] > ts[n] * 0.9999 && tm[n] < ts[n] * 1.0001) ? ts[n] * 1.0001 : tm[n];
@@ -145,42 +153,69 @@ module pecwin_adc_model (
       node[i] = section_in[i];
     end
     last_update = $realtime;
-    last_dt = -1.0;
+    kept_dt[0] = -1.0;
+    kept_dt[1] = -1.0;
+    oldest = 0;
   endtask
+
+  // PER-SECTION UPDATES
+  // Icarus takes an array element several times slower by a loop variable than by a
+  // constant, so the updates made at every event are written out for each section.
+  `define PECWIN_EACH_SECTION(update) \
+    `update(0) `update(1) `update(2) `update(3) `update(4) `update(5) `update(6) \
+    `update(7) `update(8) `update(9) `update(10) `update(11) `update(12) `update(13)
+  `define PECWIN_DRIVE(i) section_in[i] = (i < 7 ? fp : fn) - section_drop[i];
+  `define PECWIN_LAGS_0(i) \
+    lag_s[i] = section_in[i] + kept_s[0][i] * (lag_s[i] - section_in[i]); \
+    lag_m[i] = section_in[i] + kept_m[0][i] * (lag_m[i] - section_in[i]);
+  `define PECWIN_LAGS_1(i) \
+    lag_s[i] = section_in[i] + kept_s[1][i] * (lag_s[i] - section_in[i]); \
+    lag_m[i] = section_in[i] + kept_m[1][i] * (lag_m[i] - section_in[i]);
+  `define PECWIN_NODE(i) node[i] = weight_s[i] * lag_s[i] + (1.0 - weight_s[i]) * lag_m[i];
 
   task drive_sections;
     real fp, fn;
-    integer i;
     fp = follower(vinp);
     fn = follower(vinn);
-    for (i = 0; i < 7; i = i + 1) begin
-      section_in[i] = fp - drop[units_of[i]];
-      section_in[i + 7] = fn - drop[units_of[i + 7]];
-    end
+    `PECWIN_EACH_SECTION(PECWIN_DRIVE)
   endtask
 
+  // Only the lags are advanced here. The nodes are formed when a comparator samples.
   task advance_sections;
     real now, dt;
-    integer i;
+    integer i, slot;
     now = $realtime;
     dt = (now - last_update) * 1e-12;
     if (dt > 0.0) begin
-      if (dt != last_dt) begin
+      if (dt == kept_dt[0]) slot = 0;
+      else if (dt == kept_dt[1]) slot = 1;
+      else begin
+        slot = oldest;
+        oldest = 1 - oldest;
+        kept_dt[slot] = dt;
         for (i = 0; i < 14; i = i + 1) begin
-          decay_s[i] = $exp(-dt / pole_s[i]);
-          decay_m[i] = $exp(-dt / pole_m[i]);
+          kept_s[slot][i] = $exp(-dt / pole_s[i]);
+          kept_m[slot][i] = $exp(-dt / pole_m[i]);
         end
-        last_dt = dt;
       end
-      for (i = 0; i < 14; i = i + 1) begin
-        lag_s[i] = section_in[i] + decay_s[i] * (lag_s[i] - section_in[i]);
-        lag_m[i] = section_in[i] + decay_m[i] * (lag_m[i] - section_in[i]);
-        node[i] = weight_s[i] * lag_s[i] + (1.0 - weight_s[i]) * lag_m[i];
+      if (slot == 0) begin
+        `PECWIN_EACH_SECTION(PECWIN_LAGS_0)
+      end else begin
+        `PECWIN_EACH_SECTION(PECWIN_LAGS_1)
       end
       last_update = now;
     end
-    drive_sections();
   endtask
+
+  task update_nodes;
+    `PECWIN_EACH_SECTION(PECWIN_NODE)
+  endtask
+
+  `undef PECWIN_EACH_SECTION
+  `undef PECWIN_DRIVE
+  `undef PECWIN_LAGS_0
+  `undef PECWIN_LAGS_1
+  `undef PECWIN_NODE
 
   initial begin
     read_figures();
@@ -190,13 +225,18 @@ module pecwin_adc_model (
     ready = 1;
   end
 
-  always @(vinp or vinn) if (ready) advance_sections();
+  always @(vinp or vinn)
+    if (ready) begin
+      advance_sections();
+      drive_sections();
+    end
 
   // COMPARATORS
   // Each StrongARM decides on the rising edge and its SR latch shows the decision
   // one decision time later, holding it until the next one.
   always @(posedge clk) begin
     advance_sections();
+    update_nodes();
     for (int k = 0; k < 7; k++)
       therm[k] <= #(decision * 1e12) (node[k] - node[7 + k] > offset[k]);
   end

@@ -6,6 +6,7 @@ module pecwin_yield;
   localparam real PERIOD = 5e-9;
   localparam real RAMP_STEP = 0.5e-3;     // 0.02 LSB of DNL resolution
   localparam real RAMP_MARGIN = 0.04;     // beyond the outer nominal thresholds, 8 sigma
+  localparam real RAMP_GUARD = 4e-3;      // beyond the outer drawn thresholds of a converter
   localparam integer LATENCY = 2;  // rising edges from sampling to the registered code
   localparam real DRAW_SCALE = 1e6;  // $dist_normal returns integers
 
@@ -85,19 +86,26 @@ module pecwin_yield;
   real ramp_start;
   integer ramp_points;
 
-  task automatic convert_ramp;
-    integer last_code;
+  // Every converter keeps the points of one ramp, but runs only those from RAMP_GUARD below
+  // its lowest drawn threshold to RAMP_GUARD above its highest. Beyond them every comparator
+  // decides alike, so the points left out hold only codes 0 and 7 and no step down.
+  task automatic convert_ramp(input real lowest, input real highest);
+    integer last_code, first, last;
+    first = $rtoi($floor((lowest - RAMP_GUARD - ramp_start) / RAMP_STEP));
+    last = $rtoi($ceil((highest + RAMP_GUARD - ramp_start) / RAMP_STEP));
+    if (first < 0) first = 0;
+    if (last > ramp_points - 1) last = ramp_points - 1;
     for (int c = 0; c < 8; c++) count[c] = 0;
     monotonic = 1;
-    apply(ramp_start);
+    apply(ramp_start + RAMP_STEP * first);
     repeat (LATENCY + 1) @(posedge clk);
     #1;
     last_code = code;
-    for (int i = 0; i < ramp_points; i++) begin
+    for (int i = first; i <= last; i++) begin
       apply(ramp_start + RAMP_STEP * i);
       @(posedge clk);
       #1;
-      if (i >= LATENCY) begin
+      if (i >= first + LATENCY) begin
         if (code < last_code) monotonic = 0;
         count[code]++;
         last_code = code;
@@ -129,6 +137,7 @@ module pecwin_yield;
 
   integer good, in_order;
   real lowest, highest;
+  real drawn, drawn_lowest, drawn_highest;
   real dnl;
 
   initial begin
@@ -151,10 +160,13 @@ module pecwin_yield;
     in_order = 0;
     worst_dnl = 0.0;
     for (int i = 0; i < converters; i++) begin
-      for (int k = 0; k < 7; k++)
-        place_threshold(k, threshold[k] + sigma_comparator * draw_normal()
-                                        + sigma_section[k] * draw_normal());
-      convert_ramp();
+      for (int k = 0; k < 7; k++) begin
+        drawn = threshold[k] + sigma_comparator * draw_normal() + sigma_section[k] * draw_normal();
+        place_threshold(k, drawn);
+        if (k == 0 || drawn < drawn_lowest) drawn_lowest = drawn;
+        if (k == 0 || drawn > drawn_highest) drawn_highest = drawn;
+      end
+      convert_ramp(drawn_lowest, drawn_highest);
       dnl = inner_dnl_worst();
       if ($abs(dnl) > $abs(worst_dnl)) worst_dnl = dnl;
       if (monotonic) in_order++;

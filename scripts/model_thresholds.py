@@ -48,12 +48,27 @@ DRIVE_TOLERANCE = 0.5e-3
 BLOCK_MAX_STEP = 50e-12
 
 FRONTEND_SPAN = 0.15
-FRONTEND_STEP = 1e-3
+FRONTEND_STEP = 2.5e-3  # the pin zeros only centre the searches; 1 mV steps moved them by 5 nV
 FINE_WINDOW = 0.5e-3
 FINE_STEP = 0.1e-3
-BISECT_WINDOW = 2e-3
-BISECT_STEPS = 6
+# Each comparator's trip point is searched on the input about its pin zero, within
+# +-2 mV by steps that halve from 1 mV, so six decisions close to 0.06 mV. The seven
+# searches run one after another in one transient.
+TRIP_WINDOW = 2e-3
+TRIP_DECISIONS = 6
+TRIP_LEAD_EDGES = 1  # after the operating point or the jump to a new pin zero, not used
 TRIP_RESOLUTION = 0.1e-3
+TRIP_FIRST_EDGE = 1e-9
+DECISION_READ = 2.9e-9  # after the rising edge, while the SR latch holds the decision
+# Each step is taken from the falling clock edge and ends 1.3 ns before the next edge,
+# six time constants of the front end's -1 dB bandwidth of 360 MHz at ss_hot. The slow
+# tail of the wide sections still moves then, so every decision is taken against the
+# pin difference read just before its own edge, never against the input.
+STEP_CAPACITANCE = 1e-12
+STEP_START = 2.5e-9
+STEP_STOP = 3.6e-9
+STEP_EDGE = 80e-12
+TRIP_MAX_STEP = 50e-12  # 100 ps saved a third of the time points but moved a threshold 0.05 mV
 
 MODEL_SOURCES = ["model/pecwin_adc_model.sv", "rtl/pecwin_encoder.sv"]
 SECTION_KEYS = [f"{name}_{units}" for name in ("drop", "ts", "tm", "g") for units in UNIT_COUNTS]
@@ -235,40 +250,24 @@ def delay_after(time, clock, output, edge, half, rising):
     return output_time - clock_time
 
 
-def bisection_trip(lower_tested, upper_tested, pin_lower, pin_upper):
-    """Trip point at the pins from the two ends of a finished bisection."""
-    if not (lower_tested and upper_tested):
-        raise MeasureError("the trip point lies outside the bisection window")
-    width = pin_upper - pin_lower
-    if not 0 < width <= TRIP_RESOLUTION:
-        raise MeasureError(f"the bisection closed to {width * 1e3:.3f} mV at the pins")
-    return (pin_lower + pin_upper) / 2
-
-
-def parse_bisections(text):
-    """Bisection ends and final input of every comparator, from the lines that the trip
-    deck echoes (pins and input in uV)."""
-    results = {}
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0] != "bisect":
-            continue
-        if len(words) != 7:
-            raise MeasureError(f"garbled bisection line '{line.strip()}'")
-        try:
-            k = int(words[1])
-            values = [float(word) for word in words[2:]]
-        except ValueError:
-            raise MeasureError(f"garbled bisection line '{line.strip()}'") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"bisection line with values that are not finite '{line.strip()}'")
-        lower_tested, upper_tested, pin_lower_uv, pin_upper_uv, centre_uv = values
-        results[k] = (lower_tested > 0.5, upper_tested > 0.5, pin_lower_uv * 1e-6, pin_upper_uv * 1e-6,
-                      centre_uv * 1e-6)
-    missing = [k for k in range(7) if k not in results]
-    if missing:
-        raise MeasureError(f"no bisection of comparator {missing[0]}")
-    return results
+def search_trip(pins, high):
+    """Trip point at the pins from the decisions of one search: midway between the
+    highest pin difference that decided low and the lowest that decided high."""
+    pins = np.asarray(pins, dtype=float)
+    high = np.asarray(high, dtype=bool)
+    if len(pins) != len(high) or len(pins) < 2:
+        raise MeasureError("decisions and pin readings do not match")
+    if not np.all(np.isfinite(pins)):
+        raise MeasureError("pin readings that are not finite")
+    if high.all() or not high.any():
+        raise MeasureError("the trip point lies outside the search window")
+    lower, upper = float(np.max(pins[~high])), float(np.min(pins[high]))
+    if lower >= upper:
+        raise MeasureError(f"a low decision at {lower * 1e3:.3f} mV lies above a high one "
+                           f"at {upper * 1e3:.3f} mV")
+    if upper - lower > TRIP_RESOLUTION:
+        raise MeasureError(f"the search closed to {(upper - lower) * 1e3:.3f} mV at the pins")
+    return (lower + upper) / 2
 
 
 def max_error_lsb(model, transistors):
@@ -531,15 +530,14 @@ def decision_deck(header, netlist, reference, common, resistance, trip, table):
     return "\n".join(lines) + "\n", edges
 
 
-def frontend_lines(clocked):
+def frontend_lines(clocked, stimulus=(".param vid = 0", "Vid vid 0 {vid}")):
     """The whole front end as simulated in the converter, with its wires, and with its
     comparators in the clocked runs. The DC sweeps leave the comparators out: their gates
     draw no DC current, so the pins moved by 20 nV with them at ss_cold, and with them
     attached every DC point at ss and -40 C needed gmin stepping."""
     lines = [
         "* INPUT, EACH SIDE THROUGH 1 KOHM",
-        ".param vid = 0",
-        "Vid vid 0 {vid}",
+        *stimulus,
         f"Esrcp srcp 0 vol='{VCM_IN} + 0.5*v(vid)'",
         f"Esrcn srcn 0 vol='{VCM_IN} - 0.5*v(vid)'",
         f"Rsrcp srcp vinp {SOURCE}",
@@ -550,7 +548,7 @@ def frontend_lines(clocked):
     ]
     lines += [f"Cw_{node} {node} 0 {WIRE_LOAD}" for node in SECTION_NODES]
     if clocked:
-        lines += ["", "* COMPARATORS", clock_source(1e-9), "Cw_vbn_pre vbn_pre 0 30f"]
+        lines += ["", "* COMPARATORS", clock_source(TRIP_FIRST_EDGE), "Cw_vbn_pre vbn_pre 0 30f"]
         for k in range(7):
             lines += [f"Xcmp{k} sp{k} sn{k} clk vbn_pre q{k} qb{k} vdda 0 pecwin_comparator", f".nodeset v(q{k})=0"]
     return lines + [""]
@@ -562,6 +560,7 @@ def frontend_dc_deck(header, netlist, reference, table, code=DEFAULT_TRIM):
     lines += [
         ".control",
         "set num_threads=1",
+        "option klu",
         "save " + " ".join(saved),
         f"dc Vid {-FRONTEND_SPAN} {FRONTEND_SPAN} {FRONTEND_STEP}",
         "let vid = v(vid)",
@@ -572,10 +571,10 @@ def frontend_dc_deck(header, netlist, reference, table, code=DEFAULT_TRIM):
 
 
 def frontend_fine_deck(header, netlist, reference, centres, tables, code=DEFAULT_TRIM):
-    """DC sweep of each comparator's pin difference around its bisected trip point."""
+    """DC sweep of each comparator's pin difference around its searched trip point."""
     lines = deck_head("model_thresholds fine sweeps", [header, netlist, reference], code) + frontend_lines(False)
     saved = ["v(vid)"] + [f"v({node})" for node in SECTION_NODES]
-    lines += [".control", "set num_threads=1", "save " + " ".join(saved)]
+    lines += [".control", "set num_threads=1", "option klu", "save " + " ".join(saved)]
     for k, (centre, table) in enumerate(zip(centres, tables)):
         lines += [
             f"dc Vid {centre - FINE_WINDOW:.9g} {centre + FINE_WINDOW:.9g} {FINE_STEP:g}",
@@ -586,47 +585,87 @@ def frontend_fine_deck(header, netlist, reference, centres, tables, code=DEFAULT
     return "\n".join(lines) + "\n"
 
 
-def frontend_trip_deck(header, netlist, reference, zeros, code=DEFAULT_TRIM):
-    """Bisection of each comparator's trip point in the whole front end. Each step starts
-    from the operating point at one input, runs two clock cycles and keeps the second
-    decision, with the pin difference read just before its edge."""
-    lines = deck_head("model_thresholds trip points", [header, netlist, reference], code) + frontend_lines(True)
-    saved = ["v(vdda)"] + [f"v(sp{k}) v(sn{k}) v(q{k})" for k in range(7)]
-    lines += [".control", "set num_threads=1", "save " + " ".join(saved)]
-    for k, zero in enumerate(zeros):
-        lines += [
-            "",
-            f"* COMPARATOR {k}",
-            f"let lower = {zero - BISECT_WINDOW:.9g}",
-            f"let upper = {zero + BISECT_WINDOW:.9g}",
-            "let lower_tested = 0",
-            "let upper_tested = 0",
-            "let pin_lower = 0",
-            "let pin_upper = 0",
-            f"repeat {BISECT_STEPS}",
-            "  let centre = (lower + upper)/2",
-            "  alterparam vid = $&centre",
-            "  reset",
-            "  tran 50p 8.9n",
-            "  let index = floor(mean(time lt 5.95n)*length(time) + 0.5) - 1",
-            f"  let pin = v(sp{k})[index] - v(sn{k})[index]",
-            f"  if v(q{k})[length(time) - 1] gt v(vdda)[0]/2",
-            "    let upper = centre",
-            "    let pin_upper = pin",
-            "    let upper_tested = 1",
-            "  else",
-            "    let lower = centre",
-            "    let pin_lower = pin",
-            "    let lower_tested = 1",
-            "  end",
-            "end",
-            "let pin_lower_uv = pin_lower*1e6",
-            "let pin_upper_uv = pin_upper*1e6",
-            "let centre_uv = (lower + upper)/2*1e6",
-            f"echo bisect {k} $&lower_tested $&upper_tested $&pin_lower_uv $&pin_upper_uv $&centre_uv",
+def trip_edges():
+    """Rising clock edges of the trip search, one row a comparator: its lead edges, then
+    its decisions."""
+    per = TRIP_LEAD_EDGES + TRIP_DECISIONS
+    return (TRIP_FIRST_EDGE + PERIOD * np.arange(7 * per)).reshape(7, per)
+
+
+def trip_steps():
+    return [TRIP_WINDOW / 2 ** (d + 1) for d in range(TRIP_DECISIONS)]
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{time:.6g} {value:.9g}" for time, value in points) + ")"
+
+
+def frontend_search_deck(header, netlist, reference, zeros, table, code=DEFAULT_TRIM):
+    """Trip points of all seven comparators in the whole front end, searched in turn in one
+    transient. The input is the pin zero of the comparator under search plus its own ideal
+    integrator, which steps after each of its decisions, up while the comparator decides low
+    and down while it decides high. After the last step the input jumps to the next pin zero."""
+    edges = trip_edges()
+    base, windows, steps = [(0, zeros[0])], [[(0, 1 if k == 0 else 0)] for k in range(7)], []
+    for k in range(7):
+        if k:
+            jump = edges[k - 1][-1]
+            base += [(jump + STEP_START, zeros[k - 1]), (jump + STEP_STOP, zeros[k])]
+            windows[k - 1] += [(jump + STEP_START, 1), (jump + STEP_STOP, 0)]
+            windows[k] += [(jump + STEP_START, 0), (jump + STEP_STOP, 1)]
+        points = [(0, 0)]
+        for edge, step in zip(edges[k][TRIP_LEAD_EDGES:], trip_steps()):
+            current = STEP_CAPACITANCE * step / (STEP_STOP - STEP_START)
+            points += [(edge + STEP_START, 0), (edge + STEP_START + STEP_EDGE, current),
+                       (edge + STEP_STOP, current), (edge + STEP_STOP + STEP_EDGE, 0)]
+        steps.append(points)
+
+    stimulus = ["Vbase base 0 " + pwl(base)]
+    for k in range(7):
+        stimulus += [
+            f"Vwindow{k} window{k} 0 {pwl(windows[k])}",
+            f"Vstep{k} step{k} 0 {pwl(steps[k])}",
+            f"Co{k} o{k} 0 {STEP_CAPACITANCE:g}",
+            f"Ro{k} o{k} 0 1e12",
+            f"Bo{k} 0 o{k} I = v(step{k}) * (1 - 2*v(q{k})/v(vdda))",
         ]
-    lines += [".endc", ".end"]
+    stimulus.append("Evid vid 0 vol='v(base) + " + " + ".join(f"v(window{k})*v(o{k})" for k in range(7)) + "'")
+
+    lines = deck_head("model_thresholds trip search", [header, netlist, reference], code)
+    lines += frontend_lines(True, stimulus)
+    saved = ["v(vdda)"] + [f"v(sp{k}) v(sn{k}) v(q{k}) v(o{k})" for k in range(7)]
+    columns = ["vdda"] + [f"{name}{k}" for name in ("pin", "q", "o") for k in range(7)]
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "option klu",
+        "save " + " ".join(saved),
+        f"tran {TRIP_MAX_STEP:g} {edges[-1][-1] + STEP_STOP + 2 * STEP_EDGE:.6g}",
+        "let vdda = v(vdda)",
+    ]
+    lines += [f"let pin{k} = v(sp{k}) - v(sn{k})" for k in range(7)]
+    lines += [f"let {name}{k} = v({name}{k})" for name in ("q", "o") for k in range(7)]
+    lines += table_lines(table, columns) + [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def read_trip_search(table, zeros):
+    """Trip point at the pins and final input of every comparator of a trip search."""
+    names = ["time", "vdda"] + [f"{name}{k}" for name in ("pin", "q", "o") for k in range(7)]
+    columns = read_wrdata(table, names, min_rows=100)[1]
+    time = columns["time"]
+    half = float(np.mean(columns["vdda"])) / 2
+    trips, centres = [], []
+    for k, edges in enumerate(trip_edges()):
+        decided = edges[TRIP_LEAD_EDGES:]
+        try:
+            pins = sample(time, columns[f"pin{k}"], decided - READ_BEFORE_EDGE)
+            high = sample(time, columns[f"q{k}"], decided + DECISION_READ) > half
+            trips.append(search_trip(pins, high))
+        except MeasureError as error:
+            raise MeasureError(f"comparator {k}: {error}") from None
+        centres.append(zeros[k] + float(columns[f"o{k}"][-1]))
+    return trips, centres
 
 
 # RUNS
@@ -757,7 +796,7 @@ def read_decision(table, edges, trip):
 
 def transistor_thresholds(header, netlist, folder, code=DEFAULT_TRIM):
     """Input at which each comparator's pin difference in the whole front end equals its
-    own trip point, that trip point bisected in a clocked run."""
+    own trip point, that trip point searched in a clocked run."""
     reference = project_file("benches", "ibias_reference.spice")
     table = fresh(os.path.join(folder, "frontend_dc.txt"))
     run_deck(folder, "frontend_dc", frontend_dc_deck(header, netlist, reference, table, code))
@@ -765,19 +804,11 @@ def transistor_thresholds(header, netlist, folder, code=DEFAULT_TRIM):
     columns = read_wrdata(table, names, min_rows=100)[1]
     zeros = [crossing(columns["vid"], columns[f"pin{k}"], 0.0) for k in range(7)]
 
-    name = "frontend_trips"
-    run_deck(folder, name, frontend_trip_deck(header, netlist, reference, zeros, code))
-    with open(os.path.join(folder, f"{name}.log")) as handle:
-        bisections = parse_bisections(handle.read())
-    trips = []
-    for k in range(7):
-        try:
-            trips.append(bisection_trip(*bisections[k][:4]))
-        except MeasureError as error:
-            raise MeasureError(f"comparator {k}: {error}") from None
+    table = fresh(os.path.join(folder, "frontend_trips.txt"))
+    run_deck(folder, "frontend_trips", frontend_search_deck(header, netlist, reference, zeros, table, code))
+    trips, centres = read_trip_search(table, zeros)
 
     tables = [fresh(os.path.join(folder, f"frontend_fine{k}.txt")) for k in range(7)]
-    centres = [bisections[k][4] for k in range(7)]
     run_deck(folder, "frontend_fine", frontend_fine_deck(header, netlist, reference, centres, tables, code))
     thresholds = []
     for k in range(7):

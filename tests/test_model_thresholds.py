@@ -3,6 +3,7 @@ import importlib.util
 import io
 import math
 import os
+import re
 import sys
 import tempfile
 import unittest
@@ -225,45 +226,136 @@ class DelayTest(unittest.TestCase):
             model_thresholds.delay_after(time, clock, output, 7e-9, 0.9, True)
 
 
-class BisectionTest(unittest.TestCase):
-    def test_trip_between_the_ends(self):
-        self.assertAlmostEqual(model_thresholds.bisection_trip(True, True, -0.60e-3, -0.55e-3), -0.575e-3)
+def search_table(path, trips, zeros, slope=0.93, swapped=False):
+    """A trip search table of seven ideal comparators, each with pins at slope times its
+    input from its pin zero and deciding high above its trip point, searched as the deck
+    does. Inputs move only in the step slots, and the pins kick by 3 mV for 0.3 ns after
+    every rising edge."""
+    m = model_thresholds
+    vdd = 1.62
+    edges = m.trip_edges()
+    times = sorted({0.0} | {edge + offset for edge in edges.ravel()
+                            for offset in (-0.2e-9, 0.0, 0.02e-9, 0.28e-9, 0.3e-9, 0.35e-9, m.STEP_START,
+                                           m.STEP_STOP)})
+    times.append(edges[-1][-1] + m.STEP_STOP + 2 * m.STEP_EDGE)
+    vid = [(0.0, zeros[0])]
+    held = [[(0.0, 0.0)] for _ in range(7)]
+    for k in range(7):
+        level = zeros[k]
+        for j, edge in enumerate(edges[k]):
+            if j >= m.TRIP_LEAD_EDGES:
+                high = slope * (level - zeros[k]) > trips[k]
+                step = m.trip_steps()[j - m.TRIP_LEAD_EDGES]
+                level += -step if high else step
+            target = zeros[k + 1] if j == len(edges[k]) - 1 and k < 6 else level
+            vid += [(edge + m.STEP_START, vid[-1][1]), (edge + m.STEP_STOP, target)]
+        held[k].append((edges[k][-1] + m.STEP_STOP, level - zeros[k]))
+    vid_times, vid_levels = zip(*vid)
+    rows = []
+    for time in times:
+        level = float(np.interp(time, vid_times, vid_levels))
+        row = [time, vdd]
+        kick = 3e-3 if any(edge < time < edge + 0.3e-9 for edge in edges.ravel()) else 0.0
+        row += [slope * (level - zeros[k]) + kick for k in range(7)]
+        for k in range(7):
+            # every comparator decides at every edge, from the pins at that edge
+            past = [edge for edge in edges.ravel() if edge + 0.3e-9 < time]
+            if past:
+                at = float(np.interp(past[-1], vid_times, vid_levels))
+                decided = slope * (at - zeros[k]) > trips[k]
+            else:
+                decided = False
+            row.append(vdd * (decided != swapped))
+        for k in range(7):
+            times_k, values_k = zip(*held[k])
+            row.append(float(np.interp(time, times_k, values_k)))
+        rows.append(row)
+    names = ["time", "vdda"] + [f"{name}{k}" for name in ("pin", "q", "o") for k in range(7)]
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.12g}" for value in row) + "\n")
 
-    def test_untested_end_fails(self):
+
+class SearchTripTest(unittest.TestCase):
+    PINS = np.array([0.46e-3, -0.47e-3, 0.02e-3, 0.25e-3, 0.13e-3, 0.08e-3])
+    HIGH = np.array([True, False, False, True, True, True])
+
+    def test_midway_between_the_closest_decisions(self):
+        self.assertAlmostEqual(model_thresholds.search_trip(self.PINS, self.HIGH), 0.05e-3, delta=1e-12)
+
+    def test_closest_in_either_order(self):
+        self.assertAlmostEqual(model_thresholds.search_trip(self.PINS[::-1], self.HIGH[::-1]), 0.05e-3,
+                               delta=1e-12)
+        order = [3, 0, 5, 1, 4, 2]
+        self.assertAlmostEqual(model_thresholds.search_trip(self.PINS[order], self.HIGH[order]), 0.05e-3,
+                               delta=1e-12)
+
+    def test_one_sided_decisions_fail(self):
+        for high in (np.ones(6, dtype=bool), np.zeros(6, dtype=bool)):
+            with self.assertRaises(MeasureError):
+                model_thresholds.search_trip(self.PINS, high)
+
+    def test_low_above_high_fails(self):
         with self.assertRaises(MeasureError):
-            model_thresholds.bisection_trip(True, False, -0.60e-3, -0.55e-3)
+            model_thresholds.search_trip(self.PINS, ~self.HIGH)
 
     def test_wide_bracket_fails(self):
         with self.assertRaises(MeasureError):
-            model_thresholds.bisection_trip(True, True, -0.60e-3, -0.40e-3)
+            model_thresholds.search_trip([-0.06e-3, 0.06e-3], [False, True])
 
-    def test_swapped_ends_fail(self):
+    def test_garbled_readings_fail(self):
         with self.assertRaises(MeasureError):
-            model_thresholds.bisection_trip(True, True, -0.55e-3, -0.60e-3)
-
-    def test_parse_echoed_lines(self):
-        with open(os.path.join(CASES, "model_thresholds_bisect.log")) as handle:
-            results = model_thresholds.parse_bisections(handle.read())
-        self.assertEqual(sorted(results), list(range(7)))
-        self.assertEqual(results[0][:2], (True, True))
-        self.assertAlmostEqual(results[0][2], -612.5e-6, delta=1e-12)
-        self.assertAlmostEqual(results[0][3], -553.25e-6, delta=1e-12)
-        self.assertAlmostEqual(results[0][4], -75.78125e-3, delta=1e-12)
-        self.assertAlmostEqual(model_thresholds.bisection_trip(*results[6][:4]), 527.5e-6)
-
-    def test_line_without_input_fails(self):
+            model_thresholds.search_trip(self.PINS[:-1], self.HIGH)
         with self.assertRaises(MeasureError):
-            model_thresholds.parse_bisections("bisect 0 1 1 -612.5 -553.25\n")
+            model_thresholds.search_trip([0.02e-3, float("nan")], [False, True])
 
-    def test_garbled_line_fails(self):
-        with open(os.path.join(CASES, "model_thresholds_bisect_garbled.log")) as handle:
-            with self.assertRaises(MeasureError):
-                model_thresholds.parse_bisections(handle.read())
 
-    def test_missing_comparator_fails(self):
-        with open(os.path.join(CASES, "model_thresholds_bisect_missing.log")) as handle:
+class TripSearchTest(unittest.TestCase):
+    ZEROS = [-74.3e-3, -49.6e-3, -24.8e-3, 0.0, 24.8e-3, 49.6e-3, 74.3e-3]
+    TRIPS = [-0.32e-3, -0.14e-3, 0.01e-3, 0.14e-3, 0.27e-3, 0.41e-3, 0.55e-3]
+    SLOPE = 0.93
+
+    def read(self, **options):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "trips.txt")
+            search_table(path, options.pop("trips", self.TRIPS), self.ZEROS, self.SLOPE, **options)
+            return model_thresholds.read_trip_search(path, self.ZEROS)
+
+    def test_known_trip_points_and_inputs(self):
+        trips, centres = self.read()
+        # the last step is 1/64 of the 4 mV window at the input
+        half = self.SLOPE * 2 * model_thresholds.TRIP_WINDOW / 2 ** (model_thresholds.TRIP_DECISIONS + 1)
+        for k in range(7):
+            self.assertAlmostEqual(trips[k], self.TRIPS[k], delta=half * 1.01)
+            self.assertAlmostEqual(centres[k], self.ZEROS[k] + self.TRIPS[k] / self.SLOPE, delta=half * 1.01 / self.SLOPE)
+
+    def test_swapped_decisions_fail(self):
+        with self.assertRaises(MeasureError):
+            self.read(swapped=True)
+
+    def test_trip_outside_the_window_fails(self):
+        trips = list(self.TRIPS)
+        trips[4] = 2.5e-3
+        with self.assertRaisesRegex(MeasureError, "comparator 4"):
+            self.read(trips=trips)
+
+    def test_missing_or_short_table_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "trips.txt")
             with self.assertRaises(MeasureError):
-                model_thresholds.parse_bisections(handle.read())
+                model_thresholds.read_trip_search(path, self.ZEROS)
+            search_table(path, self.TRIPS, self.ZEROS, self.SLOPE)
+            with open(path) as handle:
+                lines = handle.readlines()
+            with open(path, "w") as handle:
+                handle.writelines(lines[: len(lines) // 2])
+            with self.assertRaises(MeasureError):
+                model_thresholds.read_trip_search(path, self.ZEROS)
+            with open(path, "w") as handle:
+                handle.writelines([lines[0].replace(" q3 ", " qb3 ")] + lines[1:])
+            with self.assertRaises(MeasureError):
+                model_thresholds.read_trip_search(path, self.ZEROS)
 
 
 class ErrorTest(unittest.TestCase):
@@ -391,13 +483,40 @@ class DeckTest(unittest.TestCase):
         self.assertEqual(len(edges), model_thresholds.LEAD_EDGES + 81)
         self.assertAlmostEqual(levels[-1], 4e-3)
 
-    def test_trip_deck_bisects_every_comparator(self):
+    def test_trip_search_of_every_comparator_in_turn(self):
+        m = model_thresholds
         zeros = [(k - 3) * 0.025 for k in range(7)]
-        deck = model_thresholds.frontend_trip_deck("h.spice", "n.spice", "r.spice", zeros)
-        self.assertEqual(deck.count("echo bisect "), 7)
-        self.assertEqual(deck.count(f"repeat {model_thresholds.BISECT_STEPS}\n"), 7)
-        self.assertIn("let lower = -0.077\n", deck)
+        deck = m.frontend_search_deck("h.spice", "n.spice", "r.spice", zeros, "t.txt")
         self.assertEqual(deck.count(" clk vbn_pre q"), 7)
+        self.assertNotIn("Vid ", deck)
+        self.assertNotIn(".param vid", deck)
+        self.assertIn("Esrcp srcp 0 vol='0.6 + 0.5*v(vid)'\n", deck)
+        self.assertIn("Bo6 0 o6 I = v(step6) * (1 - 2*v(q6)/v(vdda))\n", deck)
+        self.assertIn("v(window3)*v(o3)", deck)
+        self.assertIn("wrdata t.txt vdda pin0 ", deck)
+        self.assertIn("option klu\n", deck)
+        edges = m.trip_edges()
+        self.assertEqual(edges.shape, (7, m.TRIP_LEAD_EDGES + m.TRIP_DECISIONS))
+        self.assertAlmostEqual(edges[1][0] - edges[0][-1], m.PERIOD)
+
+        def points(name):
+            text = re.search(rf"^V{name} \S+ 0 PWL\((.*)\)$", deck, re.MULTILINE).group(1).split()
+            return [float(value) for value in text[0::2]], [float(value) for value in text[1::2]]
+
+        # each step's charge is that step of the search, the first after the lead edge
+        times, currents = points("step2")
+        self.assertEqual(len(currents), 1 + 4 * m.TRIP_DECISIONS)
+        self.assertAlmostEqual(times[1], edges[2][m.TRIP_LEAD_EDGES] + m.STEP_START, delta=1e-15)
+        self.assertAlmostEqual(currents[2] * (m.STEP_STOP - m.STEP_START) / m.STEP_CAPACITANCE,
+                               m.TRIP_WINDOW / 2)
+        self.assertAlmostEqual(currents[6], currents[2] / 2)
+        # the input jumps to comparator 3's zero after comparator 2's last edge
+        times, levels = points("base")
+        index = levels.index(zeros[3])
+        self.assertAlmostEqual(times[index], edges[2][-1] + m.STEP_STOP, delta=1e-15)
+        self.assertAlmostEqual(levels[index - 1], zeros[2])
+        times, weights = points("window3")
+        self.assertEqual(weights, [0, 0, 1, 1, 0])
 
     def test_fine_deck_sweeps_around_each_trip_point(self):
         centres = [(k - 3) * 0.025 + 1e-4 for k in range(7)]

@@ -182,6 +182,7 @@ class DeckTest(unittest.TestCase):
         self.assertEqual(deck.count(" pecwin_section units="), section_mismatch.COPIES)
         self.assertEqual(deck.count(" 0 8f\n"), section_mismatch.COPIES)
         self.assertNotIn(" m=", deck)
+        self.assertIn("option klu\nop\n", deck)
 
     def test_one_unit_count_a_deck(self):
         deck = section_mismatch.sections_deck("h.spice", "n.spice", "s.spice", "r.spice", 1.2, 3, 5, "out.raw")

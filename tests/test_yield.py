@@ -255,6 +255,17 @@ class ModelYieldTest(unittest.TestCase):
         self.assertEqual(found["converters"], 40)
         self.assertEqual(found["yield_pct"], 100.0)
 
+    def test_wide_outer_code_fails_at_either_end(self):
+        # an outer comparator 50 mV out leaves its code three LSB wide, 1.25 LSB of DNL,
+        # so each converter's ramp must reach past its drawn outer thresholds
+        for k, threshold in ((0, -0.125), (6, 0.125)):
+            thresholds = list(NOMINAL)
+            thresholds[k] = threshold
+            found = self.run_yield(thresholds, 1e-3)
+            self.assertEqual(found["monotonic"], 40)
+            self.assertEqual(found["yield_pct"], 0.0)
+            self.assertAlmostEqual(found["worst_dnl_lsb"], 1.25, delta=0.1)
+
     def test_swapped_comparator_fails_most_converters(self):
         # comparator 2 at +25 mV leaves code 2 two LSB wide, and only the converters
         # that draw it a little narrower keep their DNL under 1 LSB

@@ -151,18 +151,21 @@ test` asks, faults included, and rows on the same bench share their runs.
 | comparator_offset | 0.38 min | 0.30 GB | 40 |
 | comparator_delay | 2.6 min (ss_cold), 1.1 min (ss_hot) | 0.31 GB | 2 |
 | frontend_ac | 0.11 min | 0.26 GB | 4, 4 for ck_same_phase and 3 in `signoff/frontend.toml` |
-| model_thresholds | 1.4 min | 0.26 GB | 1 |
-| yield | 5.7 min | 0.94 GB | 4 |
+| model_thresholds | 1.8 min | 0.43 GB | 1 |
+| yield | 3.9 min (ss_cold), 3.8 min (ss_hot) | 1.46 GB | 4 |
 | encoder_bench | 0.47 min | 0.10 GB | 1, and 1 for bubble_off_by_one |
 | encoder_flow | 2.3 min | 0.60 GB | 1 |
 | buffer_dc | 0.05 min | 0.10 GB | none, no row reads it |
 | section_mismatch | 0.59 min | 0.94 GB | none, datasheet only |
 
-On the schematic a run of `make test` adds up to about 95 CPU minutes, of which
-the spec rows of `signoff/pecwin.toml` take 90. Every deck stays under 2.5 GB,
+The model_thresholds and yield figures were taken at a busier time than the
+others, when the previous commit took 3.1 min for model_thresholds and 7.6 and
+6.7 min for yield on the same seeds. Scaled by those ratios, a run of `make test`
+on the schematic adds up to about 84 CPU minutes, of which the spec rows of
+`signoff/pecwin.toml` take 79. Every deck stays under 2.5 GB,
 so `make test` runs one signoff job for every 2.5 GB of free memory, which
-gives eight jobs once 20 GB are free. The slowest ramp (6.7 min) and a yield
-run (5.7 min) are the longest single runs, and the faults add about 5 minutes,
+gives eight jobs once 20 GB are free. The slowest ramp (6.7 min) is the
+longest single run, and the faults add about 5 minutes,
 since swapped_units simulates one ramp at tt. The wall time of a whole `make
 test` on the extracted core was not measured at this commit.
 
@@ -175,10 +178,13 @@ encoder RTL behind its comparators, and takes its figures (follower
 polynomial, the drop and H(s) of each section, the comparator trip point and
 decision time) from block runs that model_thresholds and yield make at their
 own corner. model_thresholds compares the model's seven thresholds with those
-of the transistor front end and comparators, found by DC search to 0.1 mV. The
+of the transistor front end and comparators. One clocked transient searches the
+seven trip points at the pins in turn, to 0.06 mV, and a DC sweep in 0.1 mV steps
+carries each to the input. The
 yield bench draws 100 comparators and 1,498 sections in one mismatch draw,
 refers their sigmas to the input and lets the model draw 1,000 converters about
-the transistor thresholds. The draw is simulated as seven section decks, one
+the transistor thresholds. Each converter takes the codes of a 0.5 mV ramp over
+the span of its own drawn thresholds, 4 mV beyond each end. The draw is simulated as seven section decks, one
 for each unit count, and ten decks of ten comparators. Every deck takes a seed
 of its own, 100 times the run's seed plus the deck's number (0 to 6 for the
 sections, 7 to 16 for the comparators), because two decks on one seed repeat

@@ -2,7 +2,6 @@ comparator offset at the comparator pins by bisection, through the front end
 
 .param vcm = 0.6
 .param threshold = -75m
-.param vdiff = {threshold}
 .csparam supply = {vdd}
 .csparam threshold = {threshold}
 
@@ -22,8 +21,23 @@ Vtrim0 ck_trim0 0 {vdd*(ck_code - 2*floor(ck_code/2))}
 Vtrim1 ck_trim1 0 {vdd*floor(ck_code/2)}
 Cw_vbn_pre vbn_pre 0 30f
 
+* SEARCH
+* An ideal integrator that steps up after a low decision and down after a high one, each
+* step half the one before. The output flip-flop steers it, since a near-metastable
+* decision can still flip q after the falling clock edge.
+* The front end overshoots a step by about 7% for most of a cycle, so each step of 1.5 mV
+* or more is followed by a cycle whose decision is not used.
+.param first_step = 3m
+Vstart start 0 0
+Vgate_wide gate_wide 0 PULSE(0 1 9.35n 80p 80p 120p 10n 2)
+Vgate_fine gate_fine 0 PULSE(0 1 29.35n 80p 80p 120p 5n 4)
+Csearch search 0 1p
+Rsearch search 0 1e12
+Bwide 0 search I = {1p*first_step/200p}*v(gate_wide)*pow(0.5, (time - 9.49n)/10n)*(1 - 2*v(ffq)/v(vdda))
+Bfine 0 search I = {1p*first_step/4/200p}*v(gate_fine)*pow(0.5, (time - 29.49n)/5n)*(1 - 2*v(ffq)/v(vdda))
+Evid vid 0 vol = 'threshold + v(start) + v(search)'
+
 * INPUT, EACH SIDE THROUGH 1 KOHM
-Vid vid 0 {vdiff}
 Esrcp srcp 0 vol = 'vcm + 0.5*v(vid)'
 Esrcn srcn 0 vol = 'vcm - 0.5*v(vid)'
 Rsrcp srcp vinp 1k
@@ -71,32 +85,59 @@ Xcmp5 sp5 sn5 0 vbn_pre q5 qb5 vdda 0 pecwin_comparator
 Xcmp6 sp6 sn6 0 vbn_pre q6 qb6 vdda 0 pecwin_comparator
 
 .control
-save q sp0 sn0
+save q ffq sp0 sn0 vid xdut.pam xdut.pap
 let half = supply/2
-
-* Each step runs two clock cycles at one drive and keeps the second decision. The pin
-* difference is read just before the second rising edge, where kickback has died out.
-* The range spans the threshold and about six sigma of comparator and section mismatch,
-* and ten steps close it to 0.09 mV at the source.
-let lower = threshold - 48m
-let upper = threshold + 48m
+let lower = 0
+let upper = 0
 let lower_tested = 0
 let upper_tested = 0
 let pin_lower = 0
 let pin_upper = 0
 let common_lower = 0
 let common_upper = 0
+let start = 0
+let pin_start = 0
+let output_start = 0
+let pin_gain = 0
+let output_gain = 0
+
+* PREAMPLIFIER ZERO
+* Two operating points with the clock low, at the threshold and 5 mV above it, give the
+* source at which the preamplifier outputs balance. Over 40 mismatch samples at ss_cold the
+* trip point lay 0.5 mV below it with a sigma of 0.9 mV, so 6 mV each way holds it at
+* 4.5 sigma.
+op
+let pin_start = v(sp0) - v(sn0)
+let output_start = v(xdut.pap) - v(xdut.pam)
+alter vstart dc = 5m
+op
+let pin_gain = (v(sp0) - v(sn0) - pin_start)/5m
+let output_gain = (v(xdut.pap) - v(xdut.pam) - output_start)/(v(sp0) - v(sn0) - pin_start)
+let start = -output_start/output_gain/pin_gain
+alter vstart dc = $&start
 
 * BISECTION
-repeat 10
-  let drive = (lower + upper)/2
-  alterparam vdiff = $&drive
-  reset
-  tran 50p 8.9n
-  let index = floor(mean(time lt 5.95n)*length(time) + 0.5) - 1
-  let pin = v(sp0)[index] - v(sn0)[index]
-  let common = (v(sp0)[index] + v(sn0)[index])/2
-  if v(q)[length(time) - 1] gt half
+* A lead decision from the operating point, then seven decisions over 6 mV each way, to
+* 0.09 mV at the source. The pin difference is interpolated 50 ps before each rising edge.
+tran 50p 49.35n
+let edge = 1n
+let cycle = 0
+repeat 7
+  let edge = edge + 5n
+  if (cycle gt 0) & (cycle lt 3)
+    let edge = edge + 5n
+  end
+  let cycle = cycle + 1
+  let read = edge - 50p
+  let index = floor(mean(time lt read)*length(time) + 0.5) - 1
+  let weight = (read - time[index])/(time[index + 1] - time[index])
+  let plus = v(sp0)[index] + weight*(v(sp0)[index + 1] - v(sp0)[index])
+  let minus = v(sn0)[index] + weight*(v(sn0)[index + 1] - v(sn0)[index])
+  let drive = v(vid)[index] + weight*(v(vid)[index + 1] - v(vid)[index])
+  let pin = plus - minus
+  let common = (plus + minus)/2
+  let held = floor(mean(time lt (edge + 3.3n))*length(time) + 0.5) - 1
+  if v(ffq)[held] gt half
     let upper = drive
     let pin_upper = pin
     let common_upper = common
@@ -110,9 +151,10 @@ repeat 10
 end
 
 * A bracket end that was never tested means the trip point lies outside the search
-* range, so no figure is printed and the run fails.
+* range, so no figure is printed and the run fails. So does a start outside the
+* threshold's 48 mV.
 let width = pin_upper - pin_lower
-if lower_tested & upper_tested & (width gt 0) & (width le 0.2m)
+if lower_tested & upper_tested & (width gt 0) & (width le 0.2m) & (abs(start) lt 48m)
   let offset_mv = (pin_lower + pin_upper)/2*1e3
   let source_trip_mv = (lower + upper)/2*1e3
   let common_mode_v = (common_lower + common_upper)/2

@@ -6,14 +6,14 @@ Pecwin whole converter, slow ramp across the window
 .param edge = 100p
 .param vcm = 0.6
 * The span covers the outer thresholds at the widest LSB of every corner (79 mV)
-* and of the fixed-reference run (89 mV at ss_hot). 4.5 conversions an LSB at
-* 200 MS/s still give every inner code four conversions or more, and the datasheet
-* plot runs at 9.
+* and of the fixed-reference run (89 mV at ss_hot). 4 conversions an LSB at
+* 200 MS/s give every inner code three conversions or more, and the datasheet plot
+* runs at 9. The reading edge of the last conversion lies two periods into the tail.
 .param span = 0.1
-.param conversions_per_lsb = 4.5
-.param settle = 30n
+.param conversions_per_lsb = 4
+.param settle = 25n
 .param ramp = {2*span/25m*conversions_per_lsb*5n}
-.param tail = 20n
+.param tail = 15n
 .param tstop = {settle + ramp + tail}
 
 .include $ROOT/ip/pecwin_adc.spice

@@ -10,10 +10,10 @@ power_blocks: average power of each block group over the slow ramp of adc_ramp
 .param edge = 100p
 .param vcm = 0.6
 .param span = 0.1
-.param conversions_per_lsb = 4.5
-.param settle = 30n
+.param conversions_per_lsb = 4
+.param settle = 25n
 .param ramp = {2*span/25m*conversions_per_lsb*5n}
-.param tail = 20n
+.param tail = 15n
 .param tstop = {settle + ramp + tail}
 
 .include $ROOT/ip/pecwin_buffer.spice

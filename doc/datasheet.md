@@ -172,20 +172,18 @@ The code for each MIM corner comes from `make trim-map`, which runs trim_search 
 
 ## Mismatch and yield
 
-Each comparator's threshold error is its own offset plus that of its two sections. Both are drawn from schematic Monte Carlo in one mismatch draw a sample (the yield bench): 100 comparators at the section common mode, each finding its own trip point by an eight-step search at its pins (doc/notes/yield_comparator_search.md), and 1,498 sections by DC, 214 of each unit count. Every sigma is referred to the input by Af of the same corner. The model then draws 1,000 converters about the nominal thresholds of the transistor front end and counts those that are monotonic with every |DNL| below 1 LSB.
+Each comparator's threshold error is its own offset plus that of its two sections. Both are drawn from schematic Monte Carlo in one mismatch draw a sample (the yield bench): 100 comparators at the section common mode, each finding its own trip point by an eight-step search at its pins (doc/notes/yield_comparator_search.md), and 1,498 sections by DC, 214 of each unit count. Every sigma is referred to the input by Af of the same corner. The model then draws 1,000 converters about the nominal thresholds of the transistor front end and counts those that are monotonic with every |DNL| below 1 LSB. The ss rows come from `make test` at commit b5274c6 and the tt rows from `make linearity` at commit c0c9989, which runs the same bench with the same seeds and read the same figures at ss_cold and ss_hot.
 
 | Corner, sample | Comparator sigma | Worst section pair | Worst total | Yield |
 |---|---|---|---|---|
-| ss_cold, 1 | 4.55 mV | 2.49 mV | 5.18 mV | 99.7% |
-| ss_cold, 2 | 4.98 mV | 2.57 mV | 5.60 mV | 99.4% |
-| ss_hot, 1 | 4.73 mV | 2.00 mV | 5.14 mV | 99.8% |
-| ss_hot, 2 | 5.08 mV | 2.07 mV | 5.48 mV | 99.6% |
-| tt, 1 | 4.68 mV | 2.14 mV | 5.15 mV | 99.8% |
-| tt, 2 | 5.04 mV | 2.22 mV | 5.50 mV | 99.4% |
+| ss_cold, 1 | 4.78 mV | 2.85 mV | 5.57 mV | 99.5% |
+| ss_cold, 2 | 4.59 mV | 2.65 mV | 5.30 mV | 99.8% |
+| ss_hot, 1 | 5.05 mV | 2.21 mV | 5.52 mV | 99.5% |
+| ss_hot, 2 | 4.81 mV | 2.08 mV | 5.24 mV | 99.7% |
+| tt, 1 | 4.95 mV | 2.37 mV | 5.49 mV | 99.5% |
+| tt, 2 | 4.71 mV | 2.22 mV | 5.21 mV | 99.8% |
 
-Every total stays under the 6.2 mV that the plan allows. The 40-sample offset row reads 4.12 mV at the pins at ss_cold (4.45 mV at the input), where the 100-comparator draws read 4.5 to 5.1 mV. A 40-sample sigma is known to about 11%, and the yield bench drives its comparators through a four-unit resistance in place of the whole front end. With ten draws at each ss corner (`signoff sim signoff/pecwin.toml yield --corner ss_cold,ss_hot --samples 10`, outside CI), the lowest yield of the twenty draws was 99.2% at ss_cold and 99.5% at ss_hot, against the 92% that the plan asks of the lowest of ten. Sample 9 at ss_cold was killed for lack of memory while another run shared the machine, and read 99.6% when the ten were run again.
-
-With comparator 2 built with its units exchanged (the swapped_units fault), the yield falls to 22.6% and 23.4% at ss_cold.
+Every total stays under the 6.2 mV that the plan allows, and every section pair under the 3.94 mV of the section_pair_sigma row. The 40-sample offset row reads OFFSET40 mV at the pins at ss_cold, where the 100-comparator draws read 4.6 to 5.1 mV at the input. A 40-sample sigma is known to about 11%, and the yield bench drives its comparators through a four-unit resistance in place of the whole front end. With ten draws at each ss corner (`signoff sim signoff/pecwin.toml yield --corner ss_cold,ss_hot --samples 10`, outside CI, on the core before the trim at commit 536fd78), the lowest yield of the twenty draws was 99.2% at ss_cold and 99.5% at ss_hot, against the 92% that the plan asks of the lowest of ten. On the same core, with comparator 2 built with its units exchanged (the swapped_units fault), the yield fell to 22.6% and 23.4% at ss_cold.
 
 ![Comparator offset at ss_cold](datasheet_offset.png)
 
@@ -193,15 +191,15 @@ With comparator 2 built with its units exchanged (the swapped_units fault), the 
 
 ## Linearity
 
-`make linearity` takes the block figures and sigmas that the yield bench left at tt, ss_cold and ss_hot (sample 1), draws one converter from them with seed 1, and reads its DNL and INL from code-density histograms of a slow ramp (0.0008 LSB a conversion, 13,001 conversions) and of a sine (110 mV, 65,536 conversions, 1,031 cycles). The two methods agree within 0.001 LSB. The LSB is the end-point one.
+`make linearity` (commit c0c9989) takes the block figures and sigmas that the yield bench left at tt, ss_cold and ss_hot (sample 1), draws one converter from them with seed 1, and reads its DNL and INL from code-density histograms of a slow ramp (0.0008 LSB a conversion, 13,001 conversions) and of a sine (110 mV, 65,536 conversions, 1,031 cycles). The two methods agree within 0.002 LSB. The LSB is the end-point one.
 
 | Corner | LSB | Worst DNL | Worst INL | Transitions |
 |---|---|---|---|---|
-| tt | 24.77 mV | +0.44 LSB | +0.35 LSB | -77.4, -47.6, -28.0, 7.7, 28.2, 49.4, 71.3 mV |
-| ss_cold | 23.68 mV | +0.48 LSB | +0.39 LSB | -74.6, -45.0, -26.9, 8.1, 26.9, 47.2, 67.5 mV |
-| ss_hot | 24.63 mV | +0.44 LSB | +0.34 LSB | -76.7, -47.5, -27.8, 7.6, 28.1, 49.1, 71.1 mV |
+| tt | 24.76 mV | +0.46 LSB | +0.37 LSB | -77.2, -46.9, -27.6, 8.5, 28.7, 49.8, 71.3 mV |
+| ss_cold | 24.70 mV | +0.48 LSB | +0.41 LSB | -78.1, -46.5, -27.9, 8.7, 28.1, 49.3, 70.1 mV |
+| ss_hot | 24.61 mV | +0.46 LSB | +0.36 LSB | -76.5, -46.8, -27.5, 8.4, 28.7, 49.5, 71.1 mV |
 
-The same draw is used at every corner, so the pattern repeats. Over the 1,000 converters of each yield run the worst |DNL| of any converter reached 1.12 to 1.28 LSB, which is why 0.2 to 0.6% of them fail. No drawn converter was non-monotonic. The nominal model converter places its thresholds within 0.04 LSB of the transistor ones (model_thresholds).
+The same draw is used at every corner, so the pattern repeats. Over the 1,000 converters of each yield run the worst |DNL| of any converter reached 1.14 to 1.25 LSB, which is why 0.2 to 0.5% of them fail. No drawn converter was non-monotonic. The nominal model converter places its thresholds within MODELERR LSB of the transistor ones at tt (model_thresholds).
 
 ![DNL and INL of the model](datasheet_linearity.png)
 

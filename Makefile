@@ -8,7 +8,7 @@ FRONTEND_GDS := build/gds/pecwin_frontend.gds
 PYTHON_EXE ?= python3
 CORES ?= 2
 # A job runs one deck at a time, and every deck stays under 2.5 GB (the largest, the
-# section decks of the yield bench, hold 0.94 GB). signoff therefore runs one job for
+# section decks of the yield bench, hold 1.46 GB). signoff therefore runs one job for
 # every 2.5 GB of free memory, and never more than the cores.
 SIGNOFF_JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ { jobs = int($$2 / 2.5e6); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 

@@ -38,12 +38,14 @@ Findings on the plan
        top threshold reaches the end of the ramp.
      - high
      - Ru I = 12.5 mV times Af, with Af = 0.921 from buffer_dc at tt. The
-       ramp spans ±130 mV. Ru also takes in the 19.7 uA that the mirror
-       really sinks.
+       ramp spans ±100 mV, past the outer thresholds at the widest LSB of
+       every corner (±79 mV) and of the fixed-reference run (±89 mV at
+       ss_hot). Ru also takes in the section current that the mirror really
+       sinks.
      - adc_ramp at every corner prints the seven transitions. buffer_dc
        prints Af. model_thresholds, run in CI at tt, places the model's seven
-       thresholds within 0.036 LSB of the transistor ones (0.034 to 0.037 LSB
-       at the other corners).
+       thresholds within 0.019 LSB of the transistor ones (``make test`` at
+       commit 21e84c9).
    * - R3
      - Mirror matching and a fast mirror pole cannot both hold.
      - high
@@ -53,9 +55,11 @@ Findings on the plan
        gm, which halves its ratio error. tm/ts is 7.6 at tt and 8.3 at
        ss_hot on the schematic, far above the 2.5 budget, because ts halved
        with Ru, and the bandwidth row still holds at every corner.
-     - frontend_ac at every corner, run in CI. section_mismatch at ss_cold
-       and ss_hot, two draws of about 1,500 sections, run in CI: worst pair
-       2.57 mV at ss_cold against 3.94 mV (doc/notes/section_matching.md).
+     - frontend_ac at every corner, run in CI. The yield bench's draw of
+       about 1,500 sections at ss_cold and ss_hot, two draws each, run in CI
+       with the row section_pair_sigma: worst pair 2.85 mV at ss_cold against
+       3.94 mV (``make test`` at commit 21e84c9,
+       doc/notes/section_matching.md).
        The yield bench, run in CI at ss_cold and ss_hot with two draws each,
        prints the comparator and section sigmas apart: 4.55 to 5.08 mV and
        2.00 to 2.57 mV, with a yield of 99.4 to 99.8%.
@@ -217,11 +221,12 @@ schematic.
        1.41 um wide, follower loads raised by the added section current. The
        unit assignment is unchanged, so every comparator trips at the same
        section common mode.
-     - section_mismatch at ss_cold and ss_hot, seeds 1 and 2, run in CI:
-       worst pair 2.57 mV at ss_cold and 2.07 mV at ss_hot, referred to the
-       input (4.89 and 3.77 mV on the first cut). With the comparator offset
-       of the same corner (4.12 mV at ss_cold, 4.22 mV at ss_hot, 40 samples)
-       the worst totals are 4.86 and 4.70 mV.
+     - The yield bench's section draw at ss_cold and ss_hot, seeds 1 and 2,
+       run in CI with the row section_pair_sigma: worst pair 2.85 mV at
+       ss_cold and 2.21 mV at ss_hot, referred to the input (4.89 and 3.77 mV
+       on the first cut). With the 100-comparator sigma of the same draw the
+       worst totals are 5.57 and 5.52 mV (``make test`` at commit 21e84c9).
+       section_mismatch makes the same draw for the datasheet, outside CI.
    * - R14
      - The flat extracted netlist breaks the benches and LVS as written:
        frontend_ac removed Ck only inside pecwin_section, buffer_dc probed

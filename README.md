@@ -61,51 +61,63 @@ must. It gives 9.1 uA at ss_cold, 8.5 uA at ss_hot and 12.0 uA at ff_cold.
 
 ## Results
 
-Every row of the specification, at every corner where it was run. The figures
-come from `make test` at commit 9807434 (signoff run of `signoff/pecwin.toml`),
-except where the last column names another run, and each says whether it comes
-from the model, the schematic or the extracted front-end core. The datasheet
+Every row of the specification and every row of the project's own, at every
+corner where it was run. The figures come from one `make test` on a clean
+clone at commit 21e84c9 (signoff run of both configurations), except where
+the last column names another run, and each says whether it comes from the
+model, the schematic or the extracted front-end core. The front end runs from
+its extracted netlist with the Ck trim at its default code 1, and the
+comparators, bias tree and clock driver from their schematics. The datasheet
 (`doc/datasheet.md`) holds the detail, the plots and the figures that no row
 judges.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source, bench |
 |---|---|---|---|---|---|---|
 | Codes in order, 200 MS/s (codes_typical, codes) | at least 8 | 8 | 8 | 8 | 8 | extracted, adc_ramp |
-| Power with the encoder (power) | at most 4.5 mW at tt | 2.55 mW | 1.87 mW | 1.99 mW | 3.27 mW | extracted, adc_ramp |
-| Comparator offset sigma, 40 samples (comparator_offset_sigma) | at most 6 mV at ss_cold | | 4.12 mV | 4.22 mV | | schematic comparator, comparator_offset; ss_hot from the run that closed the corners |
-| Decision at 12.5 mV overdrive (decision_time) | at most 1.6 ns at ss_cold, ss_hot | 0.43 ns | 0.61 ns | 0.63 ns | 0.30 ns | schematic comparator, comparator_delay; tt and ff_cold from the run that closed the corners |
-| -1 dB bandwidth, worst of fourteen nodes (bandwidth; bandwidth_drawn at tt, ss_hot, ff_cold) | at least 250 MHz | 491 MHz | 456 MHz | 395 MHz | 628 MHz | extracted, frontend_ac |
-| Peaking, worst of fourteen nodes (peaking; peaking_drawn) | at most 1 dB | 0.61 dB | 0.70 dB | 0.69 dB | 0.56 dB | extracted, frontend_ac |
-| Yield, 1,000 model converters, samples 1 and 2 (yield) | at least 90% at ss_cold, ss_hot | 99.8%, 99.4% | 99.7%, 99.4% | 99.8%, 99.6% | | model on schematic sigmas, yield; tt and ss_hot sample 1 from `make linearity` |
-| Model against transistor thresholds (model_thresholds) | at most 0.25 LSB at tt | 0.036 LSB | 0.034 LSB | 0.034 LSB | 0.037 LSB | model against the extracted front end, model_thresholds; other corners from `signoff sim` |
-| Bandwidth with Ck over without, stretch (bandwidth_ratio_ck) | at least 2 | 1.45 | 1.65 | 1.50 | 1.38 | extracted, frontend_ac; out of reach, doc/notes/stretch_bandwidth_ratio.md |
+| Power with the encoder (power) | at most 4.5 mW at tt | 2.76 mW | 2.08 mW | 2.16 mW | 3.53 mW | extracted, adc_ramp |
+| Comparator offset sigma, 40 samples (comparator_offset_sigma) | at most 6 mV at ss_cold | | 4.08 mV | | | schematic comparator, comparator_offset |
+| Decision at 12.5 mV overdrive (decision_time) | at most 1.6 ns at ss_cold, ss_hot | 0.39 ns | 0.58 ns | 0.59 ns | 0.27 ns | schematic comparator, comparator_delay |
+| -1 dB bandwidth, worst of fourteen nodes (bandwidth; bandwidth_drawn at tt, ss_hot, ff_cold) | at least 250 MHz | 458 MHz | 427 MHz | 359 MHz | 588 MHz | extracted, frontend_ac |
+| Peaking, worst of fourteen nodes (peaking; peaking_drawn) | at most 1 dB | 0.58 dB | 0.70 dB | 0.68 dB | 0.50 dB | extracted, frontend_ac |
+| Yield, 1,000 model converters, samples 1 and 2 (yield) | at least 90% at ss_cold, ss_hot | 99.5%, 99.8% | 99.5%, 99.8% | 99.5%, 99.7% | | model on schematic sigmas, yield; tt from `make linearity` at commit c0c9989 |
+| Model against transistor thresholds (model_thresholds) | at most 0.25 LSB at tt | 0.019 LSB | | | | model against the extracted front end, model_thresholds |
+| Bandwidth with Ck over without, stretch (bandwidth_ratio_ck) | at least 2 | 1.44 | 1.63 | 1.45 | 1.37 | extracted, frontend_ac; out of reach, doc/notes/stretch_bandwidth_ratio.md |
 | Codes in order at 250 MS/s, stretch (codes_250) | at least 8 | 8 | 8 | 8 | 8 | extracted, adc_ramp |
 | Encoder bench (encoder_bench) | 0 failures | 0 in 4,297 conversions | | | | model with the encoder RTL, encoder_bench |
 | Encoder reset (encoder_reset) | 0 unknown outputs | 0 | | | | encoder RTL, encoder_bench |
 | Encoder routed (encoder_route) | 0 violations | 0 | | | | encoder_flow |
-| Encoder setup slack (encoder_setup_slack) | at least 0 | 0.10 ns | | | | routed, slow and fast Liberty, encoder_flow |
-| Encoder hold slack (encoder_hold_slack) | at least 0 | 0.18 ns | | | | routed, slow and fast Liberty, encoder_flow |
-| Worst section-pair sigma, samples 1 and 2 (section_pair_sigma, the project's own row) | at most 3.94 mV | | 2.49, 2.57 mV | 2.00, 2.07 mV | | schematic sections, section_mismatch |
+| Encoder setup slack (encoder_setup_slack) | at least 0 | 0.104 ns | | | | routed, slow and fast Liberty, encoder_flow |
+| Encoder hold slack (encoder_hold_slack) | at least 0 | 0.176 ns | | | | routed, slow and fast Liberty, encoder_flow |
+| Worst section-pair sigma, samples 1 and 2 (section_pair_sigma) | at most 3.94 mV | | 2.85, 2.65 mV | 2.21, 2.08 mV | | schematic sections, yield |
+| Section current drift from its tt ratio to twice ibias (section_current_drift) | at most 2% | 0.00% | 0.66% | 0.63% | 0.72% | schematic, buffer_dc |
+| Trim codes whose g rises in order (trim_steps) | 4 | 4 | 4 | 4 | 4 | extracted, trim_search |
+| Chosen trim code and its g error (trim_g_error) | at most 0.08 | code 1, 0.035 | code 0, 0.026 | code 0, 0.010 | code 2, 0.002 | extracted, trim_search |
+| Peaking at the chosen code (trim_peaking) | at most 0.8 dB | 0.58 dB | 0.44 dB | 0.46 dB | 0.64 dB | extracted, trim_search |
+| Preamplifier outputs above vdda (comparator_overshoot) | at most 0.1 V | 0.046 V | 0.019 V | 0.032 V | 0.059 V | schematic comparator, comparator_delay |
+| Decision memory (comparator_memory) | at most 1 mV | 0.51 mV | 0.33 mV | 0.37 mV | 0.16 mV | schematic comparator, comparator_delay |
 
-In the first `make test` at 9807434 the yield run at ss_hot, sample 1, was
-killed for lack of memory while other work shared the machine, and with it the
-swapped_units fault, which then needed that row to pass. Since then the yield
-bench splits its draw into decks of under 1 GB, the fault is judged on
-codes_typical, and `make test` runs one signoff job for every 2.5 GB of free
-memory (see "CI cost" below).
+The rows from section_pair_sigma down are the project's own, in
+`signoff/pecwin.toml`. The drawn configuration (`signoff/frontend.toml`)
+judges bandwidth_drawn and peaking_drawn on the drawn core alone at tt, ss_hot
+and ff_cold, with the same frontend_ac bench and the same figures, and passes
+DRC and LVS. The judged rows sit at the corners that the specification names,
+and the other figures are printed for reference. Power is the average of both
+supplies over the ramp. The encoder slack is the worse of the flow's two
+Liberty corners: setup 0.104 ns at the slow one (ss, -40 C, 1.60 V) and 0.455
+ns at the fast one (ff, -40 C, 1.95 V), hold 0.80 ns and 0.176 ns.
 
-The drawn configuration (`signoff/frontend.toml`) judges bandwidth_drawn and
-peaking_drawn on the drawn core alone at tt, ss_hot and ff_cold, with the same
-frontend_ac bench and the same figures, and passes DRC and LVS. The judged rows
-sit at the corners that the specification names, and the other figures are
-printed for reference. Power is the average of both supplies over the ramp.
+The ramp runs from -100 to +100 mV at 4 conversions an LSB (32 conversions at
+200 MS/s, 40 at 250 MS/s), which covers the outer thresholds at the widest LSB
+of every corner and of the fixed-reference run. codes_in_order is 8 only when
+the codes form the eight runs 0 to 7 in that order.
 
 The comparator benches drive comparator 0 through the whole front end from the
 input source (0.6 V common mode, 1 kOhm a side), at the input that puts it at
 its own trip point, and the other six comparators load their sections held in
-reset. Every comparator trips at the same section common mode within 15 uV,
+reset. Every comparator trips at the same section common mode within 35 uV,
 because n+ + n- is 8 for each, so the comparator on the widest section was
-taken. The offset is read at the comparator pins by bisection.
+taken. The offset is read at the comparator pins by a search in one transient
+(doc/notes/comparator_offset_search.md).
 
 ## Building and testing
 
@@ -139,35 +151,41 @@ The project needs these tools on the machine:
 
 ### CI cost
 
-The figures come from `signoff sim ... --schematic` under `/usr/bin/time`, at
-the corners that the rows name (two of the 40 comparator_offset samples), on an
-eight-core machine shared with other work. The CPU is user plus system time of
-one run, and the memory is the largest resident set of any deck in it. The runs count every corner, sample and rate that a row of `make
-test` asks, faults included, and rows on the same bench share their runs.
+A clean clone of commit 21e84c9 ran `.ci/run` (with an empty HOME and
+CI=true) in 14.1 minutes of wall time on an eight-core machine, with eight
+signoff jobs, and took 83.5 CPU minutes (user plus system, the `times` of the
+shell that ran it). The spec rows of `signoff/pecwin.toml` took 10.5 minutes of
+wall time and its faults 2.9 minutes. The table gives each bench's CPU time a
+run and the largest resident set of any simulator process in it, read from
+/proc for every process of that run, at the corners, samples and rates that
+the rows ask. Runs of the faults that simulate a command bench were not read
+this way, and with the unit tests and the layout builds they make up the other
+5.8 CPU minutes. A run shares the machine with seven others, which makes it
+slower than on a quiet machine (an adc_ramp at tt took 2.8 CPU minutes in the
+run and 2.5 with one other run beside it).
 
-| Bench | CPU a run | Peak memory | Runs in `make test` |
-|---|---|---|---|
-| adc_ramp | 4.5 min (tt) to 6.7 min (ff_cold, 250 MS/s) | 0.61 GB | 8, and 1 for swapped_units |
-| comparator_offset | 0.38 min | 0.30 GB | 40 |
-| comparator_delay | 2.6 min (ss_cold), 1.1 min (ss_hot) | 0.31 GB | 2 |
-| frontend_ac | 0.11 min | 0.26 GB | 4, 4 for ck_same_phase and 3 in `signoff/frontend.toml` |
-| model_thresholds | 1.8 min | 0.43 GB | 1 |
-| yield | 3.9 min (ss_cold), 3.8 min (ss_hot) | 1.46 GB | 4 |
-| encoder_bench | 0.47 min | 0.10 GB | 1, and 1 for bubble_off_by_one |
-| encoder_flow | 2.3 min | 0.60 GB | 1 |
-| buffer_dc | 0.05 min | 0.10 GB | none, no row reads it |
-| section_mismatch | 0.59 min | 0.94 GB | none, datasheet only |
+| Bench | CPU a run | Peak memory | Runs in `make test` | CPU in all |
+|---|---|---|---|---|
+| adc_ramp | 2.7 min (ss_cold) to 3.6 min (ff_cold) | 0.77 GB | 8, and 1 for swapped_units | 27.7 min |
+| comparator_offset | 0.37 to 0.73 min | 0.46 GB | 40 | 21.4 min |
+| yield | 3.4 to 4.5 min | 1.46 GB | 4 | 16.0 min |
+| comparator_delay | 1.4 to 1.7 min | 0.46 GB | 4 | 6.2 min |
+| model_thresholds | 1.8 min | 0.42 GB | 1, and 1 for swapped_units_model | 1.8 min and the fault's |
+| trim_search | 0.34 to 0.47 min | 0.42 GB | 4, and 4 for trim_bits_swapped | 1.6 min and the fault's |
+| encoder_flow | 1.1 min | 0.60 GB | 1 | 1.1 min |
+| frontend_ac | 0.16 to 0.28 min | 0.42 GB | 4, 4 for ck_same_phase and 3 in `signoff/frontend.toml` | 1.0 min and the others' |
+| buffer_dc | 0.02 min | 0.12 GB | 4 | 0.1 min |
+| encoder_bench | 0.07 min | 0.01 GB | 1, and 1 for bubble_off_by_one | 0.1 min |
+| section_mismatch, frontend_noise, power_blocks, lsb_ibias | | | none, datasheet only | |
 
-The model_thresholds and yield figures were taken at a busier time than the
-others, when the previous commit took 3.1 min for model_thresholds and 7.6 and
-6.7 min for yield on the same seeds. Scaled by those ratios, a run of `make test`
-on the schematic adds up to about 84 CPU minutes, of which the spec rows of
-`signoff/pecwin.toml` take 79. Every deck stays under 2.5 GB,
-so `make test` runs one signoff job for every 2.5 GB of free memory, which
-gives eight jobs once 20 GB are free. The slowest ramp (6.7 min) is the
-longest single run, and the faults add about 5 minutes,
-since swapped_units simulates one ramp at tt. The wall time of a whole `make
-test` on the extracted core was not measured at this commit.
+The ramps are the longest single runs, and the two ramp rates at every corner
+with the swapped_units fault take a third of the CPU. Every deck stays under
+2.5 GB (the largest, a section deck of the yield bench, holds 1.46 GB), so
+`make test` runs one signoff job for every 2.5 GB of free memory, and never
+more than the cores, which gives eight jobs on this machine once 20 GB are
+free. A two-core machine runs two jobs, and at about 84 CPU minutes should
+take about 45 minutes of wall time. That figure is an estimate, and the run
+was not made on two cores.
 
 ## Benches
 
@@ -200,24 +218,28 @@ INL 0.34 to 0.39 LSB).
 
 section_mismatch makes the same section draw as the yield bench, 214 sections
 of each unit count, and refers each comparator's section-pair sigma to the
-input. It holds no row and serves the datasheet. The table gives
-the larger of its two seeds, and the total adds the comparator offset of the
-same corner (40 samples). section_pair_sigma, a row of the project's own,
-holds the worst pair at 3.94 mV, the share that the 6.2 mV total of the yield
-budget leaves beside a 4.79 mV comparator offset.
+input. It holds no row and serves the datasheet. The table gives the larger of
+its two seeds (`signoff sim signoff/pecwin.toml section_mismatch --corner
+ss_cold,ss_hot --samples 2` at commit c0c9989, the same draws as the yield
+runs of `make test`), and the total adds the 100-comparator sigma that the
+yield bench read on the same seed, taking the larger of the two seeds.
+section_pair_sigma, a row of the project's own, holds the worst pair at
+3.94 mV, the share that the 6.2 mV total of the yield budget leaves beside a
+4.79 mV comparator offset.
 
 | Comparator | Units n+, n- | Pair, ss_cold | Total, ss_cold | Pair, ss_hot | Total, ss_hot |
 |---|---|---|---|---|---|
-| 0 | 1, 7 | 2.53 mV | 4.84 mV | 2.05 mV | 4.69 mV |
-| 1 | 2, 6 | 2.57 mV | 4.86 mV | 2.07 mV | 4.70 mV |
-| 2 | 3, 5 | 2.37 mV | 4.75 mV | 1.90 mV | 4.63 mV |
-| 3 | 4, 4 | 2.28 mV | 4.71 mV | 1.82 mV | 4.60 mV |
-| 4 | 5, 3 | 2.37 mV | 4.75 mV | 1.90 mV | 4.63 mV |
-| 5 | 6, 2 | 2.57 mV | 4.86 mV | 2.07 mV | 4.70 mV |
-| 6 | 7, 1 | 2.53 mV | 4.84 mV | 2.05 mV | 4.69 mV |
+| 0 | 1, 7 | 2.85 mV | 5.57 mV | 2.21 mV | 5.52 mV |
+| 1 | 2, 6 | 2.51 mV | 5.40 mV | 1.97 mV | 5.42 mV |
+| 2 | 3, 5 | 2.42 mV | 5.36 mV | 1.89 mV | 5.39 mV |
+| 3 | 4, 4 | 2.42 mV | 5.36 mV | 1.87 mV | 5.39 mV |
+| 4 | 5, 3 | 2.42 mV | 5.36 mV | 1.89 mV | 5.39 mV |
+| 5 | 6, 2 | 2.51 mV | 5.40 mV | 1.97 mV | 5.42 mV |
+| 6 | 7, 1 | 2.85 mV | 5.57 mV | 2.21 mV | 5.52 mV |
 
-Every total is under the 6.2 mV budget. Af is 0.925 at ss_cold and 0.920 at
-ss_hot in the same runs, and the comparator offsets are 4.12 and 4.22 mV.
+Every total is under the 6.2 mV budget. Af is 0.924 at ss_cold and 0.920 at
+ss_hot in the same runs, and the 100-comparator sigmas are 4.78 and 4.59 mV
+at ss_cold and 5.05 and 4.81 mV at ss_hot.
 
 ### Encoder
 
@@ -235,14 +257,13 @@ from 1 to 0). A reset is held at the start and pulsed
 between edges later. Every output sampled after it must be known, and every
 conversion whose capture met a low rst_n must leave code 0 with both flags low. The
 bench checks 4,297 conversions with no failure and no unknown output
-(`signoff sim signoff/pecwin.toml encoder_bench --corner tt`).
+(its run in `make test` at commit 21e84c9).
 
 encoder_flow takes the encoder through the stock OpenROAD flow on
 sky130_fd_sc_hd at 200 MHz (`flow/config.mk`, `flow/pecwin_encoder.sdc`) and
 prints the worst figures of its two Liberty corners, read after routing on
 the flow's own extracted parasitics. The flow runs in the bench's own folder,
-and the figures below come from `signoff sim signoff/pecwin.toml encoder_flow
---corner tt`.
+and the figures below come from its run in `make test` at commit 21e84c9.
 
 | Setting | Value |
 |---|---|
@@ -258,8 +279,8 @@ and the figures below come from `signoff sim signoff/pecwin.toml encoder_flow
 
 | Figure | slow | fast | Judged |
 |---|---|---|---|
-| Setup slack | 0.10 ns | 0.46 ns | 0.10 ns |
-| Hold slack | 0.80 ns | 0.18 ns | 0.18 ns |
+| Setup slack | 0.104 ns | 0.455 ns | 0.104 ns |
+| Hold slack | 0.802 ns | 0.176 ns | 0.176 ns |
 | Route violations | | | 0 |
 
 The first encoder registered its code on the rising edge after a ones count
@@ -270,8 +291,10 @@ that change found, are described in doc/notes/encoder_half_cycle_setup.md.
 ### Datasheet plots
 
 `make plots` draws the datasheet pictures (doc/datasheet_*.png) from runs that
-it keeps under build/datasheet: the transfer of adc_ramp at tt, the response of
-frontend_ac at tt with and without Ck, the comparator_offset histogram at
+it keeps under build/datasheet: the transfer of adc_ramp at tt (at 9
+conversions an LSB), the response of frontend_ac at tt with and without Ck,
+the response of the same node at every trim code (trim_search at tt), the
+comparator_offset histogram at
 ss_cold (40 samples) and the section drops of section_mismatch at ss_cold
 (seed 1). It adds DNL and INL from build/linearity/dnl_MODE_CORNER.txt when
 `make linearity` has left them. The noise estimate, the power of each block and

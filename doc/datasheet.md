@@ -43,14 +43,14 @@ The LSB is Ru times the section current. The section current is copied from ibia
 
 | Event | Time from the sampling edge (rising edge n) | Source |
 |---|---|---|
-| Comparator decision at 12.5 mV overdrive | 0.43 ns at tt, 0.61 ns at ss_cold, 0.63 ns at ss_hot, 0.30 ns at ff_cold | comparator_delay, schematic |
+| Comparator decision at 12.5 mV overdrive | 0.39 ns at tt, 0.58 ns at ss_cold, 0.59 ns at ss_hot, 0.27 ns at ff_cold | comparator_delay, schematic comparator, `make test` at commit 21e84c9 |
 | Decision allowed by the encoder constraints | at most 1.7 ns, at least 0.2 ns after the next edge | flow/pecwin_encoder.sdc |
 | Thermometer capture | falling edge, 0.5 period | rtl/pecwin_encoder.sv |
 | code, over and under registered | falling edge, 1.5 periods | rtl/pecwin_encoder.sv |
 | Outputs settled at the pins | 1.5 periods plus at most 2.0 ns at the slow corner (0.3 ns clock driver, 1.7 ns encoder) | comparator clock driver in ngspice, encoder_flow |
 | Controller register | rising edge n + 2, with 0.5 ns of setup and wire left to it | flow/pecwin_encoder.sdc |
 
-The encoder setup slack is 0.21 ns at the slow Liberty corner (ss, -40 C, 1.60 V) and 0.58 ns at the fast one (ff, -40 C, 1.95 V), and the hold slack is 1.08 and 0.25 ns, with a 5% derate and 0.1 ns of clock uncertainty (encoder_flow, routed, the flow's own parasitics). A low rst_n clears the code to 0 and both flags. After it rises, the outputs keep that state until the first conversion captured after the release is registered, 1.5 periods after its sampling edge. The flow times rst_n as an input that rises at most 1.0 ns after a rising edge, clear of the falling edge that clocks every register.
+The encoder setup slack is 0.104 ns at the slow Liberty corner (ss, -40 C, 1.60 V) and 0.455 ns at the fast one (ff, -40 C, 1.95 V), and the hold slack is 0.802 and 0.176 ns, with a 5% derate and 0.1 ns of clock uncertainty (encoder_flow, routed, the flow's own parasitics, in `make test` at commit 21e84c9). A low rst_n clears the code to 0 and both flags. After it rises, the outputs keep that state until the first conversion captured after the release is registered, 1.5 periods after its sampling edge. The flow times rst_n as an input that rises at most 1.0 ns after a rising edge, clear of the falling edge that clocks every register.
 
 ## Results over the corners
 
@@ -65,27 +65,39 @@ Every figure below names the bench that made it and says whether it comes from t
 
 ### Rows of the specification
 
-The converter configuration (signoff/pecwin.toml) ran whole with `make test` at commit 9807434. The yield figures come from `make linearity` on the same circuits, which runs the yield bench with the same seeds and read the same figures wherever both ran.
+Both configurations (signoff/pecwin.toml and signoff/frontend.toml) ran whole with `make test` on a clean clone at commit 21e84c9, at trim code 1. The tt yield comes from `make linearity` at commit c0c9989, which runs the yield bench on the same circuits with the same seeds.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source, bench |
 |---|---|---|---|---|---|---|
 | Eight codes in order at 200 MS/s (codes_typical, codes) | at least 8 | 8 | 8 | 8 | 8 | extracted, adc_ramp |
-| Power with the encoder (power) | at most 4.5 mW at tt | 2.55 mW | 1.87 mW | 1.99 mW | 3.27 mW | extracted, adc_ramp |
-| Comparator offset sigma, 40 samples (comparator_offset_sigma) | at most 6 mV at ss_cold | | 4.12 mV | 4.22 mV | | schematic comparator on the extracted front end, comparator_offset |
-| Decision at 12.5 mV overdrive (decision_time) | at most 1.6 ns at ss_cold and ss_hot | 0.43 ns | 0.61 ns | 0.63 ns | 0.30 ns | schematic comparator on the extracted front end, comparator_delay |
-| -1 dB bandwidth, worst of fourteen nodes (bandwidth) | at least 250 MHz | 491 MHz | 456 MHz | 395 MHz | 628 MHz | extracted, frontend_ac |
-| Peaking, worst of fourteen nodes (peaking) | at most 1 dB | 0.61 dB | 0.70 dB | 0.69 dB | 0.56 dB | extracted, frontend_ac |
-| Yield of 1,000 model converters, two mismatch draws (yield) | at least 90% at ss_cold and ss_hot | 99.8%, 99.4% | 99.7%, 99.4% | 99.8%, 99.6% | | model on schematic sigmas, yield |
-| Model against transistor thresholds (model_thresholds) | at most 0.25 LSB at tt | 0.036 LSB | 0.034 LSB | 0.034 LSB | 0.037 LSB | model against the extracted front end, model_thresholds |
-| Bandwidth with Ck over without, stretch (bandwidth_ratio_ck) | at least 2 | 1.45 | 1.65 | 1.50 | 1.38 | extracted, frontend_ac, not met |
+| Power with the encoder (power) | at most 4.5 mW at tt | 2.76 mW | 2.08 mW | 2.16 mW | 3.53 mW | extracted, adc_ramp |
+| Comparator offset sigma, 40 samples (comparator_offset_sigma) | at most 6 mV at ss_cold | | 4.08 mV | | | schematic comparator on the extracted front end, comparator_offset |
+| Decision at 12.5 mV overdrive (decision_time) | at most 1.6 ns at ss_cold and ss_hot | 0.39 ns | 0.58 ns | 0.59 ns | 0.27 ns | schematic comparator on the extracted front end, comparator_delay |
+| -1 dB bandwidth, worst of fourteen nodes (bandwidth) | at least 250 MHz | 458 MHz | 427 MHz | 359 MHz | 588 MHz | extracted, frontend_ac |
+| Peaking, worst of fourteen nodes (peaking) | at most 1 dB | 0.58 dB | 0.70 dB | 0.68 dB | 0.50 dB | extracted, frontend_ac |
+| Yield of 1,000 model converters, two mismatch draws (yield) | at least 90% at ss_cold and ss_hot | 99.5%, 99.8% | 99.5%, 99.8% | 99.5%, 99.7% | | model on schematic sigmas, yield |
+| Model against transistor thresholds (model_thresholds) | at most 0.25 LSB at tt | 0.019 LSB | | | | model against the extracted front end, model_thresholds |
+| Bandwidth with Ck over without, stretch (bandwidth_ratio_ck) | at least 2 | 1.44 | 1.63 | 1.45 | 1.37 | extracted, frontend_ac, out of reach |
 | Eight codes in order at 250 MS/s, stretch (codes_250) | at least 8 | 8 | 8 | 8 | 8 | extracted, adc_ramp |
 | Encoder bench (encoder_bench) | 0 failures | 0 of 4,297 conversions | | | | model with the encoder RTL, encoder_bench |
 | Encoder reset (encoder_reset) | 0 unknown outputs | 0 | | | | encoder RTL, encoder_bench |
 | Encoder routed (encoder_route) | 0 violations | 0 | | | | encoder_flow |
-| Encoder setup slack (encoder_setup_slack) | at least 0 | 0.10 ns (slow Liberty), 0.46 ns (fast) | | | | routed, encoder_flow |
-| Encoder hold slack (encoder_hold_slack) | at least 0 | 0.80 ns (slow), 0.18 ns (fast) | | | | routed, encoder_flow |
+| Encoder setup slack (encoder_setup_slack) | at least 0 | 0.104 ns (slow Liberty), 0.455 ns (fast) | | | | routed, encoder_flow |
+| Encoder hold slack (encoder_hold_slack) | at least 0 | 0.802 ns (slow), 0.176 ns (fast) | | | | routed, encoder_flow |
 
-The drawn core alone (signoff/frontend.toml) gives the same bandwidth and peaking at tt, ss_hot and ff_cold, passes the kit's DRC and matches its schematic in LVS. Figures in the unjudged cells of power were printed by the same runs. The ss_hot offset (40 samples) and the tt and ff_cold decision times come from the runs that closed the corners on the same comparator and front end (`signoff sim` of comparator_offset and comparator_delay).
+The project adds rows of its own in signoff/pecwin.toml, from the same run:
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source, bench |
+|---|---|---|---|---|---|---|
+| Worst section-pair sigma, samples 1 and 2 (section_pair_sigma) | at most 3.94 mV at ss_cold and ss_hot | | 2.85, 2.65 mV | 2.21, 2.08 mV | | schematic sections, yield |
+| Section current drift from its tt ratio to twice ibias (section_current_drift) | at most 2% | 0.00% | 0.66% | 0.63% | 0.72% | schematic, buffer_dc |
+| Trim codes whose g rises in order (trim_steps) | 4 | 4 | 4 | 4 | 4 | extracted, trim_search |
+| g error at the chosen trim code (trim_g_error) | at most 0.08 | 0.035 (code 1) | 0.026 (code 0) | 0.010 (code 0) | 0.002 (code 2) | extracted, trim_search |
+| Peaking at the chosen trim code (trim_peaking) | at most 0.8 dB | 0.58 dB | 0.44 dB | 0.46 dB | 0.64 dB | extracted, trim_search |
+| Preamplifier outputs above vdda (comparator_overshoot) | at most 0.1 V | 0.046 V | 0.019 V | 0.032 V | 0.059 V | schematic comparator, comparator_delay |
+| Decision memory (comparator_memory) | at most 1 mV | 0.51 mV | 0.33 mV | 0.37 mV | 0.16 mV | schematic comparator, comparator_delay |
+
+The drawn core alone (signoff/frontend.toml) gives the same bandwidth and peaking at tt, ss_hot and ff_cold, passes the kit's DRC and matches its schematic in LVS. Figures in the unjudged cells were printed by the same runs.
 
 ### Front end, schematic and extracted
 
@@ -172,7 +184,7 @@ The code for each MIM corner comes from `make trim-map`, which runs trim_search 
 
 ## Mismatch and yield
 
-Each comparator's threshold error is its own offset plus that of its two sections. Both are drawn from schematic Monte Carlo in one mismatch draw a sample (the yield bench): 100 comparators at the section common mode, each finding its own trip point by an eight-step search at its pins (doc/notes/yield_comparator_search.md), and 1,498 sections by DC, 214 of each unit count. Every sigma is referred to the input by Af of the same corner. The model then draws 1,000 converters about the nominal thresholds of the transistor front end and counts those that are monotonic with every |DNL| below 1 LSB. The ss rows come from `make test` at commit b5274c6 and the tt rows from `make linearity` at commit c0c9989, which runs the same bench with the same seeds and read the same figures at ss_cold and ss_hot.
+Each comparator's threshold error is its own offset plus that of its two sections. Both are drawn from schematic Monte Carlo in one mismatch draw a sample (the yield bench): 100 comparators at the section common mode, each finding its own trip point by an eight-step search at its pins (doc/notes/yield_comparator_search.md), and 1,498 sections by DC, 214 of each unit count. Every sigma is referred to the input by Af of the same corner. The model then draws 1,000 converters about the nominal thresholds of the transistor front end and counts those that are monotonic with every |DNL| below 1 LSB. The ss rows come from `make test` at commit 21e84c9 and the tt rows from `make linearity` at commit c0c9989, which runs the same bench with the same seeds and read the same figures at ss_cold and ss_hot.
 
 | Corner, sample | Comparator sigma | Worst section pair | Worst total | Yield |
 |---|---|---|---|---|
@@ -183,7 +195,7 @@ Each comparator's threshold error is its own offset plus that of its two section
 | tt, 1 | 4.95 mV | 2.37 mV | 5.49 mV | 99.5% |
 | tt, 2 | 4.71 mV | 2.22 mV | 5.21 mV | 99.8% |
 
-Every total stays under the 6.2 mV that the plan allows, and every section pair under the 3.94 mV of the section_pair_sigma row. The 40-sample offset row reads OFFSET40 mV at the pins at ss_cold, where the 100-comparator draws read 4.6 to 5.1 mV at the input. A 40-sample sigma is known to about 11%, and the yield bench drives its comparators through a four-unit resistance in place of the whole front end. With ten draws at each ss corner (`signoff sim signoff/pecwin.toml yield --corner ss_cold,ss_hot --samples 10`, outside CI, on the core before the trim at commit 536fd78), the lowest yield of the twenty draws was 99.2% at ss_cold and 99.5% at ss_hot, against the 92% that the plan asks of the lowest of ten. On the same core, with comparator 2 built with its units exchanged (the swapped_units fault), the yield fell to 22.6% and 23.4% at ss_cold.
+Every total stays under the 6.2 mV that the plan allows, and every section pair under the 3.94 mV of the section_pair_sigma row. The 40-sample offset row reads 4.08 mV at the pins at ss_cold (4.42 mV at the input), where the 100-comparator draws read 4.6 to 5.1 mV at the input. A 40-sample sigma is known to about 11%, and the yield bench drives its comparators through a four-unit resistance in place of the whole front end. With ten draws at each ss corner (`signoff sim signoff/pecwin.toml yield --corner ss_cold,ss_hot --samples 10`, outside CI, on the core before the trim at commit 536fd78), the lowest yield of the twenty draws was 99.2% at ss_cold and 99.5% at ss_hot, against the 92% that the plan asks of the lowest of ten. On the same core, with comparator 2 built with its units exchanged (the swapped_units fault), the yield fell to 22.6% and 23.4% at ss_cold.
 
 ![Comparator offset at ss_cold](datasheet_offset.png)
 
@@ -199,7 +211,7 @@ Every total stays under the 6.2 mV that the plan allows, and every section pair 
 | ss_cold | 24.70 mV | +0.48 LSB | +0.41 LSB | -78.1, -46.5, -27.9, 8.7, 28.1, 49.3, 70.1 mV |
 | ss_hot | 24.61 mV | +0.46 LSB | +0.36 LSB | -76.5, -46.8, -27.5, 8.4, 28.7, 49.5, 71.1 mV |
 
-The same draw is used at every corner, so the pattern repeats. Over the 1,000 converters of each yield run the worst |DNL| of any converter reached 1.14 to 1.25 LSB, which is why 0.2 to 0.5% of them fail. No drawn converter was non-monotonic. The nominal model converter places its thresholds within MODELERR LSB of the transistor ones at tt (model_thresholds).
+The same draw is used at every corner, so the pattern repeats. Over the 1,000 converters of each yield run the worst |DNL| of any converter reached 1.14 to 1.25 LSB, which is why 0.2 to 0.5% of them fail. No drawn converter was non-monotonic. The nominal model converter places its thresholds within 0.019 LSB of the transistor ones at tt (model_thresholds).
 
 ![DNL and INL of the model](datasheet_linearity.png)
 
@@ -232,7 +244,7 @@ Power is taken from transients over the slow ramp at 200 MS/s, as the average of
 | Encoder | 0.050 mW |
 | Sum | 2.763 mW |
 
-The split comes from power_blocks (`signoff sim signoff/pecwin.toml power_blocks --corner tt` at commit b010b89), which rebuilds the converter with one supply source a block group and uses the schematic followers and sections, since the drawn core has one vdda. The section currents are static, so the sum agrees with adc_ramp on the extracted core (2.7624 mW) within 0.1 uW.
+The split comes from power_blocks (`signoff sim signoff/pecwin.toml power_blocks --corner tt` at commit b010b89), which rebuilds the converter with one supply source a block group and uses the schematic followers and sections, since the drawn core has one vdda. The section currents are static, so the sum agrees with adc_ramp on the extracted core at the same commit (2.7624 mW) within 0.1 uW.
 
 ## Area and layout
 

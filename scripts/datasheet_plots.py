@@ -233,13 +233,12 @@ def plot_transfer(plt, rows, path, footnote):
     plt.close(figure)
 
 
-def plot_ac(plt, node, with_ck, without_ck, path, footnote):
+def plot_responses(plt, node, curves, title, path, footnote):
+    """Relative response to one node, one curve for each (frequency, magnitude, label, colour)."""
     figure = new_figure(plt)
     axes = figure.add_axes([0.11, 0.22, 0.85, 0.66])
-    for (frequency, magnitude, bandwidth), label, colour in (
-            (with_ck, "with Ck", "C0"), (without_ck, "without Ck", "C3")):
-        axes.semilogx(frequency, frontend_ac.relative_db(magnitude), color=colour,
-                      label=f"{label}, -1 dB at {bandwidth / 1e6:.0f} MHz")
+    for frequency, magnitude, label, colour in curves:
+        axes.semilogx(frequency, frontend_ac.relative_db(magnitude), color=colour, label=label)
     axes.axhline(-1.0, color="0.6", linestyle="--", linewidth=0.8)
     axes.set_xlim(1e6, 1e10)
     axes.set_ylim(-12, 3)
@@ -247,27 +246,23 @@ def plot_ac(plt, node, with_ck, without_ck, path, footnote):
     axes.set_ylabel(f"gain to {node}, relative (dB)")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="lower left", fontsize=7)
-    axes.set_title(f"Input to the farthest comparator input ({node})", fontsize=9)
+    axes.set_title(title, fontsize=9)
     save(figure, path, *footnote)
     plt.close(figure)
+
+
+def plot_ac(plt, node, with_ck, without_ck, path, footnote):
+    curves = [(frequency, magnitude, f"{label}, -1 dB at {bandwidth / 1e6:.0f} MHz", colour)
+              for (frequency, magnitude, bandwidth), label, colour in (
+                  (with_ck, "with Ck", "C0"), (without_ck, "without Ck", "C3"))]
+    plot_responses(plt, node, curves, f"Input to the farthest comparator input ({node})", path, footnote)
 
 
 def plot_trim(plt, node, responses, path, footnote):
-    figure = new_figure(plt)
-    axes = figure.add_axes([0.11, 0.22, 0.85, 0.66])
-    for code, (frequency, magnitude, bandwidth, peak, g) in enumerate(responses):
-        axes.semilogx(frequency, frontend_ac.relative_db(magnitude), color=f"C{code}",
-                      label=f"code {code}, g {g:.2f}, -1 dB at {bandwidth / 1e6:.0f} MHz, {peak:.2f} dB peak")
-    axes.axhline(-1.0, color="0.6", linestyle="--", linewidth=0.8)
-    axes.set_xlim(1e6, 1e10)
-    axes.set_ylim(-12, 3)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel(f"gain to {node}, relative (dB)")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(loc="lower left", fontsize=7)
-    axes.set_title(f"Input to {node} at every Ck trim code", fontsize=9)
-    save(figure, path, *footnote)
-    plt.close(figure)
+    curves = [(frequency, magnitude,
+               f"code {code}, g {g:.2f}, -1 dB at {bandwidth / 1e6:.0f} MHz, {peak:.2f} dB peak", f"C{code}")
+              for code, (frequency, magnitude, bandwidth, peak, g) in enumerate(responses)]
+    plot_responses(plt, node, curves, f"Input to {node} at every Ck trim code", path, footnote)
 
 
 def plot_offsets(plt, offsets, path, footnote):

@@ -154,7 +154,7 @@ The project needs these tools on the machine:
 A clean clone of commit 21e84c9 ran `.ci/run` (with an empty HOME and
 CI=true) in 14.1 minutes of wall time on an eight-core machine, with eight
 signoff jobs, and took 83.5 CPU minutes (user plus system, the `times` of the
-shell that ran it). The spec rows of `signoff/pecwin.toml` took 10.5 minutes of
+shell that ran it) against the budget of 100. The spec rows of `signoff/pecwin.toml` took 10.5 minutes of
 wall time and its faults 2.9 minutes. The table gives each bench's CPU time a
 run and the largest resident set of any simulator process in it, read from
 /proc for every process of that run, at the corners, samples and rates that
@@ -183,9 +183,12 @@ with the swapped_units fault take a third of the CPU. Every deck stays under
 2.5 GB (the largest, a section deck of the yield bench, holds 1.46 GB), so
 `make test` runs one signoff job for every 2.5 GB of free memory, and never
 more than the cores, which gives eight jobs on this machine once 20 GB are
-free. A two-core machine runs two jobs, and at about 84 CPU minutes should
-take about 45 minutes of wall time. That figure is an estimate, and the run
-was not made on two cores.
+free. A two-core machine runs two jobs. The same CI pinned to two cores
+(`taskset -c 0,1` on a clean clone of commit 3eefa0d, which differs from
+21e84c9 in documents and the plot script alone) took 24.6 minutes of wall time
+and 47.1 CPU minutes, since two jobs slow each other far less than eight. Six
+other cores of the machine were partly busy with plots and yield runs
+meanwhile.
 
 ## Benches
 

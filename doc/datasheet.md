@@ -195,7 +195,7 @@ Each comparator's threshold error is its own offset plus that of its two section
 | tt, 1 | 4.95 mV | 2.37 mV | 5.49 mV | 99.5% |
 | tt, 2 | 4.71 mV | 2.22 mV | 5.21 mV | 99.8% |
 
-Every total stays under the 6.2 mV that the plan allows, and every section pair under the 3.94 mV of the section_pair_sigma row. The 40-sample offset row reads 4.08 mV at the pins at ss_cold (4.42 mV at the input), where the 100-comparator draws read 4.6 to 5.1 mV at the input. A 40-sample sigma is known to about 11%, and the yield bench drives its comparators through a four-unit resistance in place of the whole front end. With ten draws at each ss corner (`signoff sim signoff/pecwin.toml yield --corner ss_cold,ss_hot --samples 10`, outside CI, on the core before the trim at commit 536fd78), the lowest yield of the twenty draws was 99.2% at ss_cold and 99.5% at ss_hot, against the 92% that the plan asks of the lowest of ten. On the same core, with comparator 2 built with its units exchanged (the swapped_units fault), the yield fell to 22.6% and 23.4% at ss_cold.
+Every total stays under the 6.2 mV that the plan allows, and every section pair under the 3.94 mV of the section_pair_sigma row. The 40-sample offset row reads 4.08 mV at the pins at ss_cold (4.42 mV at the input), where the 100-comparator draws read 4.6 to 5.1 mV at the input. A 40-sample sigma is known to about 11%, and the yield bench drives its comparators through a four-unit resistance in place of the whole front end. With ten draws at each ss corner (`signoff sim signoff/pecwin.toml yield --corner ss_cold,ss_hot --samples 10` at commit 2a5fed7, outside CI), the lowest yield was 99.4% at ss_cold and 99.5% at ss_hot, against the 92% that the plan asks of the lowest of ten. The comparator sigma ranged over 4.15 to 4.93 mV at ss_cold and 4.40 to 5.17 mV at ss_hot, the worst section pair over 2.59 to 2.89 mV and 2.02 to 2.24 mV, and the worst total reached 5.66 mV. On the core before the trim (commit 536fd78), with comparator 2 built with its units exchanged (the swapped_units fault), the yield fell to 22.6% and 23.4% at ss_cold.
 
 ![Comparator offset at ss_cold](datasheet_offset.png)
 

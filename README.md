@@ -154,7 +154,11 @@ The project needs these tools on the machine:
 A clean clone of commit 21e84c9 ran `.ci/run` (with an empty HOME and
 CI=true) in 14.1 minutes of wall time on an eight-core machine, with eight
 signoff jobs, and took 83.5 CPU minutes (user plus system, the `times` of the
-shell that ran it) against the budget of 100. The spec rows of `signoff/pecwin.toml` took 10.5 minutes of
+shell that ran it) against the budget of 100. A later clean clone of commit
+126d3a8, with the same benches, took 6.0 minutes and 35.5 CPU minutes: the
+speed of this machine moved by a factor of two between those runs, with what
+else its host was running, so the table below, from the slower run, is the
+conservative one. The spec rows of `signoff/pecwin.toml` took 10.5 minutes of
 wall time and its faults 2.9 minutes. The table gives each bench's CPU time a
 run and the largest resident set of any simulator process in it, read from
 /proc for every process of that run, at the corners, samples and rates that

@@ -592,8 +592,23 @@ def trip_edges():
     return (TRIP_FIRST_EDGE + PERIOD * np.arange(7 * per)).reshape(7, per)
 
 
+def halving_steps(window, decisions):
+    """Search steps from half the window, each half the one before."""
+    return [window / 2 ** (d + 1) for d in range(decisions)]
+
+
 def trip_steps():
-    return [TRIP_WINDOW / 2 ** (d + 1) for d in range(TRIP_DECISIONS)]
+    return halving_steps(TRIP_WINDOW, TRIP_DECISIONS)
+
+
+def step_points(edges, steps):
+    """PWL points of the current that moves a search integrator by each step after each edge."""
+    points = [(0, 0)]
+    for edge, step in zip(edges, steps):
+        current = STEP_CAPACITANCE * step / (STEP_STOP - STEP_START)
+        points += [(edge + STEP_START, 0), (edge + STEP_START + STEP_EDGE, current),
+                   (edge + STEP_STOP, current), (edge + STEP_STOP + STEP_EDGE, 0)]
+    return points
 
 
 def pwl(points):
@@ -613,12 +628,7 @@ def frontend_search_deck(header, netlist, reference, zeros, table, code=DEFAULT_
             base += [(jump + STEP_START, zeros[k - 1]), (jump + STEP_STOP, zeros[k])]
             windows[k - 1] += [(jump + STEP_START, 1), (jump + STEP_STOP, 0)]
             windows[k] += [(jump + STEP_START, 0), (jump + STEP_STOP, 1)]
-        points = [(0, 0)]
-        for edge, step in zip(edges[k][TRIP_LEAD_EDGES:], trip_steps()):
-            current = STEP_CAPACITANCE * step / (STEP_STOP - STEP_START)
-            points += [(edge + STEP_START, 0), (edge + STEP_START + STEP_EDGE, current),
-                       (edge + STEP_STOP, current), (edge + STEP_STOP + STEP_EDGE, 0)]
-        steps.append(points)
+        steps.append(step_points(edges[k][TRIP_LEAD_EDGES:], trip_steps()))
 
     stimulus = ["Vbase base 0 " + pwl(base)]
     for k in range(7):

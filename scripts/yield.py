@@ -26,12 +26,6 @@ REPEAT_AGREEMENT = 0.5e-3
 SEARCH_SPAN = 20e-3
 SEARCH_DECISIONS = 8
 SEARCH_LEAD_EDGES = 1  # a decision from the operating point, not used
-STEP_CAPACITANCE = 1e-12
-# Each step is taken from the falling clock edge, when the decision is held, and ends
-# 1.4 ns before the next edge, so that the preamplifier (about 0.25 ns) has settled.
-STEP_START = 2.5e-9
-STEP_STOP = 3.6e-9
-STEP_EDGE = 80e-12
 SEARCH_MAX_STEP = 200e-12  # 1 ns let the decisions chatter over 0.7 mV at ss_cold
 CONVERTERS = 1000
 SEED = 1
@@ -75,7 +69,7 @@ def closest_decks(groups):
 
 
 def search_steps():
-    return [SEARCH_SPAN / 2 ** (k + 1) for k in range(SEARCH_DECISIONS)]
+    return model.halving_steps(SEARCH_SPAN, SEARCH_DECISIONS)
 
 
 def search_trips(pins):
@@ -136,12 +130,9 @@ def search_deck(header, netlist, first, count, common, resistance, vbn, table):
     of the search, up while the comparator decides low and down while it decides high.
     The tails hang on an ideal source at the nominal vbn_pre."""
     edges = model.FIRST_EDGE + model.PERIOD * np.arange(SEARCH_LEAD_EDGES + SEARCH_DECISIONS)
-    points = ["0 0"]
-    for edge, step in zip(edges[SEARCH_LEAD_EDGES:], search_steps()):
-        current = STEP_CAPACITANCE * step / (STEP_STOP - STEP_START)
-        for time, value in ((STEP_START, 0), (STEP_START + STEP_EDGE, current),
-                            (STEP_STOP, current), (STEP_STOP + STEP_EDGE, 0)):
-            points.append(f"{edge + time:.6g} {value:.6g}")
+    # Each step is taken from the falling clock edge, when the decision is held, and the
+    # preamplifier (about 0.25 ns) has settled well before the next edge.
+    steps = model.pwl(model.step_points(edges[SEARCH_LEAD_EDGES:], search_steps()))
     stop_time = edges[-1] + model.PERIOD
     numbers = range(first, first + count)
     lines = [f"yield comparators {first} to {first + count - 1}", f".include {header}", f".include {netlist}", "",
@@ -151,12 +142,12 @@ def search_deck(header, netlist, first, count, common, resistance, vbn, table):
              "",
              "* CLOCK AND SEARCH STEPS",
              model.clock_source(model.FIRST_EDGE),
-             f"Vstep step 0 PWL({' '.join(points)})",
+             f"Vstep step 0 {steps}",
              "",
              "* COMPARATORS"]
     for i in numbers:
         lines += [
-            f"Co{i} o{i} 0 {STEP_CAPACITANCE:g}",
+            f"Co{i} o{i} 0 {model.STEP_CAPACITANCE:g}",
             f"Ro{i} o{i} 0 1e12",
             f"Bo{i} 0 o{i} I = v(step) * (1 - 2*v(q{i})/v(vdda))",
             f"Ep{i} sp{i} 0 vol='{common:.6f} + 0.5*v(o{i})'",

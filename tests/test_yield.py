@@ -80,8 +80,9 @@ class SearchTest(unittest.TestCase):
         values = [float(value) for value in points[1::2]]
         self.assertEqual(len(values), 1 + 4 * yield_bench.SEARCH_DECISIONS)
         # each step's charge on the integrator is that step of the search
-        self.assertAlmostEqual(values[2] * (yield_bench.STEP_STOP - yield_bench.STEP_START)
-                               / yield_bench.STEP_CAPACITANCE, yield_bench.SEARCH_SPAN / 2)
+        model = yield_bench.model
+        self.assertAlmostEqual(values[2] * (model.STEP_STOP - model.STEP_START)
+                               / model.STEP_CAPACITANCE, yield_bench.SEARCH_SPAN / 2)
         self.assertAlmostEqual(values[6], values[2] / 2)
 
 

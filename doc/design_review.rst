@@ -424,3 +424,10 @@ with the trim.
        datasheet only. The draws are split into decks under 1 GB, each on a
        seed of its own, and ``make test`` runs a job for every 2.5 GB free.
      - The wall time and the cost of each bench are in the README.
+   * - C5
+     - Bandwidth, peaking, output timing and threshold totals were given
+       without their conditions.
+     - low
+     - The documents name 1 kOhm on each input, 10 fF on each output and
+       ideal followers in the mismatch draws beside those figures.
+     - README and doc/datasheet.md.

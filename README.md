@@ -49,7 +49,7 @@ committed.
 | rst_n | in | Active-low asynchronous reset of the encoder registers |
 | ibias | in | 10 uA reference current sunk into the IP, tracking the res_high_po body |
 | ck_trim1, ck_trim0 | in | Static Ck trim at vdda levels, code = 2 ck_trim1 + ck_trim0. Code 1 gives the untrimmed Ck, code 2 suits a low MIM corner and code 0 a high one |
-| code[2:0] | out | Offset binary, registered on the falling edge 1.5 clock cycles after the sampling edge, taken on the rising edge 2 cycles after it |
+| code[2:0] | out | Offset binary, registered on the falling edge 1.5 clock cycles after the sampling edge, taken on the rising edge 2 cycles after it with 10 fF on each output. The output registers drive the pins with no buffer, so a longer route to the controller needs a buffer beside the IP |
 | over, under | out | Asserted with code 7 and code 0 |
 | vdda, vssa, vddd, vssd | supply | Analog and digital supplies |
 
@@ -67,9 +67,11 @@ clone at commit 21e84c9 (signoff run of both configurations), except where
 the last column names another run, and each says whether it comes from the
 model, the schematic or the extracted front-end core. The front end runs from
 its extracted netlist with the Ck trim at its default code 1, and the
-comparators, bias tree and clock driver from their schematics. The datasheet
-(`doc/datasheet.md`) holds the detail, the plots and the figures that no row
-judges.
+comparators, bias tree and clock driver from their schematics. The input is
+driven through 1 kOhm on each half. Bandwidth and peaking depend on that
+source. A stiffer one lowers the bandwidth and a larger one raises the
+peaking. The datasheet (`doc/datasheet.md`) holds the detail, the plots and
+the figures that no row judges.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source, bench |
 |---|---|---|---|---|---|---|
@@ -244,9 +246,12 @@ section_pair_sigma, a row of the project's own, holds the worst pair at
 | 5 | 6, 2 | 2.51 mV | 5.40 mV | 1.97 mV | 5.42 mV |
 | 6 | 7, 1 | 2.85 mV | 5.57 mV | 2.21 mV | 5.52 mV |
 
-Every total is under the 6.2 mV budget. Af is 0.924 at ss_cold and 0.920 at
-ss_hot in the same runs, and the 100-comparator sigmas are 4.78 and 4.59 mV
-at ss_cold and 5.05 and 4.81 mV at ss_hot.
+The followers are ideal in these draws. Their mismatch shifts all seven
+thresholds alike, an offset of the converter that leaves DNL and the yield
+unchanged and that no figure here includes. Every total is under the 6.2 mV
+budget. Af is 0.924 at ss_cold and 0.920 at ss_hot in the same runs, and the
+100-comparator sigmas are 4.78 and 4.59 mV at ss_cold and 5.05 and 4.81 mV at
+ss_hot.
 
 ### Encoder
 

@@ -28,7 +28,7 @@ The LSB is Ru times the section current. The section current is copied from ibia
 
 | Port | Direction | Description |
 |---|---|---|
-| vinp, vinn | in | Differential input, 0.6 V common mode, ±300 mV without fold-back |
+| vinp, vinn | in | Differential input, 0.6 V common mode, ±300 mV without fold-back, driven through 1 kOhm on each input (the source of every figure in this datasheet) |
 | clk | in | Sampling clock, 200 MHz nominal, 50% duty. The rising edge samples the input |
 | rst_n | in | Active-low asynchronous reset of the encoder registers |
 | ibias | in | 10 uA sunk into the IP at tt, tracking the res_high_po body |
@@ -47,8 +47,10 @@ The LSB is Ru times the section current. The section current is copied from ibia
 | Decision allowed by the encoder constraints | at most 1.7 ns, at least 0.2 ns after the next edge | flow/pecwin_encoder.sdc |
 | Thermometer capture | falling edge, 0.5 period | rtl/pecwin_encoder.sv |
 | code, over and under registered | falling edge, 1.5 periods | rtl/pecwin_encoder.sv |
-| Outputs settled at the pins | 1.5 periods plus at most 2.0 ns at the slow corner (0.3 ns clock driver, 1.7 ns encoder) | comparator clock driver in ngspice, encoder_flow |
-| Controller register | rising edge n + 2, with 0.5 ns of setup and wire left to it | flow/pecwin_encoder.sdc |
+| Outputs settled at the pins, with 10 fF on each output | 1.5 periods plus at most 2.0 ns at the slow corner (0.3 ns clock driver, 1.7 ns encoder) | comparator clock driver in ngspice, encoder_flow |
+| Controller register, with 10 fF on each output | rising edge n + 2, with 0.5 ns of setup and wire left to it | flow/pecwin_encoder.sdc |
+
+code, over and under are driven by the output registers themselves, with no buffer. A longer route to the controller needs a buffer beside the IP.
 
 The encoder setup slack is 0.104 ns at the slow Liberty corner (ss, -40 C, 1.60 V) and 0.455 ns at the fast one (ff, -40 C, 1.95 V), and the hold slack is 0.802 and 0.176 ns, with a 5% derate and 0.1 ns of clock uncertainty (encoder_flow, routed, the flow's own parasitics, in `make test` at commit 21e84c9). A low rst_n clears the code to 0 and both flags. After it rises, the outputs keep that state until the first conversion captured after the release is registered, 1.5 periods after its sampling edge. The flow times rst_n as an input that rises at most 1.0 ns after a rising edge, clear of the falling edge that clocks every register.
 
@@ -65,7 +67,7 @@ Every figure below names the bench that made it and says whether it comes from t
 
 ### Rows of the specification
 
-Both configurations (signoff/pecwin.toml and signoff/frontend.toml) ran whole with `make test` on a clean clone at commit 21e84c9, at trim code 1. The tt yield comes from `make linearity` at commit c0c9989, which runs the yield bench on the same circuits with the same seeds.
+Both configurations (signoff/pecwin.toml and signoff/frontend.toml) ran whole with `make test` on a clean clone at commit 21e84c9, at trim code 1. The tt yield comes from `make linearity` at commit c0c9989, which runs the yield bench on the same circuits with the same seeds. The input is driven through 1 kOhm on each half. Bandwidth and peaking depend on that source. A stiffer one lowers the bandwidth and a larger one raises the peaking.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source, bench |
 |---|---|---|---|---|---|---|
@@ -133,7 +135,7 @@ A straight line gives LSB = 2.466 mV/uA times ibias plus 0.33 mV, within 0.002 m
 
 ## Bandwidth
 
-Ck extends the -1 dB bandwidth from the input to the farthest comparator input from 319 to 458 MHz at tt on the extracted core, with 0.58 dB of peaking (the table above). The followers set the limit, since fp and fn reach 458 MHz alone, and the mirror-input pole is 6 to 8 times slower than the section pole after the mirror was sized for matching, so the stretch target of twice the bandwidth without Ck is not met (1.37 to 1.63, doc/notes/stretch_bandwidth_ratio.md).
+Ck extends the -1 dB bandwidth from the input to the farthest comparator input from 319 to 458 MHz at tt on the extracted core with 1 kOhm on each input, and peaks 0.58 dB (the table above). The followers set the limit, since fp and fn reach 458 MHz alone, and the mirror-input pole is 6 to 8 times slower than the section pole after the mirror was sized for matching, so the stretch target of twice the bandwidth without Ck is not met (1.37 to 1.63, doc/notes/stretch_bandwidth_ratio.md).
 
 ![AC response with and without Ck at tt](datasheet_ac.png)
 
@@ -184,7 +186,7 @@ The code for each MIM corner comes from `make trim-map`, which runs trim_search 
 
 ## Mismatch and yield
 
-Each comparator's threshold error is its own offset plus that of its two sections. Both are drawn from schematic Monte Carlo in one mismatch draw a sample (the yield bench): 100 comparators at the section common mode, each finding its own trip point by an eight-step search at its pins (doc/notes/yield_comparator_search.md), and 1,498 sections by DC, 214 of each unit count. Every sigma is referred to the input by Af of the same corner. The model then draws 1,000 converters about the nominal thresholds of the transistor front end and counts those that are monotonic with every |DNL| below 1 LSB. The ss rows come from `make test` at commit 21e84c9 and the tt rows from `make linearity` at commit c0c9989, which runs the same bench with the same seeds and read the same figures at ss_cold and ss_hot.
+Each comparator's threshold error is its own offset plus that of its two sections. Both are drawn from schematic Monte Carlo in one mismatch draw a sample (the yield bench): 100 comparators at the section common mode, each finding its own trip point by an eight-step search at its pins (doc/notes/yield_comparator_search.md), and 1,498 sections by DC, 214 of each unit count. The followers are ideal in these draws. Their mismatch shifts all seven thresholds alike, an offset of the converter that leaves DNL and the yield unchanged and that no figure here includes. Every sigma is referred to the input by Af of the same corner. The model then draws 1,000 converters about the nominal thresholds of the transistor front end and counts those that are monotonic with every |DNL| below 1 LSB. The ss rows come from `make test` at commit 21e84c9 and the tt rows from `make linearity` at commit c0c9989, which runs the same bench with the same seeds and read the same figures at ss_cold and ss_hot.
 
 | Corner, sample | Comparator sigma | Worst section pair | Worst total | Yield |
 |---|---|---|---|---|

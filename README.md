@@ -159,14 +159,16 @@ signoff jobs, and took 83.5 CPU minutes (user plus system, the `times` of the
 shell that ran it) against the budget of 100. A later clean clone of commit
 126d3a8, with the same benches, took 6.0 minutes and 35.5 CPU minutes: the
 speed of this machine moved by a factor of two between those runs, with what
-else its host was running, so the table below, from the slower run, is the
-conservative one. The spec rows of `signoff/pecwin.toml` took 10.5 minutes of
-wall time and its faults 2.9 minutes. The table gives each bench's CPU time a
-run and the largest resident set of any simulator process in it, read from
-/proc for every process of that run, at the corners, samples and rates that
-the rows ask. Runs of the faults that simulate a command bench were not read
-this way, and with the unit tests and the layout builds they make up the other
-5.8 CPU minutes. A run shares the machine with seven others, which makes it
+else its host was running. A clean clone of commit bbb78b8, which changed
+documents alone, took 18.4 minutes and 116.2 CPU minutes on the same machine,
+past the budget of 100, on a day when a lone adc_ramp at tt took 3.1 CPU
+minutes a run. The table below comes from the run at 21e84c9. The spec rows
+of `signoff/pecwin.toml` took 10.5 minutes of wall time and its faults 2.9
+minutes. The table gives each bench's CPU time a run and the largest resident
+set of any simulator process in it, read from /proc for every process of that
+run, at the corners, samples and rates that the rows ask. Runs of the faults
+that simulate a command bench were not read this way, and with the unit tests
+and the layout builds they make up the other 5.8 CPU minutes. A run shares the machine with seven others, which makes it
 slower than on a quiet machine (an adc_ramp at tt took 2.8 CPU minutes in the
 run and 2.5 with one other run beside it).
 

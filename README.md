@@ -168,9 +168,10 @@ minutes. The table gives each bench's CPU time a run and the largest resident
 set of any simulator process in it, read from /proc for every process of that
 run, at the corners, samples and rates that the rows ask. Runs of the faults
 that simulate a command bench were not read this way, and with the unit tests
-and the layout builds they make up the other 5.8 CPU minutes. A run shares the machine with seven others, which makes it
-slower than on a quiet machine (an adc_ramp at tt took 2.8 CPU minutes in the
-run and 2.5 with one other run beside it).
+and the layout builds they make up the other 5.8 CPU minutes. A run shares the
+machine with seven others, which makes it slower than on a quiet machine (an
+adc_ramp at tt took 2.8 CPU minutes in the run and 2.5 with one other run
+beside it).
 
 | Bench | CPU a run | Peak memory | Runs in `make test` | CPU in all |
 |---|---|---|---|---|
